@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+# signoff starts this file as a plain script from the project root, where the
+# package may not be installed, so the root is put on the path first.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ringfilter.measure import MeasurementError, StateLimits, level_db, measure_state, summarise  # noqa: E402
+
+HEADER = ["frequency", "s21", "s21", "s11", "s11"]
+STATE_CODE = re.compile(r"[01]{2}")
+
+
+class BenchError(Exception):
+    pass
+
+
+# INPUTS
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path} is not valid TOML: {error}") from None
+
+
+def read_targets(path):
+    data = read_toml(path)
+    states = data.get("state")
+    if not isinstance(states, list) or not states:
+        raise BenchError(f"{path}: no [[state]] table")
+    targets = {}
+    for number, state in enumerate(states, start=1):
+        for key in ("name", "code", "target_ghz"):
+            if key not in state:
+                raise BenchError(f"{path}: [[state]] number {number} has no key '{key}'")
+        name, code, target = state["name"], state["code"], state["target_ghz"]
+        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+            raise BenchError(f"{path}: [[state]] number {number} has a bad key 'name' ({name!r})")
+        if not isinstance(code, str) or not STATE_CODE.fullmatch(code):
+            raise BenchError(f"{path}: state {name} has a bad key 'code' ({code!r}), not two binary digits")
+        if isinstance(target, bool) or not isinstance(target, (int, float)) or not target > 0:
+            raise BenchError(f"{path}: state {name} has a bad key 'target_ghz' ({target!r})")
+        if name in targets:
+            raise BenchError(f"{path}: state {name} is given twice")
+        targets[name] = float(target) * 1e9
+    return targets
+
+
+def read_limits(path, names):
+    rows = read_toml(path).get("spec")
+    if not isinstance(rows, list):
+        raise BenchError(f"{path}: no [[spec]] rows")
+    by_name = {row.get("name"): row for row in rows if isinstance(row, dict)}
+
+    def bound(row_name, key):
+        row = by_name.get(row_name)
+        if row is None:
+            raise BenchError(f"{path}: no [[spec]] row '{row_name}'")
+        value = row.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BenchError(f"{path}: [[spec]] row '{row_name}' has no number under key '{key}'")
+        return float(value)
+
+    return {name: StateLimits(insertion_loss_max_db=bound(f"insertion_loss_{name}", "max"),
+                              return_loss_min_db=bound(f"return_loss_{name}", "min"),
+                              centre_error_max_pct=bound(f"centre_error_{name}", "max"))
+            for name in names}
+
+
+def read_sweep(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0].split() != HEADER:
+        raise BenchError(f"{path}: the first line must be the header '{' '.join(HEADER)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != 5:
+            raise BenchError(f"{path}: line {number} is not five numbers: {line.strip()[:80]!r}")
+        rows.append(values)
+    if not rows:
+        raise BenchError(f"{path}: no data rows after the header")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+
+
+# FIGURES
+
+def figures(folder, targets, limits):
+    sweeps, results = {}, {}
+    for name, target_hz in targets.items():
+        sweeps[name] = read_sweep(Path(folder) / f"sparam_{name}.txt")
+        frequency, s21, s11 = sweeps[name]
+        results[name] = measure_state(frequency, s21, s11, target_hz, state=name)
+
+    for needed in ("135narrow", "135wide"):
+        if needed not in results:
+            raise BenchError(f"state {needed} is missing from the targets, so the bandwidth difference cannot be taken")
+
+    summary = summarise(results, limits)
+    values = []
+    for name, result in results.items():
+        band = result.passband
+        values += [
+            (f"f0_{name}_ghz", band.centre_hz / 1e9),
+            (f"bandwidth_{name}_ghz", band.bandwidth_hz / 1e9),
+            (f"insertion_loss_{name}_db", band.insertion_loss_db),
+            (f"return_loss_{name}_db", band.return_loss_db),
+            (f"centre_error_{name}_pct", result.centre_error_pct),
+            (f"centre_offset_{name}_pct", result.centre_offset_pct),
+        ]
+    values += [
+        ("bandwidth_difference_ghz", (results["135wide"].passband.bandwidth_hz - results["135narrow"].passband.bandwidth_hz) / 1e9),
+        ("bands_working", summary.bands_working),
+        ("centre_error_worst_pct", summary.centre_error_worst_pct),
+        ("return_loss_worst_db", summary.return_loss_worst_db),
+    ]
+    for name, (frequency, s21, _) in sweeps.items():
+        for other, result in results.items():
+            if other != name:
+                at_hz = result.passband.centre_hz
+                values.append((f"rejection_{name}_at_{other}_db", -level_db(frequency, s21, at_hz, state=name)))
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the sparam bench's passbands.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--targets", default="design/targets.toml")
+    parser.add_argument("--limits", default="signoff/ring_filter.limits.toml")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.dir:
+            raise BenchError("no run folder: SIGNOFF_DIR is not set and --dir was not given")
+        targets = read_targets(arguments.targets)
+        values = figures(arguments.dir, targets, read_limits(arguments.limits, targets))
+    except (BenchError, MeasurementError) as error:
+        print(f"Error: sparam post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

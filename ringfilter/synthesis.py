@@ -1,0 +1,405 @@
+"""Synthesis of the switched-capacitor ring: line values, tap loads and unit sizes of every state."""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import measure, network
+
+ARMS = ("z1", "z2")
+TAPS = ("narrow", "wide")
+CORNER_KEYS = ("con_135_ff", "qon_135", "coff_155_ff", "qoff_155", "mim_factor")
+UNIT_KEYS = ("wn_um", "ng", "ct_ff", "cb_ff")
+MIM_AREA_FF_PER_UM2 = 1.5
+
+
+class SynthesisError(ValueError):
+    pass
+
+
+# TARGETS FILE
+
+def _need(table, key, where, kind=(int, float)):
+    if not isinstance(table, dict) or key not in table:
+        raise SynthesisError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if kind in ((int, float), float) and (isinstance(value, bool) or not isinstance(value, (int, float))):
+        raise SynthesisError(f"{where}: key '{key}' must be a number, not {value!r}")
+    if kind is str and not isinstance(value, str):
+        raise SynthesisError(f"{where}: key '{key}' must be a string, not {value!r}")
+    if kind is list and not isinstance(value, list):
+        raise SynthesisError(f"{where}: key '{key}' must be a list, not {value!r}")
+    if kind is dict and not isinstance(value, dict):
+        raise SynthesisError(f"{where}: key '{key}' must be a table, not {value!r}")
+    if kind in ((int, float), float) and not math.isfinite(value):
+        raise SynthesisError(f"{where}: key '{key}' is not finite")
+    return value
+
+
+@dataclass(frozen=True)
+class State:
+    name: str
+    code: str
+    target_hz: float
+    groups: tuple
+
+
+@dataclass(frozen=True)
+class UnitCorner:
+    con: float
+    qon: float
+    coff: float
+    qoff: float
+    mim_factor: float
+
+    def admittance(self, frequency, scale, on):
+        """Series R-C fit of the unit bench, on at 135 GHz and off at 155 GHz."""
+        capacitance, quality, fitted_at = (self.con, self.qon, 135e9) if on else (self.coff, self.qoff, 155e9)
+        resistance = 1 / (2 * np.pi * fitted_at * capacitance * quality)
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        return scale / (resistance + 1 / (1j * omega * capacitance))
+
+
+@dataclass
+class Targets:
+    path: Path
+    f_high: float
+    published: dict
+    quality: float
+    quality_frequency: float
+    max_section_deg: float
+    goals: dict
+    states: list
+    groups: dict
+    unit: dict
+    corners: dict
+    start: dict
+    sweep: tuple
+    evaluations: int
+    wire_load: float
+    raw: dict = field(repr=False, default_factory=dict)
+
+    def state(self, name):
+        return next(state for state in self.states if state.name == name)
+
+
+def load_targets(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SynthesisError(f"{path}: cannot read the targets file ({error.strerror})") from None
+    try:
+        raw = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+
+    cell = _need(raw, "published_cell", str(path), dict)
+    published = {key: float(_need(cell, key, "published_cell"))
+                 for key in ("zc1_ohm", "theta_c1_deg", "zc2_ohm", "theta_c2_deg", "cm_ff", "f_high_ghz")}
+    line = _need(raw, "line", str(path), dict)
+    goals_table = _need(raw, "goals", str(path), dict)
+    goals = {key: float(_need(goals_table, key, "goals"))
+             for key in ("narrow_min_fractional_bandwidth", "bandwidth_difference_ghz", "return_loss_db",
+                         "centre_window_pct", "cm_min_ff", "scale_min", "loss_weight", "narrow_max_position")}
+
+    groups_table = _need(raw, "groups", str(path), dict)
+    groups = {}
+    for name, entry in groups_table.items():
+        tap = _need(entry, "tap", f"groups.{name}", str)
+        if tap not in TAPS:
+            raise SynthesisError(f"groups.{name}: tap must be one of {', '.join(TAPS)}, not {tap!r}")
+        groups[name] = tap
+
+    states, codes = [], set()
+    for index, entry in enumerate(_need(raw, "state", str(path), list)):
+        where = f"state[{index}]"
+        name = _need(entry, "name", where, str)
+        code = _need(entry, "code", f"state {name}", str)
+        if len(code) != 2 or set(code) - {"0", "1"} or code in codes:
+            raise SynthesisError(f"state {name}: code must be a new two-bit string such as '01', not {code!r}")
+        codes.add(code)
+        used = tuple(_need(entry, "groups", f"state {name}", list))
+        for group in used:
+            if group not in groups:
+                raise SynthesisError(f"state {name}: group {group!r} is not defined under [groups]")
+        target = float(_need(entry, "target_ghz", f"state {name}")) * 1e9
+        states.append(State(name, code, target, used))
+    if codes != {"00", "01", "10", "11"}:
+        raise SynthesisError(f"{path}: the states must cover the codes 00, 01, 10 and 11 once each")
+
+    unit_table = _need(raw, "unit", str(path), dict)
+    unit = {key: float(_need(unit_table, key, "unit")) for key in UNIT_KEYS}
+    corners = {}
+    for name, entry in _need(unit_table, "corner", "unit", dict).items():
+        values = {key: float(_need(entry, key, f"unit.corner.{name}")) for key in CORNER_KEYS}
+        corners[name] = UnitCorner(values["con_135_ff"] * 1e-15, values["qon_135"],
+                                   values["coff_155_ff"] * 1e-15, values["qoff_155"], values["mim_factor"])
+    if "tt" not in corners:
+        raise SynthesisError("unit.corner: missing key 'tt'")
+
+    start_table = _need(raw, "start", str(path), dict)
+    start = {key: float(_need(start_table, key, "start")) for key in design_keys(groups)}
+
+    sweep_table = _need(raw, "sweep", str(path), dict)
+    sweep = tuple(float(_need(sweep_table, key, "sweep")) for key in ("start_ghz", "stop_ghz", "points"))
+
+    targets = Targets(path, published["f_high_ghz"] * 1e9, published,
+                      float(_need(line, "quality", "line")), float(_need(line, "quality_ghz", "line")) * 1e9,
+                      float(_need(line, "max_section_deg", "line")), goals, states, groups, unit, corners, start,
+                      sweep, int(_need(raw, "evaluations", str(path))),
+                      float(_need(line, "wire_load_ff", "line")) * 1e-15, raw)
+    for name, value in (("line.quality", targets.quality), ("line.max_section_deg", targets.max_section_deg)):
+        if value <= 0:
+            raise SynthesisError(f"{name} must be positive, not {value}")
+    return targets
+
+
+# DESIGN VECTOR
+
+def design_keys(groups):
+    keys = ["zc2_ohm", "theta_z1_deg", "theta_z2_deg", "cm_z1_ff", "cm_z2_ff", "p_narrow", "p_wide"]
+    return keys + [f"scale_{group}_{arm}" for group in groups for arm in ARMS]
+
+
+def check_design(design, groups):
+    """A negative or out-of-range value is a failed synthesis, never a circuit."""
+    for arm in ARMS:
+        if design[f"cm_{arm}_ff"] < 0:
+            raise SynthesisError(f"negative capacitance: Cm of the {arm} arms is {design[f'cm_{arm}_ff']:.2f} fF")
+        if design[f"theta_{arm}_deg"] <= 0:
+            raise SynthesisError(f"the {arm} arm has a line of {design[f'theta_{arm}_deg']:.2f} degrees")
+        for group in groups:
+            if design[f"scale_{group}_{arm}"] < 0:
+                raise SynthesisError(f"negative capacitance: group {group} on the {arm} arms has scale "
+                                     f"{design[f'scale_{group}_{arm}']:.3f}")
+    if not 0 <= design["p_narrow"] < design["p_wide"] < 1:
+        raise SynthesisError(f"tap positions must satisfy 0 <= P narrow < P wide < 1, not "
+                             f"{design['p_narrow']:.3f} and {design['p_wide']:.3f}")
+
+
+# RING MODEL
+
+def arm_layout(design, arm):
+    """Positions along one arm from its first corner, in degrees at f_high: segments and tap names."""
+    theta = design[f"theta_{arm}_deg"]
+    narrow, wide = design["p_narrow"] * theta, design["p_wide"] * theta
+    points = [("wide1", theta - wide), ("narrow1", theta - narrow), ("centre", theta),
+              ("narrow2", theta + narrow), ("wide2", theta + wide)]
+    return points, 2 * theta
+
+
+SEGMENTS = ("outer", "middle", "inner", "inner", "middle", "outer")
+
+
+def ring_s_parameters(targets, design, state, corner, frequency):
+    """S-parameters of the whole lossy ring with every unit at its tap, ports at the ends of one z2 arm."""
+    unit = targets.corners[corner]
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * frequency
+    impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
+    arms = (("z2", 0, 1), ("z1", 1, 2), ("z2", 2, 3), ("z1", 3, 0))
+    nodal = network.Nodal(frequency, 4 + 5 * len(arms))
+    node = 4
+    for arm, first, last in arms:
+        points, length = arm_layout(design, arm)
+        previous, position = first, 0.0
+        for tap, place in points + [("end", length)]:
+            here = last if tap == "end" else node
+            piece = network.lumped_line(frequency, impedance[arm], place - position, targets.f_high,
+                                        targets.quality, targets.quality_frequency, targets.max_section_deg)
+            nodal.two_port(previous, here, network.two_port_admittance(piece))
+            if tap == "centre":
+                nodal.shunt(here, 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor)
+            if tap not in ("centre", "end"):
+                for group, group_tap in targets.groups.items():
+                    if tap.startswith(group_tap):
+                        scale = design[f"scale_{group}_{arm}"]
+                        nodal.shunt(here, unit.admittance(frequency, scale, group in state.groups))
+            if tap != "end":
+                nodal.shunt(here, 1j * omega * targets.wire_load * unit.mim_factor)
+                node += 1
+            previous, position = here, place
+    for corner_node in (2, 3):
+        nodal.shunt(corner_node, 1j * omega * targets.wire_load * unit.mim_factor)
+    return nodal.s_parameters()
+
+
+def sweep_frequency(targets):
+    start, stop, points = targets.sweep
+    return np.linspace(start * 1e9, stop * 1e9, int(points))
+
+
+def solve_state(targets, design, state, corner, frequency=None):
+    frequency = sweep_frequency(targets) if frequency is None else frequency
+    s = ring_s_parameters(targets, design, state, corner, frequency)
+    return measure.measure_state(frequency, s[:, 1, 0], s[:, 0, 0], state.target_hz, state.name)
+
+
+# OPTIMISATION
+
+def _vector(targets, design):
+    return np.array([design[key] / _scale(key) for key in design_keys(targets.groups)])
+
+
+def _design(targets, vector):
+    """Design values of an optimiser vector, held inside what can be drawn."""
+    design = {key: value * _scale(key) for key, value in zip(design_keys(targets.groups), vector)}
+    for key in design:
+        if key.startswith("cm_"):
+            design[key] = max(design[key], targets.goals["cm_min_ff"])
+        elif key.startswith("scale_"):
+            design[key] = max(design[key], targets.goals["scale_min"])
+    design["p_narrow"] = min(max(design["p_narrow"], 0.05), targets.goals["narrow_max_position"])
+    design["p_wide"] = min(max(design["p_wide"], design["p_narrow"] + 0.05), 0.98)
+    return design
+
+
+def _scale(key):
+    return {"zc2_ohm": 30.0, "theta_z1_deg": 20.0, "theta_z2_deg": 20.0, "cm_z1_ff": 30.0, "cm_z2_ff": 30.0}.get(key, 1.0)
+
+
+def residuals(targets, design, corners):
+    """Weighted misses of every goal; insertion loss enters as a soft term so it is driven down."""
+    goals = targets.goals
+    frequency = sweep_frequency(targets)
+    terms, results = [], {}
+    for corner in corners:
+        for state in targets.states:
+            try:
+                result = solve_state(targets, design, state, corner, frequency)
+            except (measure.MeasurementError, ValueError, np.linalg.LinAlgError):
+                return np.full(len(terms) + (3 * len(corners) + 1) * len(targets.states) + 2, 50.0)
+            results[corner, state.name] = result
+            terms.append(5 * max(0.0, result.centre_error_pct - goals["centre_window_pct"]))
+            terms.append(3 * max(0.0, goals["return_loss_db"] - result.passband.return_loss_db))
+            terms.append(goals["loss_weight"] * result.passband.insertion_loss_db)
+    # Each state is aimed at the middle of its corner window.
+    for state in targets.states:
+        terms.append(10 * np.mean([results[corner, state.name].centre_offset_pct for corner in corners]))
+    narrow, wide = (results["tt", name].passband for name in ("135narrow", "135wide"))
+    terms.append(100 * max(0.0, goals["narrow_min_fractional_bandwidth"] - narrow.bandwidth_hz / narrow.centre_hz))
+    terms.append(3 * max(0.0, goals["bandwidth_difference_ghz"] - (wide.bandwidth_hz - narrow.bandwidth_hz) / 1e9))
+    return np.array(terms)
+
+
+def optimise(targets, corners, evaluations):
+    start = _vector(targets, targets.start)
+    result = least_squares(lambda vector: residuals(targets, _design(targets, vector), corners), start,
+                           diff_step=1e-3, max_nfev=evaluations, x_scale=1.0)
+    design = _design(targets, result.x)
+    check_design(design, targets.groups)
+    return design
+
+
+# OUTPUTS
+
+def unit_size(targets, scale):
+    """Kit sizes of a unit at a scale of the reference unit; 2 um fingers as in the reference."""
+    unit = targets.unit
+    width = scale * unit["wn_um"]
+    fingers = max(1, round(scale * unit["ng"]))
+    return {"wn": width, "ng": fingers,
+            "ct_side": math.sqrt(scale * unit["ct_ff"] / MIM_AREA_FF_PER_UM2),
+            "cb_side": math.sqrt(scale * unit["cb_ff"] / MIM_AREA_FF_PER_UM2)}
+
+
+def segment_lengths(design, arm):
+    theta = design[f"theta_{arm}_deg"]
+    return {"inner": theta * design["p_narrow"], "middle": theta * (design["p_wide"] - design["p_narrow"]),
+            "outer": theta * (1 - design["p_wide"])}
+
+
+def netlist_text(targets, design, command):
+    lines = [f"* Generated by `{command}`; do not edit.", ""]
+    lines.append("* BAND CODES, code1 code0 of each state")
+    for state in targets.states:
+        lines.append(f".param code1_{state.name}={state.code[0]} code0_{state.name}={state.code[1]}")
+    lines += ["", "* CENTRE CAPACITORS"]
+    for arm in ARMS:
+        side = math.sqrt(design[f"cm_{arm}_ff"] / MIM_AREA_FF_PER_UM2)
+        lines.append(f".param cm_{arm}_side={side:.4f}u")
+    lines += ["", "* TUNING UNITS"]
+    for group in targets.groups:
+        for arm in ARMS:
+            size = unit_size(targets, design[f"scale_{group}_{arm}"])
+            lines.append(f".param {group}_{arm}_wn={size['wn']:.3f}u {group}_{arm}_ng={size['ng']} "
+                         f"{group}_{arm}_ct_side={size['ct_side']:.4f}u {group}_{arm}_cb_side={size['cb_side']:.4f}u")
+    lines += ["", "* LINE SEGMENTS"]
+    impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
+    for arm in ARMS:
+        for name, theta in segment_lengths(design, arm).items():
+            count, inductance, resistance, capacitance = network.section_values(
+                impedance[arm], theta, targets.f_high, targets.quality, targets.quality_frequency,
+                targets.max_section_deg)
+            lines.append(f"* {theta:.3f} degrees at {targets.f_high / 1e9:g} GHz, {impedance[arm]:.2f} ohm")
+            lines.append(f".subckt line_{arm}_{name} a b vss")
+            nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
+            for index in range(count):
+                lines.append(f"xs{index + 1} {nodes[index]} {nodes[index + 1]} vss tline_section "
+                             f"l={inductance:.5e} r={resistance:.5e} c={capacitance:.5e}")
+            lines.append(f".ends line_{arm}_{name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_touchstone(targets, design, folder, command):
+    import skrf
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = sweep_frequency(targets)
+    for state in targets.states:
+        s = ring_s_parameters(targets, design, state, "tt", frequency)
+        network_file = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
+        path = folder / f"ring_filter_{state.name}.s2p"
+        network_file.write_touchstone(str(path.with_suffix("")), write_z0=False)
+        text = path.read_text()
+        path.write_text(f"! Generated by `{command}` from the synthesis model at tt, code {state.code}\n" + text)
+
+
+def report_text(targets, design, corners):
+    rows = ["| state | code | corner | f0 (GHz) | error (%) | 3-dB bandwidth (GHz) | insertion loss (dB) | return loss (dB) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for state in targets.states:
+        for corner in corners:
+            result = solve_state(targets, design, state, corner)
+            band = result.passband
+            rows.append(f"| {state.name} | {state.code} | {corner} | {band.centre_hz / 1e9:.2f} | "
+                        f"{result.centre_offset_pct:+.2f} | {band.bandwidth_hz / 1e9:.2f} | "
+                        f"{band.insertion_loss_db:.2f} | {band.return_loss_db:.1f} |")
+    values = "\n".join(f"| {key} | {value:.4f} |" for key, value in design.items())
+    return "\n".join(rows) + "\n\n| design value | solved |\n|---|---|\n" + values + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ringfilter.synthesis")
+    parser.add_argument("targets")
+    parser.add_argument("--netlist", default="spice/ring_params.sp")
+    parser.add_argument("--touchstone", default="build/synthesis")
+    parser.add_argument("--report", default="build/synthesis/report.md")
+    arguments = parser.parse_args(argv)
+    command = "python3 -m ringfilter.synthesis " + arguments.targets
+    try:
+        targets = load_targets(arguments.targets)
+        corners = [corner for corner in ("tt", "ss_hot", "ff_hot") if corner in targets.corners]
+        design = optimise(targets, corners, targets.evaluations)
+    except SynthesisError as error:
+        print(f"synthesis: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.netlist).write_text(netlist_text(targets, design, command))
+    write_touchstone(targets, design, arguments.touchstone, command)
+    report = report_text(targets, design, corners)
+    Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.report).write_text(report)
+    print(report)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+* tuning_unit: switched MIM unit of the ring's tuning banks
+.subckt tuning_unit tap gate bias vss wn=160u ng=80 ct_side=5.48u cb_side=3.65u
++ rg_l=20u rt_l=20u rm_l=20u rb_l=20u
+
+* MIM pair around the stack
+* Cb is kept below Ct because its reactance is in series with Ron in the on state,
+* so a small Cb buys r at little cost in Q_on.
+xct tap top cap_cmim w={ct_side} l={ct_side}
+xcb bottom vss cap_cmim w={cb_side} l={cb_side}
+
+* two-high stack, 2 um fingers at minimum length for the lowest Ron Coff
+xm1 top gate1 middle vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xm2 middle gate2 bottom vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+
+* gate resistors keep the RF on the channel side of each gate
+xrg1 gate1 gate vss rppd w=0.5u l={rg_l} b=0
+xrg2 gate2 gate vss rppd w=0.5u l={rg_l} b=0
+
+* stack-node bias
+xbias bias top middle bottom vss bias_network rt_l={rt_l} rm_l={rm_l} rb_l={rb_l}
+
+* wire loads
+xwt top vss cparasitic c=2f
+xwm middle vss cparasitic c=2f
+xwb bottom vss cparasitic c=2f
+xwg1 gate1 vss cparasitic c=2f
+xwg2 gate2 vss cparasitic c=2f
+.ends tuning_unit
