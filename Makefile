@@ -2,6 +2,8 @@ ifneq ($(wildcard build/venv/bin/python3),)
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 endif
 PYTHON := python3
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
 .PHONY: all test
 

@@ -1,12 +1,16 @@
-* tuning unit admittance at 135 and 155 GHz, on and off
+* tuning unit admittance at 135 and 155 GHz, on and off, at two scales
 .include spice/tuning_unit.sp
 
 .param vdd=1.2 gate_on=1
 vsupply supply 0 {vdd}
 vgate gate 0 {gate_on*vdd}
 vbias bias 0 {(1-gate_on)*vdd}
+
+* reference unit and a quarter-scale unit, whose difference separates the fixed parts
 vtap tap 0 dc 0 ac 1
-xunit tap gate bias 0 tuning_unit
+xunit tap gate bias 0 tuning_unit wn=80u ng=40 ct_side=5.4772u cb_side=3.1623u
+vsmall small 0 dc 0 ac 1
+xsmall small gate bias 0 tuning_unit wn=20u ng=10 ct_side=2.7386u cb_side=1.5811u
 
 .control
 set num_threads=1
@@ -18,14 +22,25 @@ ac lin 3 135e9 155e9
 let admittance = -i(vtap)
 let c_ff = imag(admittance)/(2*pi*frequency)*1e15
 let q = imag(admittance)/real(admittance)
-let con135_value = c_ff[0]
-set con135 = "$&con135_value"
-let con155_value = c_ff[2]
-set con155 = "$&con155_value"
-let qon135_value = q[0]
-set qon135 = "$&qon135_value"
-let qon155_value = q[2]
-set qon155 = "$&qon155_value"
+let con_135_ff = c_ff[0]
+set con_135_ff = "$&con_135_ff"
+let qon_135 = q[0]
+set qon_135 = "$&qon_135"
+let con_155_ff = c_ff[2]
+set con_155_ff = "$&con_155_ff"
+let qon_155 = q[2]
+set qon_155 = "$&qon_155"
+let admittance = -i(vsmall)
+let c_ff = imag(admittance)/(2*pi*frequency)*1e15
+let q = imag(admittance)/real(admittance)
+let con_135_small_ff = c_ff[0]
+set con_135_small_ff = "$&con_135_small_ff"
+let qon_135_small = q[0]
+set qon_135_small = "$&qon_135_small"
+let con_155_small_ff = c_ff[2]
+set con_155_small_ff = "$&con_155_small_ff"
+let qon_155_small = q[2]
+set qon_155_small = "$&qon_155_small"
 
 * OFF STATE
 alterparam gate_on=0
@@ -34,28 +49,47 @@ ac lin 3 135e9 155e9
 let admittance = -i(vtap)
 let c_ff = imag(admittance)/(2*pi*frequency)*1e15
 let q = imag(admittance)/real(admittance)
-let coff135_value = c_ff[0]
-set coff135 = "$&coff135_value"
-let coff155_value = c_ff[2]
-set coff155 = "$&coff155_value"
-let qoff135_value = q[0]
-set qoff135 = "$&qoff135_value"
-let qoff155_value = q[2]
-set qoff155 = "$&qoff155_value"
+let coff_135_ff = c_ff[0]
+set coff_135_ff = "$&coff_135_ff"
+let qoff_135 = q[0]
+set qoff_135 = "$&qoff_135"
+let coff_155_ff = c_ff[2]
+set coff_155_ff = "$&coff_155_ff"
+let qoff_155 = q[2]
+set qoff_155 = "$&qoff_155"
+let admittance = -i(vsmall)
+let c_ff = imag(admittance)/(2*pi*frequency)*1e15
+let q = imag(admittance)/real(admittance)
+let coff_135_small_ff = c_ff[0]
+set coff_135_small_ff = "$&coff_135_small_ff"
+let qoff_135_small = q[0]
+set qoff_135_small = "$&qoff_135_small"
+let coff_155_small_ff = c_ff[2]
+set coff_155_small_ff = "$&coff_155_small_ff"
+let qoff_155_small = q[2]
+set qoff_155_small = "$&qoff_155_small"
 
-* MERIT
-let ratio_135 = $con135/$coff135
-let ratio_155 = $con155/$coff155
-let merit_135 = (ratio_135 - 1)*$qon135/ratio_135
-let merit_155 = (ratio_155 - 1)*$qon155/ratio_155
-echo "con_135_ff = $con135"
-echo "con_155_ff = $con155"
-echo "qon_135 = $qon135"
-echo "qon_155 = $qon155"
-echo "coff_135_ff = $coff135"
-echo "coff_155_ff = $coff155"
-echo "qoff_135 = $qoff135"
-echo "qoff_155 = $qoff155"
+* FIGURES
+echo "con_135_ff = $con_135_ff"
+echo "qon_135 = $qon_135"
+echo "con_135_small_ff = $con_135_small_ff"
+echo "qon_135_small = $qon_135_small"
+echo "con_155_ff = $con_155_ff"
+echo "qon_155 = $qon_155"
+echo "con_155_small_ff = $con_155_small_ff"
+echo "qon_155_small = $qon_155_small"
+echo "coff_135_ff = $coff_135_ff"
+echo "qoff_135 = $qoff_135"
+echo "coff_135_small_ff = $coff_135_small_ff"
+echo "qoff_135_small = $qoff_135_small"
+echo "coff_155_ff = $coff_155_ff"
+echo "qoff_155 = $qoff_155"
+echo "coff_155_small_ff = $coff_155_small_ff"
+echo "qoff_155_small = $qoff_155_small"
+let ratio_135 = $con_135_ff/$coff_135_ff
+let ratio_155 = $con_155_ff/$coff_155_ff
+let merit_135 = (ratio_135 - 1)*$qon_135/ratio_135
+let merit_155 = (ratio_155 - 1)*$qon_155/ratio_155
 print ratio_135 ratio_155 merit_135 merit_155
 .endc
 .end

@@ -111,6 +111,8 @@ def tuning_capacitance(impedance, f_low, f_high, position, theta_high_deg=90.0, 
         def a_term(value):
             return loaded_line(frequency, impedance, theta_high_deg, f_high, position, value)[0, 0].real
         scale = 1 / (2 * np.pi * frequency * impedance)
+        if abs(a_term(capacitance)) < 1e-12:
+            continue
         low, high = capacitance, capacitance + 0.05 * scale
         while a_term(low) * a_term(high) > 0:
             high += 0.05 * scale

@@ -14,8 +14,9 @@ from . import measure, network
 
 ARMS = ("z1", "z2")
 TAPS = ("narrow", "wide")
-CORNER_KEYS = ("con_135_ff", "qon_135", "coff_155_ff", "qoff_155", "mim_factor")
-UNIT_KEYS = ("wn_um", "ng", "ct_ff", "cb_ff")
+CORNER_KEYS = ("con_135_ff", "qon_135", "con_135_small_ff", "qon_135_small", "coff_155_ff", "qoff_155",
+               "coff_155_small_ff", "qoff_155_small", "mim_factor")
+UNIT_KEYS = ("wn_um", "ng", "ct_ff", "cb_ff", "small_scale")
 MIM_AREA_FF_PER_UM2 = 1.5
 
 
@@ -52,18 +53,27 @@ class State:
 
 @dataclass(frozen=True)
 class UnitCorner:
-    con: float
-    qon: float
-    coff: float
-    qoff: float
+    """Unit bench figures at the reference scale and at a small one, on at 135 GHz and off at 155 GHz."""
+    on: tuple
+    on_small: tuple
+    off: tuple
+    off_small: tuple
+    small_scale: float
     mim_factor: float
 
     def admittance(self, frequency, scale, on):
-        """Series R-C fit of the unit bench, on at 135 GHz and off at 155 GHz."""
-        capacitance, quality, fitted_at = (self.con, self.qon, 135e9) if on else (self.coff, self.qoff, 155e9)
-        resistance = 1 / (2 * np.pi * fitted_at * capacitance * quality)
+        """Capacitance and conductance are affine in scale, so the unit's fixed parts (gate and bias
+        resistors, wire loads) are kept at any size; the result is a series R-C at the fitted frequency."""
+        (c_ref, q_ref), (c_small, q_small), fitted_at = (
+            (self.on, self.on_small, 135e9) if on else (self.off, self.off_small, 155e9))
+        omega_fit = 2 * np.pi * fitted_at
+        weight = (scale - self.small_scale) / (1 - self.small_scale)
+        capacitance = c_small + weight * (c_ref - c_small)
+        conductance = omega_fit * (c_small / q_small + weight * (c_ref / q_ref - c_small / q_small))
+        impedance = 1 / (conductance + 1j * omega_fit * capacitance)
+        resistance, series_capacitance = impedance.real, -1 / (omega_fit * impedance.imag)
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-        return scale / (resistance + 1 / (1j * omega * capacitance))
+        return 1 / (resistance + 1 / (1j * omega * series_capacitance))
 
 
 @dataclass
@@ -107,7 +117,7 @@ def load_targets(path):
     goals_table = _need(raw, "goals", str(path), dict)
     goals = {key: float(_need(goals_table, key, "goals"))
              for key in ("narrow_min_fractional_bandwidth", "bandwidth_difference_ghz", "return_loss_db",
-                         "centre_window_pct", "cm_min_ff", "scale_min", "loss_weight", "narrow_max_position")}
+                         "centre_window_pct", "cm_min_ff", "scale_min", "loss_weight", "narrow_max_position", "bandwidth_weight")}
 
     groups_table = _need(raw, "groups", str(path), dict)
     groups = {}
@@ -136,11 +146,24 @@ def load_targets(path):
 
     unit_table = _need(raw, "unit", str(path), dict)
     unit = {key: float(_need(unit_table, key, "unit")) for key in UNIT_KEYS}
+    for key, value in unit.items():
+        if value <= 0:
+            raise SynthesisError(f"unit: {key} = {value} must be positive" +
+                                 (" (negative capacitance)" if key.endswith("_ff") else ""))
+    if not 0 < unit["small_scale"] < 1:
+        raise SynthesisError(f"unit: small_scale = {unit['small_scale']} must lie between 0 and 1")
     corners = {}
     for name, entry in _need(unit_table, "corner", "unit", dict).items():
         values = {key: float(_need(entry, key, f"unit.corner.{name}")) for key in CORNER_KEYS}
-        corners[name] = UnitCorner(values["con_135_ff"] * 1e-15, values["qon_135"],
-                                   values["coff_155_ff"] * 1e-15, values["qoff_155"], values["mim_factor"])
+        for key, value in values.items():
+            if value <= 0:
+                kind = "negative capacitance" if key.endswith("_ff") else "a quality factor or scale that is not positive"
+                raise SynthesisError(f"unit.corner.{name}: {kind}, {key} = {value}")
+        corners[name] = UnitCorner((values["con_135_ff"] * 1e-15, values["qon_135"]),
+                                   (values["con_135_small_ff"] * 1e-15, values["qon_135_small"]),
+                                   (values["coff_155_ff"] * 1e-15, values["qoff_155"]),
+                                   (values["coff_155_small_ff"] * 1e-15, values["qoff_155_small"]),
+                                   unit["small_scale"], values["mim_factor"])
     if "tt" not in corners:
         raise SynthesisError("unit.corner: missing key 'tt'")
 
@@ -285,7 +308,7 @@ def residuals(targets, design, corners):
         terms.append(10 * np.mean([results[corner, state.name].centre_offset_pct for corner in corners]))
     narrow, wide = (results["tt", name].passband for name in ("135narrow", "135wide"))
     terms.append(100 * max(0.0, goals["narrow_min_fractional_bandwidth"] - narrow.bandwidth_hz / narrow.centre_hz))
-    terms.append(3 * max(0.0, goals["bandwidth_difference_ghz"] - (wide.bandwidth_hz - narrow.bandwidth_hz) / 1e9))
+    terms.append(goals["bandwidth_weight"] * max(0.0, goals["bandwidth_difference_ghz"] - (wide.bandwidth_hz - narrow.bandwidth_hz) / 1e9))
     return np.array(terms)
 
 

@@ -1,0 +1,149 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ringfilter import network, synthesis
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGETS = ROOT / "design" / "targets.toml"
+
+
+# EQUIVALENT IMPEDANCE AND C_N
+
+@pytest.mark.parametrize("position, expected", [(0.0, 40.77), (1.0, 48.98)])
+def test_equivalent_impedance_at_135_ghz(position, expected):
+    capacitance = network.tuning_capacitance(50.0, 135e9, 155e9, position)
+    matrix = network.loaded_line(135e9, 50.0, 90.0, 155e9, position, capacitance)
+    assert abs(matrix[0, 0]) < 1e-9
+    assert network.equivalent_impedance(matrix).real == pytest.approx(expected, abs=0.05)
+
+
+def test_equivalent_impedance_rises_with_position():
+    values = []
+    for position in np.linspace(0, 1, 6):
+        capacitance = network.tuning_capacitance(50.0, 135e9, 155e9, position)
+        values.append(network.equivalent_impedance(network.loaded_line(135e9, 50.0, 90.0, 155e9, position, capacitance)).real)
+    assert all(later > earlier for earlier, later in zip(values, values[1:]))
+
+
+@pytest.mark.parametrize("position", [0.0, 0.3, 1.0])
+def test_capacitance_is_zero_without_shift(position):
+    assert network.tuning_capacitance(50.0, 155e9, 155e9, position, steps=4) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_closed_forms_agree_with_chain_matrix():
+    theta = math.pi / 2 * 135 / 155
+    for position in (0.25, 0.5, 0.75):
+        capacitance = network.tuning_capacitance(50.0, 135e9, 155e9, position)
+        normalized = 2 * math.pi * 135e9 * 50.0 * capacitance
+        assert network.normalized_capacitance_closed_form(theta, position) == pytest.approx(normalized, rel=1e-6)
+        chain = network.equivalent_impedance(network.loaded_line(135e9, 50.0, 90.0, 155e9, position, capacitance)).real
+        assert network.equivalent_impedance_closed_form(50.0, theta, position, normalized) == pytest.approx(chain, rel=1e-6)
+
+
+def test_published_cell_matches_at_155_ghz_with_zeros_at_123_and_179():
+    frequency = np.array([123.1e9, 155.15e9, 179.3e9])
+    nodal = network.Nodal(frequency, 8)
+    arms = ((0, 1, 29.6, 29.9, 4), (1, 2, 50.0, 22.7, 5), (2, 3, 29.6, 29.9, 6), (3, 0, 50.0, 22.7, 7))
+    for first, last, impedance, theta, centre in arms:
+        piece = network.two_port_admittance(network.line(frequency, impedance, theta, 155e9))
+        nodal.two_port(first, centre, piece)
+        nodal.two_port(centre, last, piece)
+        nodal.shunt(centre, 2j * np.pi * frequency * 40.4e-15)
+    s = nodal.s_parameters()
+    transmission = 20 * np.log10(abs(s[:, 1, 0]))
+    assert 20 * np.log10(abs(s[1, 0, 0])) < -60
+    assert transmission[0] < -60 and transmission[2] < -60
+
+
+def test_lumped_line_matches_quarter_wave():
+    matrix = network.lumped_line(np.array([155e9]), 50.0, 90.0, 155e9, quality=1e9, max_section_deg=1.0)
+    assert abs(matrix[0, 0, 0]) < 2e-3
+    assert abs(matrix[0, 0, 1]) == pytest.approx(50.0, rel=1e-3)
+
+
+# TARGETS FILE ERRORS
+
+def _copy(tmp_path, edit):
+    path = tmp_path / "targets.toml"
+    path.write_text(edit(TARGETS.read_text()))
+    return path
+
+
+def test_targets_load():
+    targets = synthesis.load_targets(TARGETS)
+    assert [state.code for state in targets.states] == ["00", "01", "10", "11"]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(synthesis.SynthesisError, match="cannot read"):
+        synthesis.load_targets(tmp_path / "absent.toml")
+
+
+def test_missing_key_fails(tmp_path):
+    path = _copy(tmp_path, lambda text: text.replace("quality = 20.0\n", ""))
+    with pytest.raises(synthesis.SynthesisError, match="missing key 'quality'"):
+        synthesis.load_targets(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = _copy(tmp_path, lambda text: text.replace("[line]", "[line"))
+    with pytest.raises(synthesis.SynthesisError, match="garbled TOML"):
+        synthesis.load_targets(path)
+
+
+def test_wrong_type_fails(tmp_path):
+    path = _copy(tmp_path, lambda text: text.replace("quality = 20.0", 'quality = "twenty"'))
+    with pytest.raises(synthesis.SynthesisError, match="'quality' must be a number"):
+        synthesis.load_targets(path)
+
+
+def test_negative_unit_capacitance_fails(tmp_path):
+    path = _copy(tmp_path, lambda text: text.replace("coff_155_ff = 17.948", "coff_155_ff = -17.948"))
+    with pytest.raises(synthesis.SynthesisError, match="negative capacitance, coff_155_ff"):
+        synthesis.load_targets(path)
+
+
+def test_negative_design_capacitance_fails():
+    targets = synthesis.load_targets(TARGETS)
+    design = dict(targets.start, cm_z2_ff=-1.0)
+    with pytest.raises(synthesis.SynthesisError, match="negative capacitance: Cm of the z2 arms"):
+        synthesis.check_design(design, targets.groups)
+
+
+def test_duplicate_code_fails(tmp_path):
+    path = _copy(tmp_path, lambda text: text.replace('code = "01"', 'code = "00"'))
+    with pytest.raises(synthesis.SynthesisError, match="code must be a new two-bit string"):
+        synthesis.load_targets(path)
+
+
+def test_command_reports_error_and_writes_nothing(tmp_path, capsys):
+    path = _copy(tmp_path, lambda text: text.replace("[published_cell]", "[cell]"))
+    netlist = tmp_path / "params.sp"
+    assert synthesis.main([str(path), "--netlist", str(netlist), "--touchstone", str(tmp_path),
+                           "--report", str(tmp_path / "report.md")]) == 1
+    assert "missing key 'published_cell'" in capsys.readouterr().err
+    assert not netlist.exists()
+
+
+# RING MODEL
+
+def test_unit_admittance_is_affine_in_scale():
+    targets = synthesis.load_targets(TARGETS)
+    unit = targets.corners["tt"]
+    for on, (reference, small), frequency in ((True, (unit.on, unit.on_small), 135e9), (False, (unit.off, unit.off_small), 155e9)):
+        for scale, (capacitance, quality) in ((1.0, reference), (unit.small_scale, small)):
+            admittance = unit.admittance(np.array([frequency]), scale, on)[0]
+            assert admittance.imag / (2 * np.pi * frequency) == pytest.approx(capacitance, rel=1e-9)
+            assert admittance.imag / admittance.real == pytest.approx(quality, rel=1e-9)
+
+
+def test_solved_start_meets_centres_at_tt():
+    targets = synthesis.load_targets(TARGETS)
+    design = synthesis._design(targets, synthesis._vector(targets, targets.start))
+    for state in targets.states:
+        result = synthesis.solve_state(targets, design, state, "tt")
+        assert result.centre_error_pct < 2.0, state.name
