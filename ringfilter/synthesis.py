@@ -49,6 +49,7 @@ class State:
     code: str
     target_hz: float
     groups: tuple
+    aim_pct: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -140,7 +141,8 @@ def load_targets(path):
             if group not in groups:
                 raise SynthesisError(f"state {name}: group {group!r} is not defined under [groups]")
         target = float(_need(entry, "target_ghz", f"state {name}")) * 1e9
-        states.append(State(name, code, target, used))
+        aim = float(_need(entry, "aim_pct", f"state {name}")) if "aim_pct" in entry else 0.0
+        states.append(State(name, code, target, used, aim))
     if codes != {"00", "01", "10", "11"}:
         raise SynthesisError(f"{path}: the states must cover the codes 00, 01, 10 and 11 once each")
 
@@ -305,7 +307,8 @@ def residuals(targets, design, corners):
             terms.append(goals["loss_weight"] * result.passband.insertion_loss_db)
     # Each state is aimed at the middle of its corner window.
     for state in targets.states:
-        terms.append(10 * np.mean([results[corner, state.name].centre_offset_pct for corner in corners]))
+        offsets = [results[corner, state.name].centre_offset_pct for corner in corners]
+        terms.append(10 * (0.5 * (max(offsets) + min(offsets)) - state.aim_pct))
     narrow, wide = (results["tt", name].passband for name in ("135narrow", "135wide"))
     terms.append(100 * max(0.0, goals["narrow_min_fractional_bandwidth"] - narrow.bandwidth_hz / narrow.centre_hz))
     terms.append(goals["bandwidth_weight"] * max(0.0, goals["bandwidth_difference_ghz"] - (wide.bandwidth_hz - narrow.bandwidth_hz) / 1e9))
@@ -410,7 +413,7 @@ def main(argv=None):
     command = "python3 -m ringfilter.synthesis " + arguments.targets
     try:
         targets = load_targets(arguments.targets)
-        corners = [corner for corner in ("tt", "ss_hot", "ff_hot") if corner in targets.corners]
+        corners = list(targets.corners)
         design = optimise(targets, corners, targets.evaluations)
     except SynthesisError as error:
         print(f"synthesis: {error}", file=sys.stderr)

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed against the requirement before design work, and a second set of
+cases was read against the plan later. Each case is kept below with its fix and the run
+that covers it. Results name the run that made them; all figures are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, result
+   * - 1
+     - The lossy ring's 3-dB midpoint sits below the synthesised peak, and the MIM corner
+       moves the 135 GHz states a further 3.9 %, so every state reads low at the slow corners.
+     - high
+     - Each state is synthesised to the midpoint of its lossy 3-dB band and aimed at the
+       middle of its corner window (tt, ss_hot, ff_hot in the synthesis model).
+     - sparam, whole run: worst error 3.89 % (155, ss_hot) and 4.24 % (135 narrow,
+       ff_hot). The two 135 GHz states miss by 0.24 % and 0.16 % at ff_hot and are listed.
+   * - 2
+     - With every group off, the rest state needs a negative Cm.
+     - high
+     - The off load is absorbed by Cm down to its drawable minimum and then by shorter lines,
+       and every unit sits at its tap in every state. A negative capacitance stops the
+       synthesis.
+     - test_synthesis (negative capacitance cases) pass; sparam of the rest state at tt:
+       153.5 GHz, 4.09 dB.
+   * - 3
+     - Switch loss breaks 9 dB in the 135 GHz states.
+     - high
+     - Unit merit as the first gate, r of about 1.7, and a ring redesigned for a wider band.
+     - unit bench: M = 2.80 at tt, 2.01 at ss_hot (r = 1.64). sparam: 135 narrow
+       8.24 dB at tt, 8.80 dB at ss_hot.
+   * - 4
+     - At ff_hot an off unit already holds 1.32 V, so any overshoot fails.
+     - high
+     - Break-before-make and stack-node resistors scaled to node capacitance.
+     - switching bench (see the device_voltage row).
+   * - 5
+     - Wide-tap feeds of 55 um are invisible to extraction.
+     - medium
+     - Each unit sits at its own tap; tap runs enter the ring as line sections.
+     - not yet run (the drawn core is not built).
+   * - 6
+     - The planted tie fault cannot fail.
+     - medium
+     - A layout slip that this layout exposes is planted instead.
+     - not yet run (the drawn core is not built).
+   * - 7
+     - Equation (5) as transcribed drops a factor of 2, and the C_N search can land on the
+       wrong root.
+     - medium
+     - Zeq from the chain matrix, equation (5) with the factor restored as a check, the root
+       followed from f_low = f_high.
+     - test_synthesis: Zeq 40.77 and 48.98 ohm, C_N = 0 at f_low = f_high, closed forms
+       equal to the chain matrix; all pass.
+   * - 8
+     - The logic gives group enables while the macro takes code pins, and three copies of the
+       truth table can drift.
+     - medium
+     - The truth table is kept once in the state file of the synthesis, which also writes the
+       code parameters that the benches use.
+     - sparam prints every group gate in every state (all as the table at tt). The logic
+       bench is not yet run.
+   * - 9
+     - Lines alone cost 3.1 dB, and the bandwidth difference has little margin.
+     - high
+     - A wider band and a bandwidth-difference weight in the synthesis.
+     - sparam: bandwidth difference 3.34 to 3.67 GHz over the corners.
+   * - 10
+     - At -3 dBm the RF swing adds to the static 1.32 V, so the specification's bias and its
+       1.32 V limit cannot both hold.
+     - high
+     - None that keeps both requirements. The compression bench prints the largest terminal
+       voltage at -3 dBm as its own figure, and no row is eased.
+     - compression at tt: 1.377 V across a Ct of group W in the rest state.
+   * - 11
+     - Gate tunnelling of the on switches could exceed 2 uA.
+     - medium
+     - On-gate width is kept under 3000 um.
+     - idle bench (see the supply_current row).
+   * - 12
+     - Removing break-before-make moves no model figure.
+     - medium
+     - The bias-from-gate fault carries the model requirement.
+     - not yet run (faults and model are not built).
+   * - 13
+     - P1dB over many levels and corners overruns the CI budget.
+     - medium
+     - P1dB bisected in six levels from short transients.
+     - compression: 95 s at one corner, whole run 102 s of spec time.
+   * - A1
+     - The off units alone exceed the ring's capacitance when the two 135 GHz states use
+       separate groups.
+     - high
+     - Group A is shared by 145, 135 narrow and 135 wide, and r was raised to 1.71.
+     - synthesis and sparam: all four states centred within 1 % at tt.
+   * - A2
+     - A 20 % bandwidth does not bring the 135 GHz states under 9 dB at ss_hot.
+     - high
+     - The loss was budgeted with every unit present in the synthesis, at ss_hot.
+     - sparam: 8.80 dB at ss_hot with 17 % fractional bandwidth (135 narrow), so the case
+       held for the plan's figures but not for this ring.
+   * - A3
+     - The 1.32 V limit leaves no room for overshoot or ordinary CMOS edges.
+     - high
+     - Filtered code inputs and slowed internal edges.
+     - switching bench (see the device_voltage row).
