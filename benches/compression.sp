@@ -59,7 +59,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_155.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_w1) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.a2_w2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.xbank2.xw1.top) v(xdut.xbank2.xw1.middle) v(xdut.xbank2.xw1.bottom) v(xdut.xbank2.xw1.gate1) v(xdut.xbank2.xw1.gate2) v(xdut.xbank2.xw2.top) v(xdut.xbank2.xw2.middle) v(xdut.xbank2.xw2.bottom) v(xdut.xbank2.xw2.gate1) v(xdut.xbank2.xw2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_w1) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.a4_w2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.xbank4.xw1.top) v(xdut.xbank4.xw1.middle) v(xdut.xbank4.xw1.bottom) v(xdut.xbank4.xw1.gate1) v(xdut.xbank4.xw1.gate2) v(xdut.xbank4.xw2.top) v(xdut.xbank4.xw2.middle) v(xdut.xbank4.xw2.bottom) v(xdut.xbank4.xw2.gate1) v(xdut.xbank4.xw2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    wrdata stress_155.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -110,7 +110,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_145.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_w1) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.a2_w2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.xbank2.xw1.top) v(xdut.xbank2.xw1.middle) v(xdut.xbank2.xw1.bottom) v(xdut.xbank2.xw1.gate1) v(xdut.xbank2.xw1.gate2) v(xdut.xbank2.xw2.top) v(xdut.xbank2.xw2.middle) v(xdut.xbank2.xw2.bottom) v(xdut.xbank2.xw2.gate1) v(xdut.xbank2.xw2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_w1) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.a4_w2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.xbank4.xw1.top) v(xdut.xbank4.xw1.middle) v(xdut.xbank4.xw1.bottom) v(xdut.xbank4.xw1.gate1) v(xdut.xbank4.xw1.gate2) v(xdut.xbank4.xw2.top) v(xdut.xbank4.xw2.middle) v(xdut.xbank4.xw2.bottom) v(xdut.xbank4.xw2.gate1) v(xdut.xbank4.xw2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    wrdata stress_145.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -161,7 +161,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_135narrow.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_w1) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.a2_w2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.xbank2.xw1.top) v(xdut.xbank2.xw1.middle) v(xdut.xbank2.xw1.bottom) v(xdut.xbank2.xw1.gate1) v(xdut.xbank2.xw1.gate2) v(xdut.xbank2.xw2.top) v(xdut.xbank2.xw2.middle) v(xdut.xbank2.xw2.bottom) v(xdut.xbank2.xw2.gate1) v(xdut.xbank2.xw2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_w1) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.a4_w2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.xbank4.xw1.top) v(xdut.xbank4.xw1.middle) v(xdut.xbank4.xw1.bottom) v(xdut.xbank4.xw1.gate1) v(xdut.xbank4.xw1.gate2) v(xdut.xbank4.xw2.top) v(xdut.xbank4.xw2.middle) v(xdut.xbank4.xw2.bottom) v(xdut.xbank4.xw2.gate1) v(xdut.xbank4.xw2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    wrdata stress_135narrow.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -212,7 +212,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_135wide.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_w1) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.a2_w2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.xbank2.xw1.top) v(xdut.xbank2.xw1.middle) v(xdut.xbank2.xw1.bottom) v(xdut.xbank2.xw1.gate1) v(xdut.xbank2.xw1.gate2) v(xdut.xbank2.xw2.top) v(xdut.xbank2.xw2.middle) v(xdut.xbank2.xw2.bottom) v(xdut.xbank2.xw2.gate1) v(xdut.xbank2.xw2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_w1) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.a4_w2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.xbank4.xw1.top) v(xdut.xbank4.xw1.middle) v(xdut.xbank4.xw1.bottom) v(xdut.xbank4.xw1.gate1) v(xdut.xbank4.xw1.gate2) v(xdut.xbank4.xw2.top) v(xdut.xbank4.xw2.middle) v(xdut.xbank4.xw2.bottom) v(xdut.xbank4.xw2.gate1) v(xdut.xbank4.xw2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    wrdata stress_135wide.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
   end
   linearize v(rf_out)
   let window = time ge $start

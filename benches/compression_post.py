@@ -10,6 +10,7 @@ import numpy as np
 
 STATES = ("155", "145", "135narrow", "135wide")
 ARMS = range(1, 5)
+WIDE_ARMS = (1, 3)  # group W sits on the z2 arms only
 UNITS = {"a1": ("n1", "a"), "a2": ("n2", "a"), "b1": ("n1", "b"), "b2": ("n2", "b"), "w1": ("w1", "w"), "w2": ("w2", "w")}
 
 
@@ -20,6 +21,8 @@ class StressError(ValueError):
 def devices():
     """Terminal nets of every device of the tuning units, ground as None."""
     for arm, (unit, (tap, group)) in itertools.product(ARMS, UNITS.items()):
+        if group == "w" and arm not in WIDE_ARMS:
+            continue
         inside = f"v(xdut.xbank{arm}.x{unit}.%s)"
         top, middle, bottom, gate1, gate2 = (inside % name for name in ("top", "middle", "bottom", "gate1", "gate2"))
         gate, bias = f"v(xdut.gate_{group})", f"v(xdut.bias_{group})"

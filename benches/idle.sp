@@ -1,8 +1,9 @@
 idle supply current of ring_filter in each static state
+.include spice/ring_filter.sp
 
 .param dwell=4u average=1u edge=100p
 .param tstop={4*dwell}
-.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15 trtol=1
 
 * SUPPLY AND PORTS
 vvdd vdd 0 {vdd}

@@ -1,8 +1,9 @@
 switching bench of ring_filter, all twelve code changes
+.include spice/ring_filter.sp
 
 .param first=0.2u interval=1.5u edge=100p
 .param tstop={first+12*interval}
-.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15 trtol=1
 
 * SUPPLY AND PORTS
 vvdd vdd 0 {vdd}

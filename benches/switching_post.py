@@ -13,6 +13,8 @@ CHANGES = 12                 # every ordered pair of distinct codes
 SETTLED_TAIL = 0.25          # share of an interval that must be quiet at its end
 TAIL_DRIFT = 0.01            # V, largest drift allowed in that tail
 RAW_NAME = "switching.raw"
+LIMITED = ("mos", "mim", "resistor", "wire", "diode", "bipolar")   # kit devices; ideal elements are only reported
+LEVEL = 0.1                  # V, a clean unit is this close to its rails
 DUT_CELL = "ring_filter"
 UNIT_CELL = "tuning_unit"
 CODE_SOURCES = ("code0_src", "code1_src")
@@ -257,6 +259,29 @@ def settling(raw, unit_mos, changes):
     return results
 
 
+def unit_states(raw, unit_mos, changes):
+    """Units on after each change, keyed by the final code, and the units caught between states."""
+    time = raw["time"]
+    supply = float(voltage(raw, "vdd")[0])
+    ends = [change[0] for change in changes[1:]] + [time[-1]]
+    units = {}
+    for where, (drain, gate, source, _) in unit_mos:
+        units.setdefault(where.rsplit(".", 1)[0], []).append((drain, gate, source))
+    on, unclean = {}, 0
+    for (_, _, after), end in zip(changes, ends):
+        index = int(np.searchsorted(time, end)) - 1
+        count = 0
+        for devices in units.values():
+            gates = [voltage(raw, node)[index] for _, node, _ in devices]
+            channel = [voltage(raw, node)[index] for drain, _, source in devices for node in (drain, source)]
+            if min(gates) > supply - LEVEL and max(channel) < LEVEL:
+                count += 1
+            elif not (max(gates) < LEVEL and min(channel) > supply - LEVEL):
+                unclean += 1
+        on[after] = count
+    return on, unclean, len(units)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     deck = folder / (sys.argv[1] if len(sys.argv) > 1 else "run.sp")
@@ -279,13 +304,20 @@ def main():
     if node:
         print(f"slowest change {before:02b} to {after:02b}, last at {node}", file=sys.stderr)
 
+    on, unclean, total = unit_states(raw, unit_mos, changes)
+    for code in sorted(on):
+        print(f"units_on_{code:02b} = {on[code]}")
+    print(f"units_unclean = {unclean}")
+
     worst = device_voltages(raw, devices)
     for kind, (volts, where) in sorted(worst.items()):
-        print(f"device_voltage_{kind}_v = {volts:.6f}")
-    kind, (volts, where) = max(worst.items(), key=lambda item: item[1][0])
-    print(f"device_voltage_max_v = {volts:.6f}")
-    print(f"largest device voltage on {where}", file=sys.stderr)
-    print(f"devices = {len(devices)}")
+        print(f"device_voltage_{kind}_v = {volts:.5f}")
+    limited = {kind: value for kind, value in worst.items() if kind in LIMITED}
+    if not limited:
+        raise Failure("no kit device found below the DUT")
+    kind, (volts, where) = max(limited.items(), key=lambda item: item[1][0])
+    print(f"device_voltage_max_v = {volts:.5f}")
+    print(f"largest device voltage {volts:.7f} V on {where}, {len(devices)} devices, {total} units", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -53,6 +53,12 @@ class State:
 
 
 @dataclass(frozen=True)
+class Group:
+    tap: str
+    arms: tuple
+
+
+@dataclass(frozen=True)
 class UnitCorner:
     """Unit bench figures at the reference scale and at a small one, on at 135 GHz and off at 155 GHz."""
     on: tuple
@@ -126,7 +132,10 @@ def load_targets(path):
         tap = _need(entry, "tap", f"groups.{name}", str)
         if tap not in TAPS:
             raise SynthesisError(f"groups.{name}: tap must be one of {', '.join(TAPS)}, not {tap!r}")
-        groups[name] = tap
+        arms = tuple(_need(entry, "arms", f"groups.{name}", list)) if "arms" in entry else ARMS
+        if not arms or set(arms) - set(ARMS):
+            raise SynthesisError(f"groups.{name}: arms must be a list drawn from {', '.join(ARMS)}, not {list(arms)!r}")
+        groups[name] = Group(tap, arms)
 
     states, codes = [], set()
     for index, entry in enumerate(_need(raw, "state", str(path), list)):
@@ -190,7 +199,7 @@ def load_targets(path):
 
 def design_keys(groups):
     keys = ["zc2_ohm", "theta_z1_deg", "theta_z2_deg", "cm_z1_ff", "cm_z2_ff", "p_narrow", "p_wide"]
-    return keys + [f"scale_{group}_{arm}" for group in groups for arm in ARMS]
+    return keys + [f"scale_{group}_{arm}" for group, entry in groups.items() for arm in entry.arms]
 
 
 def check_design(design, groups):
@@ -200,7 +209,7 @@ def check_design(design, groups):
             raise SynthesisError(f"negative capacitance: Cm of the {arm} arms is {design[f'cm_{arm}_ff']:.2f} fF")
         if design[f"theta_{arm}_deg"] <= 0:
             raise SynthesisError(f"the {arm} arm has a line of {design[f'theta_{arm}_deg']:.2f} degrees")
-        for group in groups:
+        for group in (name for name, entry in groups.items() if arm in entry.arms):
             if design[f"scale_{group}_{arm}"] < 0:
                 raise SynthesisError(f"negative capacitance: group {group} on the {arm} arms has scale "
                                      f"{design[f'scale_{group}_{arm}']:.3f}")
@@ -242,13 +251,16 @@ def ring_s_parameters(targets, design, state, corner, frequency):
             nodal.two_port(previous, here, network.two_port_admittance(piece))
             if tap == "centre":
                 nodal.shunt(here, 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor)
-            if tap not in ("centre", "end"):
-                for group, group_tap in targets.groups.items():
-                    if tap.startswith(group_tap):
-                        scale = design[f"scale_{group}_{arm}"]
-                        nodal.shunt(here, unit.admittance(frequency, scale, group in state.groups))
+            loaded = tap == "centre"
+            for group, entry in targets.groups.items():
+                if tap.startswith(entry.tap) and arm in entry.arms:
+                    scale = design[f"scale_{group}_{arm}"]
+                    nodal.shunt(here, unit.admittance(frequency, scale, group in state.groups))
+                    loaded = True
             if tap != "end":
-                nodal.shunt(here, 1j * omega * targets.wire_load * unit.mim_factor)
+                # A tap that carries no unit is only a joint of two line sections, with no wire.
+                if loaded:
+                    nodal.shunt(here, 1j * omega * targets.wire_load * unit.mim_factor)
                 node += 1
             previous, position = here, place
     for corner_node in (2, 3):
@@ -352,8 +364,8 @@ def netlist_text(targets, design, command):
         side = math.sqrt(design[f"cm_{arm}_ff"] / MIM_AREA_FF_PER_UM2)
         lines.append(f".param cm_{arm}_side={side:.4f}u")
     lines += ["", "* TUNING UNITS"]
-    for group in targets.groups:
-        for arm in ARMS:
+    for group, entry in targets.groups.items():
+        for arm in entry.arms:
             size = unit_size(targets, design[f"scale_{group}_{arm}"])
             lines.append(f".param {group}_{arm}_wn={size['wn']:.3f}u {group}_{arm}_ng={size['ng']} "
                          f"{group}_{arm}_ct_side={size['ct_side']:.4f}u {group}_{arm}_cb_side={size['cb_side']:.4f}u")

@@ -51,7 +51,7 @@ xc0f c0f vss cap_cmim w=12.9u l=12.9u
 xr0g c0f c0_late vss rppd w=0.5u l=39u b=0
 xc0g c0_late vss cap_cmim w=25.8u l=25.8u
 xl0ln c0_late vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl0lp c0_late vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xl0lp c0_late vdd vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * TERMS
 * a = c0 | c1
@@ -95,6 +95,26 @@ xpbo pbo y vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpbp enable_b c0_late pbo vdd sg13_lv_pmos w=0.15u l=0.13u
 xnbo enable_b y vss vss sg13_lv_nmos w=0.15u l=0.13u
 xnbp enable_b c0_late vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* GATE LEAKERS
+* Stack nodes and gate outputs are held a few tens of microvolts inside the rails, because
+* at ff and 85 C the charge of a turning-off device otherwise lifts them past a rail.
+xlpa pa vss vss vss sg13_lv_nmos w=2u l=0.13u
+xlan a_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
+xlap a_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlnw nw vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlwn w_raw_n vss vss vss sg13_lv_nmos w=2u l=0.13u
+xlwp w_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlny ny vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlyrn y_raw vss vss vss sg13_lv_nmos w=1u l=0.13u
+xlyrp y_raw vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlpbo pbo vss vss vss sg13_lv_nmos w=2u l=0.13u
+xlbn enable_b vss vss vss sg13_lv_nmos w=1u l=0.13u
+xlbp enable_b vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlc0n c0_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
+xlc0p c0_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlc1n c1_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
+xlc1p c1_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * WIRE LOADS
 xwc0a c0a vss cparasitic c=2f

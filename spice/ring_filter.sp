@@ -28,7 +28,7 @@ xl2i1 a2_n1 a2_c vss line_z1_inner
 xl2i2 a2_c a2_n2 vss line_z1_inner
 xl2m2 a2_n2 a2_w2 vss line_z1_middle
 xl2o2 a2_w2 corner3 vss line_z1_outer
-xbank2 a2_w1 a2_n1 a2_c a2_n2 a2_w2 gate_a bias_a gate_b bias_b gate_w bias_w vss arm_bank_z1
+xbank2 a2_n1 a2_c a2_n2 gate_a bias_a gate_b bias_b vss arm_bank_z1
 
 * ARM 3, z2, corner3 to corner4
 xl3o1 corner3 a3_w1 vss line_z2_outer
@@ -46,7 +46,7 @@ xl4i1 a4_n1 a4_c vss line_z1_inner
 xl4i2 a4_c a4_n2 vss line_z1_inner
 xl4m2 a4_n2 a4_w2 vss line_z1_middle
 xl4o2 a4_w2 rf_in vss line_z1_outer
-xbank4 a4_w1 a4_n1 a4_c a4_n2 a4_w2 gate_a bias_a gate_b bias_b gate_w bias_w vss arm_bank_z1
+xbank4 a4_n1 a4_c a4_n2 gate_a bias_a gate_b bias_b vss arm_bank_z1
 
 * wire loads
 xwgate_a gate_a vss cparasitic c=2f
@@ -63,21 +63,17 @@ xwa1_n1 a1_n1 vss cparasitic c=2f
 xwa1_c a1_c vss cparasitic c=2f
 xwa1_n2 a1_n2 vss cparasitic c=2f
 xwa1_w2 a1_w2 vss cparasitic c=2f
-xwa2_w1 a2_w1 vss cparasitic c=2f
 xwa2_n1 a2_n1 vss cparasitic c=2f
 xwa2_c a2_c vss cparasitic c=2f
 xwa2_n2 a2_n2 vss cparasitic c=2f
-xwa2_w2 a2_w2 vss cparasitic c=2f
 xwa3_w1 a3_w1 vss cparasitic c=2f
 xwa3_n1 a3_n1 vss cparasitic c=2f
 xwa3_c a3_c vss cparasitic c=2f
 xwa3_n2 a3_n2 vss cparasitic c=2f
 xwa3_w2 a3_w2 vss cparasitic c=2f
-xwa4_w1 a4_w1 vss cparasitic c=2f
 xwa4_n1 a4_n1 vss cparasitic c=2f
 xwa4_c a4_c vss cparasitic c=2f
 xwa4_n2 a4_n2 vss cparasitic c=2f
-xwa4_w2 a4_w2 vss cparasitic c=2f
 xwcorner3 corner3 vss cparasitic c=2f
 xwcorner4 corner4 vss cparasitic c=2f
 .ends ring_filter

@@ -58,6 +58,8 @@ xlgn gate_sense vss vss vss sg13_lv_nmos w=2u l=0.13u
 xlgp gate_sense vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlbn bias_sense vss vss vss sg13_lv_nmos w=2u l=0.13u
 xlbp bias_sense vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlpb pb vss vss vss sg13_lv_nmos w=4u l=0.13u
+xlpg pg vss vss vss sg13_lv_nmos w=4u l=0.13u
 
 * WIRE LOADS
 xwen_mid en_mid vss cparasitic c=2f
