@@ -50,8 +50,8 @@ let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
 let quadrature = 2*mean(v(rf_out)*sin(2*pi*$frequency_hz*time)*window)/mean(window)
 let gain_small = 20*log10(sqrt(inphase^2 + quadrature^2)/$amplitude)
 set gain_small = "$&gain_small"
-set low = -15
-set high = 9
+set low = -27
+set high = 21
 set level = -3
 repeat 6
   let amplitude = sqrt(0.4*10^($level/10))
@@ -101,8 +101,8 @@ let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
 let quadrature = 2*mean(v(rf_out)*sin(2*pi*$frequency_hz*time)*window)/mean(window)
 let gain_small = 20*log10(sqrt(inphase^2 + quadrature^2)/$amplitude)
 set gain_small = "$&gain_small"
-set low = -15
-set high = 9
+set low = -27
+set high = 21
 set level = -3
 repeat 6
   let amplitude = sqrt(0.4*10^($level/10))
@@ -152,8 +152,8 @@ let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
 let quadrature = 2*mean(v(rf_out)*sin(2*pi*$frequency_hz*time)*window)/mean(window)
 let gain_small = 20*log10(sqrt(inphase^2 + quadrature^2)/$amplitude)
 set gain_small = "$&gain_small"
-set low = -15
-set high = 9
+set low = -27
+set high = 21
 set level = -3
 repeat 6
   let amplitude = sqrt(0.4*10^($level/10))
@@ -203,8 +203,8 @@ let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
 let quadrature = 2*mean(v(rf_out)*sin(2*pi*$frequency_hz*time)*window)/mean(window)
 let gain_small = 20*log10(sqrt(inphase^2 + quadrature^2)/$amplitude)
 set gain_small = "$&gain_small"
-set low = -15
-set high = 9
+set low = -27
+set high = 21
 set level = -3
 repeat 6
   let amplitude = sqrt(0.4*10^($level/10))

@@ -1,30 +1,36 @@
-* band_decoder: code filters and 2-bit band decode
+* band_decoder: code filters and two-bit band decode
 .subckt band_decoder code0 code1 enable_a enable_b enable_w vdd vss
 
-* CODE FILTERS
-xr0a code0 c0a vss rppd w=0.5u l=78u b=0
-xc0a c0a vss cap_cmim w=12.9u l=12.9u
-xr0b c0a c0b vss rppd w=0.5u l=58u b=0
-xc0b c0b vss cap_cmim w=12.9u l=12.9u
-xr0c c0b c0 vss rppd w=0.5u l=39u b=0
-xc0c c0 vss cap_cmim w=25.8u l=25.8u
-xl0n c0 vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl0p c0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* DECODE
+* enable_a = c1 | c0, enable_b = c1 & !c0, enable_w = c1 & c0 (code1 is the MSB).
+* Each enable is one gate of filtered literals. The b term uses early and late copies of
+* its literals so that it stays low while both bits move (00 to 11 and back): its c1 side
+* rises late and falls early, its c0 side clears late. Any other table maps onto the same
+* literals: c0, c1, c0_n, c1_n, c0_late, c1_late.
 
+* CODE FILTERS
+* Three poles give the first gates a soft start, so that no gate output is lifted past a
+* rail by its own input. The 1 pF end holds the charge that the decode stacks return to
+* c0 and c1 well inside the margin that the leakers give.
+xr0a code0 c0a vss rppd w=0.5u l=78u b=0 $ 40 kohm
+xc0a c0a vss cap_cmim w=12.9u l=12.9u $ 250 fF
+xr0b c0a c0b vss rppd w=0.5u l=58u b=0 $ 30 kohm
+xc0b c0b vss cap_cmim w=12.9u l=12.9u
+xr0c c0b c0 vss rppd w=0.5u l=39u b=0 $ 20 kohm
+xc0c c0 vss cap_cmim w=25.8u l=25.8u $ 1 pF
 xr1a code1 c1a vss rppd w=0.5u l=78u b=0
 xc1a c1a vss cap_cmim w=12.9u l=12.9u
 xr1b c1a c1b vss rppd w=0.5u l=58u b=0
 xc1b c1b vss cap_cmim w=12.9u l=12.9u
 xr1c c1b c1 vss rppd w=0.5u l=39u b=0
 xc1c c1 vss cap_cmim w=25.8u l=25.8u
-xl1n c1 vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl1p c1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* COMPLEMENTS
+* LITERALS
+* Each inverter output is shaped by two 60 kohm, 200 fF poles before it reaches a gate.
 xp0i c0_raw_n c0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xn0i c0_raw_n c0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xr0d c0_raw_n c0d vss rppd w=0.5u l=116u b=0
-xc0d c0d vss cap_cmim w=11.5u l=11.5u
+xr0d c0_raw_n c0d vss rppd w=0.5u l=116u b=0 $ 60 kohm
+xc0d c0d vss cap_cmim w=11.5u l=11.5u $ 200 fF
 xr0e c0d c0_n vss rppd w=0.5u l=116u b=0
 xc0e c0_n vss cap_cmim w=11.5u l=11.5u
 
@@ -41,30 +47,30 @@ xr1f c1_raw_late c1f vss rppd w=0.5u l=116u b=0
 xc1f c1f vss cap_cmim w=11.5u l=11.5u
 xr1g c1f c1_late vss rppd w=0.5u l=116u b=0
 xc1g c1_late vss cap_cmim w=11.5u l=11.5u
-xl1ln c1_late vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl1lp c1_late vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* c0_late ends in 1 pF like c0, because it is held under the b gate while that output falls
 xp0l c0_raw_late c0_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xn0l c0_raw_late c0_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xr0f c0_raw_late c0f vss rppd w=0.5u l=78u b=0
 xc0f c0f vss cap_cmim w=12.9u l=12.9u
 xr0g c0f c0_late vss rppd w=0.5u l=39u b=0
 xc0g c0_late vss cap_cmim w=25.8u l=25.8u
-xl0ln c0_late vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl0lp c0_late vdd vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * TERMS
-* a = c0 | c1
+* Minimum devices throughout, because the charge that a gate returns to its held inputs
+* scales with width. In each stack, the input that is held while the output moves away
+* from its rail sits at the rail end.
+* a_raw_n = !(c1 | c0)
 xpa1 pa c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpa2 a_raw_n c0 pa vdd sg13_lv_pmos w=0.15u l=0.13u
 xna1 a_raw_n c0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xna2 a_raw_n c1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-* w = c0 & c1
+* w_raw_n = !(c1 & c0)
 xpw1 w_raw_n c0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpw2 w_raw_n c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xnw1 w_raw_n c1 nw vss sg13_lv_nmos w=0.15u l=0.13u
 xnw2 nw c0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-* b = c1 & c1_late & !c0_late
+* y_raw = !(c1 & c1_late), c1 on top because it is the input that moves when y rises
 xpy1 y_raw c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpy2 y_raw c1_late vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xny1 y_raw c1 ny vss sg13_lv_nmos w=0.15u l=0.13u
@@ -73,8 +79,6 @@ xryo y_raw yd vss rppd w=0.5u l=116u b=0
 xcyo yd vss cap_cmim w=11.5u l=11.5u
 xryp yd y vss rppd w=0.5u l=116u b=0
 xcyp y vss cap_cmim w=11.5u l=11.5u
-xlyn y vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlyp y vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUTS
 xrao a_raw_n ad vss rppd w=0.5u l=116u b=0
@@ -91,14 +95,29 @@ xcwp w_n vss cap_cmim w=11.5u l=11.5u
 xpwo enable_w w_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xnwo enable_w w_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
+* enable_b = !(y | c0_late)
 xpbo pbo y vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpbp enable_b c0_late pbo vdd sg13_lv_pmos w=0.15u l=0.13u
 xnbo enable_b y vss vss sg13_lv_nmos w=0.15u l=0.13u
 xnbp enable_b c0_late vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* GATE LEAKERS
-* Stack nodes and gate outputs are held a few tens of microvolts inside the rails, because
-* at ff and 85 C the charge of a turning-off device otherwise lifts them past a rail.
+* LEAKERS
+* Off devices that keep a node a little inside the rails. At ff and 85 C, where vdd is
+* 1.32 V, the charge that a turning-off device returns to a held node would otherwise
+* lift it a few microvolts past a rail. The NMOS pull down, the PMOS pull up; 2 um NMOS
+* sit where the upward kick is the larger.
+xl0n c0 vss vss vss sg13_lv_nmos w=2u l=0.13u
+xl0p c0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xl1n c1 vss vss vss sg13_lv_nmos w=2u l=0.13u
+xl1p c1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlc0n c0_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
+xlc0p c0_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlc1n c1_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
+xlc1p c1_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xl1ln c1_late vss vss vss sg13_lv_nmos w=2u l=0.13u
+xl1lp c1_late vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xl0ln c0_late vss vss vss sg13_lv_nmos w=2u l=0.13u
+xl0lp c0_late vdd vdd vdd sg13_lv_pmos w=2u l=0.13u $ the b gate pulls c0_late down when enable_b falls
 xlpa pa vss vss vss sg13_lv_nmos w=2u l=0.13u
 xlan a_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
 xlap a_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -108,13 +127,11 @@ xlwp w_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlny ny vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlyrn y_raw vss vss vss sg13_lv_nmos w=1u l=0.13u
 xlyrp y_raw vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlyn y vss vss vss sg13_lv_nmos w=2u l=0.13u
+xlyp y vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlpbo pbo vss vss vss sg13_lv_nmos w=2u l=0.13u
 xlbn enable_b vss vss vss sg13_lv_nmos w=1u l=0.13u
 xlbp enable_b vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlc0n c0_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
-xlc0p c0_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlc1n c1_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
-xlc1p c1_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * WIRE LOADS
 xwc0a c0a vss cparasitic c=2f

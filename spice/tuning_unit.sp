@@ -1,5 +1,5 @@
 * tuning_unit: switched MIM unit of the ring's tuning banks
-.subckt tuning_unit tap gate bias vss wn=160u ng=80 ct_side=5.48u cb_side=3.65u
+.subckt tuning_unit tap gate bias vss wn=80u ng=40 ct_side=5.4772u cb_side=3.1623u
 + rg_l=20u rt_l=20u rm_l=20u rb_l=20u
 
 * MIM pair around the stack
@@ -8,7 +8,8 @@
 xct tap top cap_cmim w={ct_side} l={ct_side}
 xcb bottom vss cap_cmim w={cb_side} l={cb_side}
 
-* two-high stack, 2 um fingers at minimum length for the lowest Ron Coff
+* two-high stack, 2 um fingers at minimum length for the lowest Ron Coff;
+* the reference unit (80 um, Ct 45 fF, Cb 15 fF) gives r = 1.7 with M = 2.8 at tt
 xm1 top gate1 middle vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
 xm2 middle gate2 bottom vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
 
@@ -17,6 +18,8 @@ xrg1 gate1 gate vss rppd w=0.5u l={rg_l} b=0
 xrg2 gate2 gate vss rppd w=0.5u l={rg_l} b=0
 
 * stack-node bias
+* Every bias and gate resistor stays at 20 um (about 10 kohm). Longer rppd bodies load the
+* stack nodes with their distributed substrate capacitance and take Q_off from 180 to 12.
 xbias bias top middle bottom vss bias_network rt_l={rt_l} rm_l={rm_l} rb_l={rb_l}
 
 * wire loads

@@ -29,7 +29,23 @@ The truth table is kept once, in `design/targets.toml`.
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | worst figure | corner | status |
+|---|---|---|---|---|
+| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 3.95 / 5.82 / 8.94 / 7.57 dB | ff_hot / ss_hot / ss_hot / ss_hot | met |
+| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 13.7 / 16.1 / 13.3 / 11.8 dB | ff_hot / ss_hot / ss_hot / ss_hot | met |
+| centre error, 155 GHz | at most 4 % | 4.35 % | ss_hot | missed, pending |
+| centre error, 145 / 135 narrow / 135 wide | at most 4 % | 3.28 / 3.61 / 3.59 % | ss_cold / ff_hot / ff_hot | met |
+| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 3.02 GHz | ss_hot | met |
+| input P1dB, every state | at least -3 dBm | at least +20.25 dBm (no 1 dB compression up to the top of the search, +21 dBm) | every corner | met |
+| band-switch settling | at most 1 us | 0.56 us | ss_cold | met |
+| voltage across any two terminals | at most 1.32 V | 1.32024 V | ff_hot | missed, pending |
+| supply current at 85 C | at most 2 uA | 0.54 uA | ff_hot | met |
+| codes working, typical corner | 4 | 4 | tt | met |
+| codes working, every corner | 4 | 3 | ss_hot, ss_cold | missed, pending |
+| centre error over 20 mismatch samples | at most 4 % | 1.32 % | tt | met |
+| return loss over 20 mismatch samples | at least 10 dB | 13.6 dB | tt | met |
+
+Every figure is from the schematic of the whole macro (transistor decoder and drivers, rppd bias networks, tuning units and lumped lossy lines), in the `signoff run signoff/ring_filter.toml` of the CI log. The drawn core, the Verilog-A model, the band-control RTL and its flow are not built yet and stand in `signoff/pending`.
 
 ## Use
 

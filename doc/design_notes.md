@@ -13,7 +13,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Nelder-Mead from the published cell did not converge.** Three runs of 4500 evaluations each stayed in their penalty terms. Fix: a least-squares solve with the design held inside what can be drawn (Cm of at least 2 fF, unit scale of at least 0.05, P of the wide taps at most 0.98).
 - **Narrow taps at small P cost loss.** With P of the narrow taps held to 0.3, 135 narrow lost 8.91 dB at tt on the transistors (sparam at tt) and 9.7 dB at ss_hot in the synthesis model. With 0.5 the loss is 8.24 dB at tt and 8.80 dB at ss_hot (sparam, whole run). P = 0.5 is used; the wide taps sit at 0.98.
 - **The bandwidth difference fell to 1.6 GHz** when the optimiser traded it for loss. Its weight was raised from 3 to 10 per GHz, which gives 3.3 to 3.7 GHz over the corners (sparam, whole run).
-- **The rest state sits low.** Cm is at its drawable minimum, so the rest state cannot be lifted further and reads -1.0 % at tt and -3.9 % at ss_hot (sparam, whole run).
+- **Group W did little on the z1 arms.** The synthesis gave it a scale of 0.05 there, yet each such unit and its wire still cost the rest state about 3 fF of fixed load. W now sits on the z2 arms only, which lowered 135 narrow from 8.38 to 8.14 dB at tt in the synthesis model.
+- **The 155 GHz state reads low at the slow corners.** The rest state carries every off unit with Cm at its drawable minimum, so its window runs from -4.35 % (ss_hot) to +1.83 % (ff_hot) on the transistors (whole sign-off run). Centring trades directly against the loss of 135 narrow at ss_hot, as three recorded attempts show:
+  1. Aim at the mean of tt, ss_hot and ff_hot: 155 GHz reached -3.89 % at ss_hot, but both 135 GHz states read +4.2 % at ff_hot (whole sign-off run).
+  2. Aim at the middle of the tt, ss_hot, ss_cold and ff_hot window, W on the z2 arms only: 155 GHz reads -4.35 % at ss_hot, every other state is inside 3.7 %, and 135 narrow loses 8.94 dB at ss_hot (whole sign-off run). This is the design.
+  3. The same with the 155 GHz aim raised by 0.5 %: -3.79 % at ss_hot, but 135 narrow rose to 9.06 dB at ss_hot (synthesis model, which agreed with the transistors to 0.03 dB in attempt 2). A harder centring weight gave every centre inside 3.8 % but 9.74 dB at tt.
+
+  The row stays open. A unit with a higher on to off ratio at the same merit is the way out.
+
+## Control path and stress
+
+- **Long bias resistors destroy the off-state Q.** Bias and gate rppd resistors sized for 5 ns and 2 ns time constants (up to 270 um long) took the unit's Q_off at 155 GHz from 182 to 12 and its Coff from 17.9 to 20.3 fF (unit bench, tt), because the resistor body's distributed capacitance to the substrate loads every stack node. The unit keeps 20 um resistors (about 10 kohm), whose RF loading is the least of the lengths tried (8 um gave Q_off = 123), and the driver slows its own output edges instead.
+- **Ideal drivers hid a corner shift.** With behavioural stand-ins that drove 1.2 V at every corner, both 135 GHz states read +4.2 % at ff_hot. With the transistor drivers, which follow vdd, the same ring reads +3.6 % (sparam, ff_hot).
+- **A quarter millivolt over the rail.** At ff_hot the off units hold exactly vdd, and during a code change 1.32024 V appears across the Ct of a group W unit (xbank3.xw1.xct, switching at ff_hot). Whether the tap dips or the stack node rises has not been traced yet, and the row is open.
 
 ## Benches
 
