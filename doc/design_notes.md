@@ -25,7 +25,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Long bias resistors destroy the off-state Q.** Bias and gate rppd resistors sized for 5 ns and 2 ns time constants (up to 270 um long) took the unit's Q_off at 155 GHz from 182 to 12 and its Coff from 17.9 to 20.3 fF (unit bench, tt), because the resistor body's distributed capacitance to the substrate loads every stack node. The unit keeps 20 um resistors (about 10 kohm), whose RF loading is the least of the lengths tried (8 um gave Q_off = 123), and the driver slows its own output edges instead.
 - **Ideal drivers hid a corner shift.** With behavioural stand-ins that drove 1.2 V at every corner, both 135 GHz states read +4.2 % at ff_hot. With the transistor drivers, which follow vdd, the same ring reads +3.6 % (sparam, ff_hot).
-- **A quarter millivolt over the rail.** At ff_hot the off units hold exactly vdd, and during a code change 1.32024 V appears across the Ct of a group W unit (xbank3.xw1.xct, switching at ff_hot). Whether the tap dips or the stack node rises has not been traced yet, and the row is open.
+- **A quarter millivolt over the rail.** At ff_hot the off units hold exactly vdd, and during a code change 1.32024 V appeared across the Ct of a group W unit (xbank3.xw1.xct, switching at ff_hot). Whether the tap dipped or the stack node rose was not traced. The driver's bias stage was then made weaker (0.3 um devices and a leakage clamp on the bias net), which slows the bias edge, and the largest voltage of any device is now 1.32000 V at ff_hot, on a decoder device (switching, whole sign-off run), with settling at 0.60 us (ss_cold).
 
 ## Benches
 
