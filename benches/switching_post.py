@@ -319,6 +319,9 @@ def main():
     print(f"device_voltage_max_v = {volts:.5f}")
     print(f"largest device voltage {volts:.7f} V on {where}, {len(devices)} devices, {total} units", file=sys.stderr)
 
+    # The raw file runs to some 300 MB a corner, so it is kept only when a check fails.
+    raw_path.unlink()
+
 
 if __name__ == "__main__":
     try:

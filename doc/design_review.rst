@@ -20,8 +20,8 @@ that covers it. Results name the run that made them; all figures are on the sche
      - high
      - Each state is synthesised to the midpoint of its lossy 3-dB band and aimed at the
        middle of its corner window (tt, ss_hot, ff_hot in the synthesis model).
-     - sparam, whole run: worst error 3.89 % (155, ss_hot) and 4.24 % (135 narrow,
-       ff_hot). The two 135 GHz states miss by 0.24 % and 0.16 % at ff_hot and are listed.
+     - sparam, whole run: 145 and both 135 GHz states inside 3.61 %. The 155 GHz state
+       reads 4.35 % low at ss_hot and stays listed after three recorded attempts.
    * - 2
      - With every group off, the rest state needs a negative Cm.
      - high
@@ -29,18 +29,18 @@ that covers it. Results name the run that made them; all figures are on the sche
        and every unit sits at its tap in every state. A negative capacitance stops the
        synthesis.
      - test_synthesis (negative capacitance cases) pass; sparam of the rest state at tt:
-       153.5 GHz, 4.09 dB.
+       -1.29 % from 155 GHz, 3.93 dB.
    * - 3
      - Switch loss breaks 9 dB in the 135 GHz states.
      - high
      - Unit merit as the first gate, r of about 1.7, and a ring redesigned for a wider band.
      - unit bench: M = 2.80 at tt, 2.01 at ss_hot (r = 1.64). sparam: 135 narrow
-       8.24 dB at tt, 8.80 dB at ss_hot.
+       8.12 dB at tt, 8.94 dB at ss_hot (met, with 0.06 dB of margin).
    * - 4
      - At ff_hot an off unit already holds 1.32 V, so any overshoot fails.
      - high
      - Break-before-make and stack-node resistors scaled to node capacitance.
-     - switching bench (see the device_voltage row).
+     - switching, whole run: 1.32000 V at ff_hot, met.
    * - 5
      - Wide-tap feeds of 55 um are invisible to extraction.
      - medium
@@ -71,19 +71,20 @@ that covers it. Results name the run that made them; all figures are on the sche
      - Lines alone cost 3.1 dB, and the bandwidth difference has little margin.
      - high
      - A wider band and a bandwidth-difference weight in the synthesis.
-     - sparam: bandwidth difference 3.34 to 3.67 GHz over the corners.
+     - sparam: bandwidth difference 3.02 to 3.83 GHz over the corners.
    * - 10
      - At -3 dBm the RF swing adds to the static 1.32 V, so the specification's bias and its
        1.32 V limit cannot both hold.
      - high
      - None that keeps both requirements. The compression bench prints the largest terminal
        voltage at -3 dBm as its own figure, and no row is eased.
-     - compression at tt: 1.377 V across a Ct of group W in the rest state.
+     - compression at tt: 1.365 V across a Ct of group W in the rest state, recorded as a
+       goal without a bound.
    * - 11
      - Gate tunnelling of the on switches could exceed 2 uA.
      - medium
      - On-gate width is kept under 3000 um.
-     - idle bench (see the supply_current row).
+     - idle, whole run: 0.63 uA at ff_hot and 85 C, met.
    * - 12
      - Removing break-before-make moves no model figure.
      - medium
@@ -93,21 +94,23 @@ that covers it. Results name the run that made them; all figures are on the sche
      - P1dB over many levels and corners overruns the CI budget.
      - medium
      - P1dB bisected in six levels from short transients.
-     - compression: 95 s at one corner, whole run 102 s of spec time.
+     - compression: about 4 minutes at one corner; the whole sign-off run spends 277 s on
+       its benches.
    * - A1
      - The off units alone exceed the ring's capacitance when the two 135 GHz states use
        separate groups.
      - high
-     - Group A is shared by 145, 135 narrow and 135 wide, and r was raised to 1.71.
-     - synthesis and sparam: all four states centred within 1 % at tt.
+     - Group A is shared by 145, 135 narrow and 135 wide, group W sits on the z2 arms
+       only, and r was raised to 1.71.
+     - sparam at tt: all four states centred within 1.3 %, codes working 4 of 4.
    * - A2
      - A 20 % bandwidth does not bring the 135 GHz states under 9 dB at ss_hot.
      - high
      - The loss was budgeted with every unit present in the synthesis, at ss_hot.
-     - sparam: 8.80 dB at ss_hot with 17 % fractional bandwidth (135 narrow), so the case
-       held for the plan's figures but not for this ring.
+     - sparam: 8.94 dB at ss_hot with 17 to 18 % fractional bandwidth (135 narrow). The plan's
+       20 % goal is not reached, and the loss row is met.
    * - A3
      - The 1.32 V limit leaves no room for overshoot or ordinary CMOS edges.
      - high
      - Filtered code inputs and slowed internal edges.
-     - switching bench (see the device_voltage row).
+     - switching, whole run: 1.32000 V at ff_hot and settling of 0.60 us at ss_cold.
