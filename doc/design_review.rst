@@ -39,7 +39,10 @@ that covers it. Results name the run that made them; all figures are on the sche
    * - 4
      - At ff_hot an off unit already holds 1.32 V, so any overshoot fails.
      - high
-     - Break-before-make and stack-node resistors scaled to node capacitance.
+     - Break-before-make with assist followers and bias bleeds, and filtered, slowed edges.
+       The stack-node resistors stay equal at 20 um, because longer rppd bodies cut Q_off
+       from 180 to 12; their time constants are below a nanosecond, far under the driver's
+       edges.
      - switching, whole run: 1.32000 V at ff_hot, met.
    * - 5
      - Wide-tap feeds of 55 um are invisible to extraction.
@@ -78,8 +81,8 @@ that covers it. Results name the run that made them; all figures are on the sche
      - high
      - None that keeps both requirements. The compression bench prints the largest terminal
        voltage at -3 dBm as its own figure, and no row is eased.
-     - compression at tt: 1.365 V across a Ct of group W in the rest state, recorded as a
-       goal without a bound.
+     - compression at tt: 1.365 V across a Ct of group W in the rest state, printed as
+       rf_device_voltage_max_v beside the P1dB figures.
    * - 11
      - Gate tunnelling of the on switches could exceed 2 uA.
      - medium

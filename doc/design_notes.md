@@ -25,8 +25,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Long bias resistors destroy the off-state Q.** Bias and gate rppd resistors sized for 5 ns and 2 ns time constants (up to 270 um long) took the unit's Q_off at 155 GHz from 182 to 12 and its Coff from 17.9 to 20.3 fF (unit bench, tt), because the resistor body's distributed capacitance to the substrate loads every stack node. The unit keeps 20 um resistors (about 10 kohm), whose RF loading is the least of the lengths tried (8 um gave Q_off = 123), and the driver slows its own output edges instead.
 - **Ideal drivers hid a corner shift.** With behavioural stand-ins that drove 1.2 V at every corner, both 135 GHz states read +4.2 % at ff_hot. With the transistor drivers, which follow vdd, the same ring reads +3.6 % (sparam, ff_hot).
-- **A quarter millivolt over the rail.** At ff_hot the off units hold exactly vdd, and during a code change 1.32024 V appeared across the Ct of a group W unit (xbank3.xw1.xct, switching at ff_hot). Whether the tap dipped or the stack node rose was not traced. The driver's bias stage was then made weaker (0.3 um devices and a leakage clamp on the bias net), which slows the bias edge, and the largest voltage of any device is now 1.32000 V at ff_hot, on a decoder device (switching, whole sign-off run), with settling at 0.60 us (ss_cold).
+- **The rail limit is met by 0.3 uV.** The largest voltage of any device is 1.3200003 V at ff_hot, on a decoder device (switching, whole sign-off run), which the bench prints as 1.32000 at its 0.01 mV resolution. Settling is 0.60 us at ss_cold.
+
+- **Break-before-make pulled the driver outputs below ground.** A held output must supply the switches' gate-to-channel charge through a device that sits at its rail, and the plain scheme let the outputs reach 111 mV below ground. Fix: an NMOS follower from vdd on each output (`xag`, `xab`), gated with the device that moves the other output.
+- **Fast edges overshot the rails by 10 to 20 mV.** The 100 ps code edges and fast internal edges coupled through gate-drain capacitance. Fix: a three-pole rppd and MIM filter on each code pin and a two-pole RC shaper in front of every stage input.
+- **Held gate inputs were kicked past a rail.** A NOR or NAND input held at a rail rose 1.3 mV past it when the output moved, and isolated stack nodes moved by up to 170 mV at ss_cold (a NAND3 middle node reached -68 mV). Fix: the held input at the rail end of each stack, minimum devices, 1 pF on the filtered code nodes, off devices as leakers on shaped nodes, and no three-high stacks.
+- **Group B could glitch on 00 to 11.** Fix: early and late copies of the code bits in the B term.
+- **Taps dip when other groups turn on.** An off unit's Ct then saw 1.32024 V at ff_hot. Fix: a bleed NMOS on each bias net holds an off group's bias about 0.57 mV below vdd; a series resistor on the bias line instead broke the assist timing (3.4 mV of overshoot).
 
 ## Benches
+
+- **A false spike from the timestep control.** Default ngspice timestep control showed a 318 uV spike where the excursion was 40 uV. The switching and idle benches use gear integration with `trtol=1`.
+- **A `run` inside the idle deck's control block simulated twice,** and the second set of measures read as failed. The deck has no `run`.
 
 - **ngspice loses vectors between plots.** Loop state kept in `let` vectors vanished after each transient of the compression bisection. Loop state is now kept in control variables.
