@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -100,10 +100,6 @@ class Targets:
     sweep: tuple
     evaluations: int
     wire_load: float
-    raw: dict = field(repr=False, default_factory=dict)
-
-    def state(self, name):
-        return next(state for state in self.states if state.name == name)
 
 
 def load_targets(path):
@@ -188,7 +184,7 @@ def load_targets(path):
                       float(_need(line, "quality", "line")), float(_need(line, "quality_ghz", "line")) * 1e9,
                       float(_need(line, "max_section_deg", "line")), goals, states, groups, unit, corners, start,
                       sweep, int(_need(raw, "evaluations", str(path))),
-                      float(_need(line, "wire_load_ff", "line")) * 1e-15, raw)
+                      float(_need(line, "wire_load_ff", "line")) * 1e-15)
     for name, value in (("line.quality", targets.quality), ("line.max_section_deg", targets.max_section_deg)):
         if value <= 0:
             raise SynthesisError(f"{name} must be positive, not {value}")
@@ -227,9 +223,6 @@ def arm_layout(design, arm):
     points = [("wide1", theta - wide), ("narrow1", theta - narrow), ("centre", theta),
               ("narrow2", theta + narrow), ("wide2", theta + wide)]
     return points, 2 * theta
-
-
-SEGMENTS = ("outer", "middle", "inner", "inner", "middle", "outer")
 
 
 def ring_s_parameters(targets, design, state, corner, frequency):
