@@ -83,27 +83,16 @@ def test_missing_file_fails(tmp_path):
         synthesis.load_targets(tmp_path / "absent.toml")
 
 
-def test_missing_key_fails(tmp_path):
-    path = _copy(tmp_path, lambda text: text.replace("quality = 20.0\n", ""))
-    with pytest.raises(synthesis.SynthesisError, match="missing key 'quality'"):
-        synthesis.load_targets(path)
-
-
-def test_garbled_file_fails(tmp_path):
-    path = _copy(tmp_path, lambda text: text.replace("[line]", "[line"))
-    with pytest.raises(synthesis.SynthesisError, match="garbled TOML"):
-        synthesis.load_targets(path)
-
-
-def test_wrong_type_fails(tmp_path):
-    path = _copy(tmp_path, lambda text: text.replace("quality = 20.0", 'quality = "twenty"'))
-    with pytest.raises(synthesis.SynthesisError, match="'quality' must be a number"):
-        synthesis.load_targets(path)
-
-
-def test_negative_unit_capacitance_fails(tmp_path):
-    path = _copy(tmp_path, lambda text: text.replace("coff_155_ff = 17.948", "coff_155_ff = -17.948"))
-    with pytest.raises(synthesis.SynthesisError, match="negative capacitance, coff_155_ff"):
+@pytest.mark.parametrize("old, new, message", [
+    ("quality = 20.0\n", "", "missing key 'quality'"),
+    ("[line]", "[line", "garbled TOML"),
+    ("quality = 20.0", 'quality = "twenty"', "'quality' must be a number"),
+    ("coff_155_ff = 17.948", "coff_155_ff = -17.948", "negative capacitance, coff_155_ff"),
+    ('code = "01"', 'code = "00"', "code must be a new two-bit string"),
+])
+def test_bad_targets_fail(tmp_path, old, new, message):
+    path = _copy(tmp_path, lambda text: text.replace(old, new))
+    with pytest.raises(synthesis.SynthesisError, match=message):
         synthesis.load_targets(path)
 
 
@@ -112,12 +101,6 @@ def test_negative_design_capacitance_fails():
     design = dict(targets.start, cm_z2_ff=-1.0)
     with pytest.raises(synthesis.SynthesisError, match="negative capacitance: Cm of the z2 arms"):
         synthesis.check_design(design, targets.groups)
-
-
-def test_duplicate_code_fails(tmp_path):
-    path = _copy(tmp_path, lambda text: text.replace('code = "01"', 'code = "00"'))
-    with pytest.raises(synthesis.SynthesisError, match="code must be a new two-bit string"):
-        synthesis.load_targets(path)
 
 
 def test_command_reports_error_and_writes_nothing(tmp_path, capsys):
