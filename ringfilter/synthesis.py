@@ -416,16 +416,18 @@ def main(argv=None):
     parser.add_argument("--report", default="build/synthesis/report.md")
     arguments = parser.parse_args(argv)
     command = "python3 -m ringfilter.synthesis " + arguments.targets
+    # Every output is computed before any is written, so a failed state leaves the old files whole.
     try:
         targets = load_targets(arguments.targets)
         corners = list(targets.corners)
         design = optimise(targets, corners, targets.evaluations)
-    except SynthesisError as error:
+        report = report_text(targets, design, corners)
+        netlist = netlist_text(targets, design, command)
+    except (SynthesisError, measure.MeasurementError) as error:
         print(f"synthesis: {error}", file=sys.stderr)
         return 1
-    Path(arguments.netlist).write_text(netlist_text(targets, design, command))
+    Path(arguments.netlist).write_text(netlist)
     write_touchstone(targets, design, arguments.touchstone, command)
-    report = report_text(targets, design, corners)
     Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.report).write_text(report)
     print(report)
