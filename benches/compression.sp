@@ -20,11 +20,10 @@ xdut rf_in rf_out code0 code1 vdd 0 ring_filter
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+set filetype=binary
 * Each level is a short single-tone transient from the operating point: 40 periods, of which
-* the last 10 give the fundamental. The -3 dBm level also writes every tuning-unit node for
-* the stress figure of the post script. A level's open-circuit amplitude is sqrt(0.4 * 10^(dBm/10)).
+* the last 10 give the fundamental. The -3 dBm level also writes its whole transient as a raw
+* file for the stress figure of the post script. A level's open-circuit amplitude is sqrt(0.4 * 10^(dBm/10)).
 
 * STATE 155
 alterparam select_155=1
@@ -59,7 +58,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_155.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    write stress_155.raw
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -110,7 +109,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_145.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    write stress_145.raw
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -161,7 +160,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_135narrow.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    write stress_135narrow.raw
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -212,7 +211,7 @@ repeat 6
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
   tran $step $stop 0 $step
   if $level eq -3
-    wrdata stress_135wide.txt v(xdut.a1_w1) v(xdut.a1_n1) v(xdut.a1_c) v(xdut.a1_n2) v(xdut.a1_w2) v(xdut.xbank1.xa1.top) v(xdut.xbank1.xa1.middle) v(xdut.xbank1.xa1.bottom) v(xdut.xbank1.xa1.gate1) v(xdut.xbank1.xa1.gate2) v(xdut.xbank1.xa2.top) v(xdut.xbank1.xa2.middle) v(xdut.xbank1.xa2.bottom) v(xdut.xbank1.xa2.gate1) v(xdut.xbank1.xa2.gate2) v(xdut.xbank1.xb1.top) v(xdut.xbank1.xb1.middle) v(xdut.xbank1.xb1.bottom) v(xdut.xbank1.xb1.gate1) v(xdut.xbank1.xb1.gate2) v(xdut.xbank1.xb2.top) v(xdut.xbank1.xb2.middle) v(xdut.xbank1.xb2.bottom) v(xdut.xbank1.xb2.gate1) v(xdut.xbank1.xb2.gate2) v(xdut.xbank1.xw1.top) v(xdut.xbank1.xw1.middle) v(xdut.xbank1.xw1.bottom) v(xdut.xbank1.xw1.gate1) v(xdut.xbank1.xw1.gate2) v(xdut.xbank1.xw2.top) v(xdut.xbank1.xw2.middle) v(xdut.xbank1.xw2.bottom) v(xdut.xbank1.xw2.gate1) v(xdut.xbank1.xw2.gate2) v(xdut.a2_n1) v(xdut.a2_c) v(xdut.a2_n2) v(xdut.xbank2.xa1.top) v(xdut.xbank2.xa1.middle) v(xdut.xbank2.xa1.bottom) v(xdut.xbank2.xa1.gate1) v(xdut.xbank2.xa1.gate2) v(xdut.xbank2.xa2.top) v(xdut.xbank2.xa2.middle) v(xdut.xbank2.xa2.bottom) v(xdut.xbank2.xa2.gate1) v(xdut.xbank2.xa2.gate2) v(xdut.xbank2.xb1.top) v(xdut.xbank2.xb1.middle) v(xdut.xbank2.xb1.bottom) v(xdut.xbank2.xb1.gate1) v(xdut.xbank2.xb1.gate2) v(xdut.xbank2.xb2.top) v(xdut.xbank2.xb2.middle) v(xdut.xbank2.xb2.bottom) v(xdut.xbank2.xb2.gate1) v(xdut.xbank2.xb2.gate2) v(xdut.a3_w1) v(xdut.a3_n1) v(xdut.a3_c) v(xdut.a3_n2) v(xdut.a3_w2) v(xdut.xbank3.xa1.top) v(xdut.xbank3.xa1.middle) v(xdut.xbank3.xa1.bottom) v(xdut.xbank3.xa1.gate1) v(xdut.xbank3.xa1.gate2) v(xdut.xbank3.xa2.top) v(xdut.xbank3.xa2.middle) v(xdut.xbank3.xa2.bottom) v(xdut.xbank3.xa2.gate1) v(xdut.xbank3.xa2.gate2) v(xdut.xbank3.xb1.top) v(xdut.xbank3.xb1.middle) v(xdut.xbank3.xb1.bottom) v(xdut.xbank3.xb1.gate1) v(xdut.xbank3.xb1.gate2) v(xdut.xbank3.xb2.top) v(xdut.xbank3.xb2.middle) v(xdut.xbank3.xb2.bottom) v(xdut.xbank3.xb2.gate1) v(xdut.xbank3.xb2.gate2) v(xdut.xbank3.xw1.top) v(xdut.xbank3.xw1.middle) v(xdut.xbank3.xw1.bottom) v(xdut.xbank3.xw1.gate1) v(xdut.xbank3.xw1.gate2) v(xdut.xbank3.xw2.top) v(xdut.xbank3.xw2.middle) v(xdut.xbank3.xw2.bottom) v(xdut.xbank3.xw2.gate1) v(xdut.xbank3.xw2.gate2) v(xdut.a4_n1) v(xdut.a4_c) v(xdut.a4_n2) v(xdut.xbank4.xa1.top) v(xdut.xbank4.xa1.middle) v(xdut.xbank4.xa1.bottom) v(xdut.xbank4.xa1.gate1) v(xdut.xbank4.xa1.gate2) v(xdut.xbank4.xa2.top) v(xdut.xbank4.xa2.middle) v(xdut.xbank4.xa2.bottom) v(xdut.xbank4.xa2.gate1) v(xdut.xbank4.xa2.gate2) v(xdut.xbank4.xb1.top) v(xdut.xbank4.xb1.middle) v(xdut.xbank4.xb1.bottom) v(xdut.xbank4.xb1.gate1) v(xdut.xbank4.xb1.gate2) v(xdut.xbank4.xb2.top) v(xdut.xbank4.xb2.middle) v(xdut.xbank4.xb2.bottom) v(xdut.xbank4.xb2.gate1) v(xdut.xbank4.xb2.gate2) v(xdut.gate_a) v(xdut.bias_a) v(xdut.gate_b) v(xdut.bias_b) v(xdut.gate_w) v(xdut.bias_w)
+    write stress_135wide.raw
   end
   linearize v(rf_out)
   let window = time ge $start

@@ -2,216 +2,34 @@
 """Settling and device voltage of the switching bench, from the run's netlist and raw file."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+# signoff starts this file as a plain script from the project root, where the
+# package may not be installed, so the root is put on the path first.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ringfilter.netlist import (  # noqa: E402
+    KIT_CLASSES, NetlistError, device_voltages, flatten, read_netlist, read_raw, voltage)
 
 BAND = 0.05                  # settling band, V
 CHANGES = 12                 # every ordered pair of distinct codes
 SETTLED_TAIL = 0.25          # share of an interval that must be quiet at its end
 TAIL_DRIFT = 0.01            # V, largest drift allowed in that tail
 RAW_NAME = "switching.raw"
-LIMITED = ("mos", "mim", "resistor", "wire", "diode", "bipolar")   # kit devices; ideal elements are only reported
 LEVEL = 0.1                  # V, a clean unit is this close to its rails
 DUT_CELL = "ring_filter"
 UNIT_CELL = "tuning_unit"
 CODE_SOURCES = ("code0_src", "code1_src")
-
-# kit devices are leaves; every other subcircuit is opened
-CLASSES = (
-    ("mos", re.compile(r"sg13_(lv|hv)_[np]mos")),
-    ("mim", re.compile(r"cap_\w*cmim|rfcmim")),
-    ("resistor", re.compile(r"rppd|rsil|rhigh")),
-    ("wire", re.compile(r"cparasitic")),
-    ("diode", re.compile(r"dp?antenna|diodev(dd|ss)_\w+|schottky_nbl1")),
-    ("bipolar", re.compile(r"npn13g2\w*|pnpmpa")),
-)
-PRIMITIVE_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "m": 4}
-GROUND = {"0", "gnd"}
 
 
 class Failure(Exception):
     pass
 
 
-def device_class(model):
-    for name, pattern in CLASSES:
-        if pattern.fullmatch(model):
-            return name
-    return None
-
-
-# NETLIST
-
-def logical_lines(path, seen=()):
-    """The deck's lines with continuations joined, comments and control blocks dropped, includes read in."""
-    if not path.is_file():
-        raise Failure(f"missing netlist file {path}")
-    raw = path.read_text(errors="replace").split("\n")
-    joined = []
-    for line in raw[1:] if not seen else raw:
-        line = re.sub(r"(\s\$|;).*", "", line).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
-    inside_control = False
-    for line in joined:
-        word = line.split()[0].lower()
-        if word == ".control":
-            inside_control = True
-        elif word == ".endc":
-            inside_control = False
-        elif inside_control:
-            continue
-        elif word in (".include", ".inc"):
-            name = line.split(None, 1)[1].strip().strip("'\"")
-            other = (path.parent / os.path.expandvars(name)).resolve()
-            if "/libs.tech/" in str(other):
-                continue
-            if other not in seen:
-                yield from logical_lines(other, (*seen, path))
-        else:
-            yield line
-
-
-def read_netlist(path):
-    """{subckt: (ports, elements)} and the top-level elements; an element is (name, nodes, model)."""
-    subckts, top, stack = {}, [], []
-    for line in logical_lines(path):
-        words = re.sub(r"\s*=\s*", "=", line).lower().split()
-        first = words[0]
-        if first == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
-            stack.append((words[1], ports, []))
-        elif first == ".ends":
-            if not stack:
-                raise Failure(f"unmatched .ends in {path}")
-            name, ports, elements = stack.pop()
-            subckts[name] = (ports, elements)
-        elif first.startswith("."):
-            continue
-        else:
-            element = parse_element(words)
-            if element:
-                (stack[-1][2] if stack else top).append(element)
-    if stack:
-        raise Failure(f".subckt {stack[-1][0]} has no .ends")
-    return subckts, top
-
-
-def parse_element(words):
-    name = words[0]
-    plain = [word for word in words[1:] if "=" not in word and word != "params:"]
-    if name[0] == "x":
-        if len(plain) < 2:
-            raise Failure(f"cannot read instance {name}")
-        return name, plain[:-1], plain[-1]
-    count = PRIMITIVE_NODES.get(name[0])
-    if count is None:
-        return None
-    if len(plain) < count:
-        raise Failure(f"cannot read element {name}")
-    return name, plain[:count], "primitive_" + name[0]
-
-
-def flatten(subckts, top):
-    """Every leaf device below the DUT: (class, model, path, [hierarchical nodes]), and the tuning-unit MOS."""
-    duts = [element for element in top if element[2] == DUT_CELL]
-    if len(duts) != 1:
-        raise Failure(f"expected exactly one instance of {DUT_CELL} at the top, found {len(duts)}")
-    devices, unit_mos = [], []
-
-    def walk(path, model, nodes, in_unit):
-        if model not in subckts:
-            raise Failure(f"no definition of subcircuit {model} used by {path}")
-        ports, elements = subckts[model]
-        if len(ports) != len(nodes):
-            raise Failure(f"{path} connects {len(nodes)} nodes to {model}, which has {len(ports)} ports")
-        mapping = dict(zip(ports, nodes))
-
-        def resolve(node):
-            return "0" if node in GROUND else mapping.get(node, f"{path}.{node}")
-
-        for name, local, inner in elements:
-            where = f"{path}.{name}"
-            actual = [resolve(node) for node in local]
-            kind = device_class(inner) or ("passive" if inner.startswith("primitive_") and inner[-1] in "rcl" else None)
-            if inner.startswith("primitive_m"):
-                kind = "mos"
-            if kind:
-                devices.append((kind, inner, where, actual))
-                if kind == "mos" and in_unit:
-                    unit_mos.append((where, actual))
-            elif inner.startswith("primitive_"):
-                continue
-            else:
-                walk(where, inner, actual, in_unit or inner == UNIT_CELL)
-
-    name, nodes, model = duts[0]
-    walk(name, model, ["0" if node in GROUND else node for node in nodes], False)
-    if not unit_mos:
-        raise Failure(f"no MOS found inside any {UNIT_CELL}")
-    return devices, unit_mos
-
-
-# RAW FILE
-
-def read_raw(path):
-    if not path.is_file():
-        raise Failure(f"missing raw file {path}")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise Failure(f"{path} is not a binary raw file")
-    header = data[:marker].decode("latin-1").split("\n")
-    names, count, points, flags, listing = [], None, None, "", False
-    for line in header:
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Flags:"):
-            flags = line.split(":")[1].strip()
-        elif line.startswith("Variables:"):
-            listing = True
-        elif listing and line.strip():
-            names.append(line.split()[1].lower())
-    if count is None or points is None or len(names) != count or "complex" in flags:
-        raise Failure(f"cannot read the header of {path}")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) < 8 * count * points:
-        raise Failure(f"{path} is truncated")
-    table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
-    if names[0] != "time" or not np.all(np.isfinite(table)):
-        raise Failure(f"{path} holds no clean transient")
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
-def voltage(raw, node):
-    if node == "0":
-        return np.zeros_like(raw["time"])
-    vector = raw.get(f"v({node})")
-    if vector is None:
-        raise Failure(f"node {node} is not in the raw file")
-    return vector
-
-
 # FIGURES
-
-def device_voltages(raw, devices):
-    worst = {}
-    for kind, _, where, nodes in devices:
-        terminals = np.array([voltage(raw, node) for node in nodes])
-        spread = float(np.max(terminals.max(axis=0) - terminals.min(axis=0)))
-        if spread > worst.get(kind, (-1.0, ""))[0]:
-            worst[kind] = (spread, where)
-    return worst
-
 
 def code_changes(raw):
     """(time, code before, code after) of every change of the code sources."""
@@ -287,7 +105,10 @@ def main():
     deck = folder / (sys.argv[1] if len(sys.argv) > 1 else "run.sp")
     raw_path = folder / RAW_NAME
     subckts, top = read_netlist(deck)
-    devices, unit_mos = flatten(subckts, top)
+    devices = flatten(subckts, top, DUT_CELL)
+    unit_mos = [(device.path, device.nodes) for device in devices if device.kind == "mos" and UNIT_CELL in device.cells]
+    if not unit_mos:
+        raise Failure(f"no MOS found inside any {UNIT_CELL}")
     if raw_path.is_file() and raw_path.stat().st_mtime < deck.stat().st_mtime:
         raise Failure(f"{raw_path} is older than the deck, so it is not this run's")
     raw = read_raw(raw_path)
@@ -312,7 +133,7 @@ def main():
     worst = device_voltages(raw, devices)
     for kind, (volts, where) in sorted(worst.items()):
         print(f"device_voltage_{kind}_v = {volts:.5f}")
-    limited = {kind: value for kind, value in worst.items() if kind in LIMITED}
+    limited = {kind: value for kind, value in worst.items() if kind in KIT_CLASSES}
     if not limited:
         raise Failure("no kit device found below the DUT")
     kind, (volts, where) = max(limited.items(), key=lambda item: item[1][0])
@@ -326,6 +147,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (Failure, OSError, ValueError, KeyError) as error:
+    except (Failure, NetlistError, OSError, ValueError, KeyError) as error:
         print(f"switching_post: {error}", file=sys.stderr)
         sys.exit(1)

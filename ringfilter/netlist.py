@@ -1,0 +1,209 @@
+import os
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+# Kit devices are leaves, and every other subcircuit is opened.
+CLASSES = (
+    ("mos", re.compile(r"sg13_(lv|hv)_[np]mos")),
+    ("mim", re.compile(r"cap_\w*cmim|rfcmim")),
+    ("resistor", re.compile(r"rppd|rsil|rhigh")),
+    ("wire", re.compile(r"cparasitic")),
+    ("diode", re.compile(r"dp?antenna|diodev(dd|ss)_\w+|schottky_nbl1")),
+    ("bipolar", re.compile(r"npn13g2\w*|pnpmpa")),
+)
+KIT_CLASSES = tuple(name for name, _ in CLASSES)
+PRIMITIVE_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "m": 4}
+GROUND = {"0", "gnd"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+class Device(NamedTuple):
+    kind: str          # a kit class, or "passive" for an ideal R, C or L
+    model: str
+    path: str          # instance path from the top, as ngspice names it
+    nodes: list        # hierarchical node names, ground as "0"
+    cells: tuple       # subcircuits walked from the DUT down to the device
+
+
+def device_class(model):
+    for name, pattern in CLASSES:
+        if pattern.fullmatch(model):
+            return name
+    return None
+
+
+# NETLIST
+
+def logical_lines(path, seen=()):
+    """The deck's lines with continuations joined, comments and control blocks dropped, includes read in."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"missing netlist file {path}")
+    raw = path.read_text(errors="replace").split("\n")
+    joined = []
+    for line in raw[1:] if not seen else raw:
+        line = re.sub(r"(\s\$|;).*", "", line).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+
+    inside_control = False
+    for line in joined:
+        word = line.split()[0].lower()
+        if word == ".control":
+            inside_control = True
+        elif word == ".endc":
+            inside_control = False
+        elif inside_control:
+            continue
+        elif word in (".include", ".inc"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            other = (path.parent / os.path.expandvars(name)).resolve()
+            if "/libs.tech/" in str(other):
+                continue
+            if other not in seen:
+                yield from logical_lines(other, (*seen, path))
+        else:
+            yield line
+
+
+def read_netlist(path):
+    """{subckt: (ports, elements)} and the top-level elements; an element is (name, nodes, model)."""
+    subckts, top, stack = {}, [], []
+    for line in logical_lines(path):
+        words = re.sub(r"\s*=\s*", "=", line).lower().split()
+        first = words[0]
+        if first == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            stack.append((words[1], ports, []))
+        elif first == ".ends":
+            if not stack:
+                raise NetlistError(f"unmatched .ends in {path}")
+            name, ports, elements = stack.pop()
+            subckts[name] = (ports, elements)
+        elif first.startswith("."):
+            continue
+        else:
+            element = parse_element(words)
+            if element:
+                (stack[-1][2] if stack else top).append(element)
+    if stack:
+        raise NetlistError(f".subckt {stack[-1][0]} has no .ends")
+    return subckts, top
+
+
+def parse_element(words):
+    name = words[0]
+    plain = [word for word in words[1:] if "=" not in word and word != "params:"]
+    if name[0] == "x":
+        if len(plain) < 2:
+            raise NetlistError(f"cannot read instance {name}")
+        return name, plain[:-1], plain[-1]
+    count = PRIMITIVE_NODES.get(name[0])
+    if count is None:
+        return None
+    if len(plain) < count:
+        raise NetlistError(f"cannot read element {name}")
+    return name, plain[:count], "primitive_" + name[0]
+
+
+def flatten(subckts, top, dut):
+    """Every leaf device below the single top-level instance of the subcircuit dut."""
+    duts = [element for element in top if element[2] == dut]
+    if len(duts) != 1:
+        raise NetlistError(f"expected exactly one instance of {dut} at the top, found {len(duts)}")
+    devices = []
+
+    def walk(path, model, nodes, cells):
+        if model not in subckts:
+            raise NetlistError(f"no definition of subcircuit {model} used by {path}")
+        ports, elements = subckts[model]
+        if len(ports) != len(nodes):
+            raise NetlistError(f"{path} connects {len(nodes)} nodes to {model}, which has {len(ports)} ports")
+        mapping = dict(zip(ports, nodes))
+        cells = (*cells, model)
+
+        def resolve(node):
+            return "0" if node in GROUND else mapping.get(node, f"{path}.{node}")
+
+        for name, local, inner in elements:
+            where = f"{path}.{name}"
+            actual = [resolve(node) for node in local]
+            kind = device_class(inner) or ("passive" if inner.startswith("primitive_") and inner[-1] in "rcl" else None)
+            if inner.startswith("primitive_m"):
+                kind = "mos"
+            if kind:
+                devices.append(Device(kind, inner, where, actual, cells))
+            elif not inner.startswith("primitive_"):
+                walk(where, inner, actual, cells)
+
+    name, nodes, model = duts[0]
+    walk(name, model, ["0" if node in GROUND else node for node in nodes], ())
+    return devices
+
+
+# RAW FILE
+
+def read_raw(path):
+    """The vectors of a real binary ngspice raw file, by lower-case name, with time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"missing raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise NetlistError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("latin-1").split("\n")
+    names, count, points, flags, listing = [], None, None, "", False
+    try:
+        for line in header:
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Flags:"):
+                flags = line.split(":")[1].strip()
+            elif line.startswith("Variables:"):
+                listing = True
+            elif listing and line.strip():
+                names.append(line.split()[1].lower())
+    except (ValueError, IndexError):
+        raise NetlistError(f"cannot read the header of {path}") from None
+    if count is None or points is None or len(names) != count or "complex" in flags:
+        raise NetlistError(f"cannot read the header of {path}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points:
+        raise NetlistError(f"{path} is truncated")
+    table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not names or names[0] != "time" or not np.all(np.isfinite(table)):
+        raise NetlistError(f"{path} holds no clean transient")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def voltage(raw, node):
+    if node == "0":
+        return np.zeros_like(raw["time"])
+    vector = raw.get(f"v({node})")
+    if vector is None:
+        raise NetlistError(f"node {node} is not in the raw file")
+    return vector
+
+
+def device_voltages(raw, devices):
+    """{class: (largest voltage across any two terminals, device path)} over the whole transient."""
+    worst = {}
+    for device in devices:
+        terminals = np.array([voltage(raw, node) for node in device.nodes])
+        spread = float(np.max(terminals.max(axis=0) - terminals.min(axis=0)))
+        if spread > worst.get(device.kind, (-1.0, ""))[0]:
+            worst[device.kind] = (spread, device.path)
+    return worst

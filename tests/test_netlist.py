@@ -1,0 +1,273 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ringfilter.netlist import (NetlistError, device_class, device_voltages, flatten, logical_lines, parse_element,
+                                read_netlist, read_raw)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CELLS = """\
+* cells of the test deck
+.subckt stage in out vss wn=1u
+xm1 in gate out vss sg13_lv_nmos
++ w={wn} l=0.13u ng=1
+xc1 in out cap_cmim w=5u l=5u
+xr1 gate in vss rppd w=0.5u l=20u b=0
+xw1 gate vss cparasitic c=2f
+r1 gate vss 1k
+.ends stage
+.subckt chain a b vss
+x1 a middle vss stage wn=2u
+x2 middle b vss stage
+.ends chain
+"""
+
+DECK = """\
+chain test deck
+.include cells.sp
+.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/missing.lib
+vin in 0 dc 0
+xdut in out 0 chain
+rload out gnd 50
+.control
+xignored a b chain
+.endc
+.end
+"""
+
+
+def write_deck(folder, deck=DECK, cells=CELLS):
+    (folder / "cells.sp").write_text(cells)
+    path = folder / "run.sp"
+    path.write_text(deck)
+    return path
+
+
+def write_raw(path, names, table, flags="real", points=None):
+    table = np.asarray(table, dtype="<f8")
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0] if points is None else points}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+    return path
+
+
+# NETLIST
+
+def test_nested_subcircuits_map_ports(tmp_path):
+    subckts, top = read_netlist(write_deck(tmp_path))
+    assert subckts["chain"][0] == ["a", "b", "vss"]
+    assert top == [("xdut", ["in", "out", "0"], "chain"), ("rload", ["out", "gnd"], "primitive_r")]
+    devices = {device.path: device for device in flatten(subckts, top, "chain")}
+    assert sorted(devices) == sorted(f"xdut.{stage}.{name}" for stage in ("x1", "x2")
+                                     for name in ("xm1", "xc1", "xr1", "xw1", "r1"))
+    first = devices["xdut.x1.xm1"]
+    assert first.kind == "mos"
+    assert first.nodes == ["in", "xdut.x1.gate", "xdut.middle", "0"]
+    assert first.cells == ("chain", "stage")
+    assert devices["xdut.x2.xc1"].nodes == ["xdut.middle", "out"]
+    assert devices["xdut.x2.xr1"].kind == "resistor"
+    assert devices["xdut.x2.xw1"].kind == "wire"
+    assert devices["xdut.x1.r1"].kind == "passive"
+
+
+def test_continuation_and_includes(tmp_path):
+    lines = list(logical_lines(write_deck(tmp_path)))
+    assert "xm1 in gate out vss sg13_lv_nmos w={wn} l=0.13u ng=1".split() in [line.split() for line in lines]
+    assert not any(line.startswith(("chain test deck", "xignored", "*")) for line in lines)
+    assert not any("missing.lib" in line for line in lines)
+
+
+def test_include_loop_ends(tmp_path):
+    cells = CELLS + ".include cells.sp\n"
+    subckts, _ = read_netlist(write_deck(tmp_path, cells=cells))
+    assert sorted(subckts) == ["chain", "stage"]
+
+
+def test_missing_include(tmp_path):
+    deck = write_deck(tmp_path)
+    (tmp_path / "cells.sp").unlink()
+    with pytest.raises(NetlistError, match="missing netlist file"):
+        read_netlist(deck)
+
+
+def test_missing_subcircuit(tmp_path):
+    cells = CELLS.replace("x2 middle b vss stage", "x2 middle b vss stage_two")
+    subckts, top = read_netlist(write_deck(tmp_path, cells=cells))
+    with pytest.raises(NetlistError, match="no definition of subcircuit stage_two used by xdut.x2"):
+        flatten(subckts, top, "chain")
+
+
+def test_port_count_mismatch(tmp_path):
+    cells = CELLS.replace("x1 a middle vss stage", "x1 a middle stage")
+    subckts, top = read_netlist(write_deck(tmp_path, cells=cells))
+    with pytest.raises(NetlistError, match="xdut.x1 connects 2 nodes to stage, which has 3 ports"):
+        flatten(subckts, top, "chain")
+
+
+def test_subcircuit_without_end(tmp_path):
+    with pytest.raises(NetlistError, match="chain has no .ends"):
+        read_netlist(write_deck(tmp_path, cells=CELLS.replace(".ends chain\n", "")))
+
+
+def test_dut_must_be_placed_once(tmp_path):
+    deck = DECK.replace("rload out gnd 50", "xdut2 out in 0 chain")
+    subckts, top = read_netlist(write_deck(tmp_path, deck=deck))
+    with pytest.raises(NetlistError, match="found 2"):
+        flatten(subckts, top, "chain")
+
+
+def test_unreadable_element():
+    with pytest.raises(NetlistError):
+        parse_element(["xbad", "chain"])
+    with pytest.raises(NetlistError):
+        parse_element(["r1", "a"])
+    assert parse_element(["vin", "a", "0", "dc", "1"]) is None
+
+
+@pytest.mark.parametrize("model, kind", [
+    ("sg13_lv_nmos", "mos"), ("sg13_hv_pmos", "mos"), ("cap_cmim", "mim"), ("cap_rfcmim", "mim"),
+    ("rppd", "resistor"), ("rhigh", "resistor"), ("cparasitic", "wire"), ("npn13g2", "bipolar"),
+    ("tuning_unit", None), ("sg13_lv_nmosx", None)])
+def test_device_class(model, kind):
+    assert device_class(model) == kind
+
+
+# RAW FILE
+
+def test_raw_round_trip(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    table = np.column_stack([time, np.sin(time * 1e9), -2 * time * 1e9])
+    raw = read_raw(write_raw(tmp_path / "wave.raw", ["time", "V(A)", "v(xdut.b)"], table))
+    assert sorted(raw) == ["time", "v(a)", "v(xdut.b)"]
+    assert np.array_equal(raw["v(xdut.b)"], table[:, 2])
+
+
+def test_device_voltages_take_the_largest_pair(tmp_path):
+    time = np.linspace(0, 1e-9, 4)
+    table = np.column_stack([time, [0.0, 1.0, 0.5, 0.0], [0.0, -0.2, 0.9, 0.0], [0.3, 0.3, 0.3, 0.3]])
+    raw = read_raw(write_raw(tmp_path / "wave.raw", ["time", "v(a)", "v(b)", "v(c)"], table))
+    subckts = {"pair": (["p", "q", "s"], [("xm1", ["p", "q", "s", "0"], "sg13_lv_nmos"),
+                                          ("xc1", ["p", "gnd"], "cap_cmim")])}
+    devices = flatten(subckts, [("xdut", ["a", "b", "c"], "pair")], "pair")
+    worst = device_voltages(raw, devices)
+    assert worst["mos"] == (pytest.approx(1.2), "xdut.xm1")
+    assert worst["mim"] == (pytest.approx(1.0), "xdut.xc1")
+
+
+def test_missing_node_in_raw(tmp_path):
+    raw = read_raw(write_raw(tmp_path / "wave.raw", ["time", "v(a)"], [[0.0, 1.0], [1.0, 1.0]]))
+    devices = flatten({"pair": (["p"], [("xc1", ["p", "inner"], "cap_cmim")])}, [("xdut", ["a"], "pair")], "pair")
+    with pytest.raises(NetlistError, match="node xdut.inner is not in the raw file"):
+        device_voltages(raw, devices)
+
+
+def test_truncated_raw(tmp_path):
+    path = write_raw(tmp_path / "wave.raw", ["time", "v(a)"], np.ones((10, 2)))
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(NetlistError, match="truncated"):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("damage", ["text", "count", "complex", "nan", "order"])
+def test_garbled_raw(tmp_path, damage):
+    table = np.ones((4, 2))
+    names = ["time", "v(a)"]
+    path = tmp_path / "wave.raw"
+    if damage == "text":
+        path.write_bytes(b"Title: test\nNo. Variables: two\nVariables:\n\t0\ttime\ttime\nValues:\n0 0\n")
+    elif damage == "count":
+        write_raw(path, names, table)
+        path.write_bytes(path.read_bytes().replace(b"No. Variables: 2", b"No. Variables: x"))
+    elif damage == "complex":
+        write_raw(path, names, table, flags="complex")
+    elif damage == "nan":
+        table[2, 1] = np.nan
+        write_raw(path, names, table)
+    else:
+        write_raw(path, ["v(a)", "time"], table)
+    with pytest.raises(NetlistError):
+        read_raw(path)
+
+
+def test_missing_raw(tmp_path):
+    with pytest.raises(NetlistError, match="missing raw file"):
+        read_raw(tmp_path / "none.raw")
+
+
+def test_raw_written_by_ngspice(tmp_path):
+    # The hand-written files above follow the reader, so one file comes from ngspice itself.
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+    (tmp_path / "rc.sp").write_text(
+        "rc step\nvin a 0 pwl(0 0 1n 1)\nxdut a 0 load\n.subckt load p n\nr1 p mid 1k\nc1 mid n 1p\n.ends load\n"
+        ".control\nset num_threads=1\nset filetype=binary\ntran 10p 5n\nwrite rc.raw\n.endc\n.end\n")
+    subprocess.run([ngspice, "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    raw = read_raw(tmp_path / "rc.raw")
+    assert raw["time"][0] == 0 and raw["time"][-1] == pytest.approx(5e-9)
+    assert raw["v(a)"][-1] == pytest.approx(1.0)
+    assert 0.9 < raw["v(xdut.mid)"][-1] < 1.0
+
+
+# COMPRESSION POST SCRIPT
+
+MACRO = """\
+compression test deck
+.subckt ring_filter rf_in rf_out vdd vss
+xm1 rf_in vdd top vss sg13_lv_nmos w=1u l=0.13u
+xct rf_out top cap_cmim w=5u l=5u
+xrg top vdd vss rppd w=0.5u l=20u b=0
+xwt top vss cparasitic c=2f
+l1 rf_in rf_out 1p
+.ends ring_filter
+xdut rf_in rf_out vdd 0 ring_filter
+.end
+"""
+
+
+def compression_post():
+    spec = importlib.util.spec_from_file_location("compression_post", ROOT / "benches" / "compression_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_compression_stress_by_class(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(MACRO)
+    names = ["time", "v(rf_in)", "v(rf_out)", "v(vdd)", "v(xdut.top)"]
+    for number, state in enumerate(("155", "145", "135narrow", "135wide")):
+        swing = 0.1 * number
+        table = [[0.0, 0.0, 0.0, 1.2, 1.2], [1e-12, 0.3 + swing, -0.4, 1.2, 1.2 + swing], [2e-12, 0.0, 0.0, 1.2, 1.2]]
+        write_raw(tmp_path / f"stress_{state}.raw", names, table)
+    assert compression_post().main(["--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert figures == {
+        "rf_device_voltage_mos_v": "1.50000", "rf_device_voltage_mim_v": "1.90000",
+        "rf_device_voltage_resistor_v": "1.50000", "rf_device_voltage_wire_v": "1.50000",
+        "rf_device_voltage_155_v": "1.60000", "rf_device_voltage_145_v": "1.70000",
+        "rf_device_voltage_135narrow_v": "1.80000", "rf_device_voltage_135wide_v": "1.90000",
+        "rf_device_voltage_max_v": "1.90000"}
+    assert "# largest mim at -3 dBm: 1.9000000 V on xdut.xct in state 135wide" in lines
+    assert not list(tmp_path.glob("*.raw"))
+
+
+def test_compression_stress_needs_every_state(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(MACRO)
+    names = ["time", "v(rf_in)", "v(rf_out)", "v(vdd)", "v(xdut.top)"]
+    for state in ("155", "145", "135narrow"):
+        write_raw(tmp_path / f"stress_{state}.raw", names, np.ones((3, 5)))
+    assert compression_post().main(["--dir", str(tmp_path)]) == 1
+    assert "stress_135wide.raw" in capsys.readouterr().err
+
+
+def test_compression_stress_needs_each_named_class(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(MACRO.replace("xrg top vdd vss rppd w=0.5u l=20u b=0\n", ""))
+    assert compression_post().main(["--dir", str(tmp_path)]) == 1
+    assert "no resistor device" in capsys.readouterr().err
