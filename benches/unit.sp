@@ -6,11 +6,16 @@ vsupply supply 0 {vdd}
 vgate gate 0 {gate_on*vdd}
 vbias bias 0 {(1-gate_on)*vdd}
 
-* reference unit and a quarter-scale unit, whose difference separates the fixed parts
+* reference unit and a 0.24-scale unit, whose difference separates the fixed parts
+* Sizes are those of [unit] in design/targets.toml: 100 um in 25 fingers, Ct 130 fF, Cb 8 fF.
 vtap tap 0 dc 0 ac 1
-xunit tap gate bias 0 tuning_unit wn=80u ng=40 ct_side=5.4772u cb_side=3.1623u
+xunit tap gate bias 0 tuning_unit wn=100u ng=25 ct_side=9.3095u cb_side=2.3094u
 vsmall small 0 dc 0 ac 1
-xsmall small gate bias 0 tuning_unit wn=20u ng=10 ct_side=2.7386u cb_side=1.5811u
+xsmall small gate bias 0 tuning_unit wn=24u ng=6 ct_side=4.5607u cb_side=1.1314u
+
+* the reference unit with 10 % more MIM area, for the share that follows the MIM corner
+vmim mim 0 dc 0 ac 1
+xmim mim gate bias 0 tuning_unit wn=100u ng=25 ct_side=9.7639u cb_side=2.4221u
 
 .control
 set num_threads=1
@@ -41,6 +46,10 @@ let con_155_small_ff = c_ff[2]
 set con_155_small_ff = "$&con_155_small_ff"
 let qon_155_small = q[2]
 set qon_155_small = "$&qon_155_small"
+let admittance = -i(vmim)
+let c_ff = imag(admittance)/(2*pi*frequency)*1e15
+let con_135_mim_ff = c_ff[0]
+set con_135_mim_ff = "$&con_135_mim_ff"
 
 * OFF STATE
 alterparam gate_on=0
@@ -68,6 +77,10 @@ let coff_155_small_ff = c_ff[2]
 set coff_155_small_ff = "$&coff_155_small_ff"
 let qoff_155_small = q[2]
 set qoff_155_small = "$&qoff_155_small"
+let admittance = -i(vmim)
+let c_ff = imag(admittance)/(2*pi*frequency)*1e15
+let coff_155_mim_ff = c_ff[2]
+set coff_155_mim_ff = "$&coff_155_mim_ff"
 
 * FIGURES
 echo "con_135_ff = $con_135_ff"
@@ -86,6 +99,8 @@ echo "coff_155_ff = $coff_155_ff"
 echo "qoff_155 = $qoff_155"
 echo "coff_155_small_ff = $coff_155_small_ff"
 echo "qoff_155_small = $qoff_155_small"
+echo "con_135_mim_ff = $con_135_mim_ff"
+echo "coff_155_mim_ff = $coff_155_mim_ff"
 let ratio_135 = $con_135_ff/$coff_135_ff
 let ratio_155 = $con_155_ff/$coff_155_ff
 let merit_135 = (ratio_135 - 1)*$qon_135/ratio_135

@@ -15,9 +15,14 @@ from . import measure, network
 ARMS = ("z1", "z2")
 TAPS = ("narrow", "wide")
 CORNER_KEYS = ("con_135_ff", "qon_135", "con_135_small_ff", "qon_135_small", "coff_155_ff", "qoff_155",
-               "coff_155_small_ff", "qoff_155_small", "mim_factor")
+               "coff_155_small_ff", "qoff_155_small", "con_135_mim_ff", "coff_155_mim_ff", "mim_factor")
 UNIT_KEYS = ("wn_um", "ng", "ct_ff", "cb_ff", "small_scale")
+LAYOUT_KEYS = ("um_per_degree", "tap_run_um", "tap_run_width_um", "tap_run_ohm")
 MIM_AREA_FF_PER_UM2 = 1.5
+MIM_GRID_UM = 0.01
+MIM_MIN_SIDE_UM = 1.15   # MIM.a and MIM.f: 1.14 um wide and 1.30 um2 at least
+FINGER_GRID_UM = 0.01
+MIM_STEP = 0.1        # MIM area step of the unit bench's third unit
 
 
 class SynthesisError(ValueError):
@@ -67,15 +72,19 @@ class UnitCorner:
     off_small: tuple
     small_scale: float
     mim_factor: float
+    mim_share_on: float
+    mim_share_off: float
 
-    def admittance(self, frequency, scale, on):
+    def admittance(self, frequency, scale, on, mim=1.0):
         """Capacitance and conductance are affine in scale, so the unit's fixed parts (gate and bias
-        resistors, wire loads) are kept at any size; the result is a series R-C at the fitted frequency."""
-        (c_ref, q_ref), (c_small, q_small), fitted_at = (
-            (self.on, self.on_small, 135e9) if on else (self.off, self.off_small, 155e9))
+        resistors, wire loads) are kept at any size; the result is a series R-C at the fitted frequency.
+        mim scales every MIM of the unit, through the share of its capacitance that follows them."""
+        (c_ref, q_ref), (c_small, q_small), fitted_at, share = (
+            (self.on, self.on_small, 135e9, self.mim_share_on) if on
+            else (self.off, self.off_small, 155e9, self.mim_share_off))
         omega_fit = 2 * np.pi * fitted_at
         weight = (scale - self.small_scale) / (1 - self.small_scale)
-        capacitance = c_small + weight * (c_ref - c_small)
+        capacitance = (c_small + weight * (c_ref - c_small)) * (1 + share * (mim - 1))
         conductance = omega_fit * (c_small / q_small + weight * (c_ref / q_ref - c_small / q_small))
         impedance = 1 / (conductance + 1j * omega_fit * capacitance)
         resistance, series_capacitance = impedance.real, -1 / (omega_fit * impedance.imag)
@@ -100,6 +109,7 @@ class Targets:
     sweep: tuple
     evaluations: int
     wire_load: float
+    layout: dict
 
 
 def load_targets(path):
@@ -120,7 +130,8 @@ def load_targets(path):
     goals_table = _need(raw, "goals", str(path), dict)
     goals = {key: float(_need(goals_table, key, "goals"))
              for key in ("narrow_min_fractional_bandwidth", "bandwidth_difference_ghz", "return_loss_db",
-                         "centre_window_pct", "cm_min_ff", "scale_min", "loss_weight", "narrow_max_position", "bandwidth_weight")}
+                         "centre_window_pct", "cm_min_ff", "scale_min", "loss_weight", "narrow_max_position", "bandwidth_weight",
+                       "loss_goal_db", "loss_goal_weight")}
 
     groups_table = _need(raw, "groups", str(path), dict)
     groups = {}
@@ -159,36 +170,56 @@ def load_targets(path):
                                  (" (negative capacitance)" if key.endswith("_ff") else ""))
     if not 0 < unit["small_scale"] < 1:
         raise SynthesisError(f"unit: small_scale = {unit['small_scale']} must lie between 0 and 1")
-    corners = {}
-    for name, entry in _need(unit_table, "corner", "unit", dict).items():
-        values = {key: float(_need(entry, key, f"unit.corner.{name}")) for key in CORNER_KEYS}
-        for key, value in values.items():
-            if value <= 0:
-                kind = "negative capacitance" if key.endswith("_ff") else "a quality factor or scale that is not positive"
-                raise SynthesisError(f"unit.corner.{name}: {kind}, {key} = {value}")
-        corners[name] = UnitCorner((values["con_135_ff"] * 1e-15, values["qon_135"]),
-                                   (values["con_135_small_ff"] * 1e-15, values["qon_135_small"]),
-                                   (values["coff_155_ff"] * 1e-15, values["qoff_155"]),
-                                   (values["coff_155_small_ff"] * 1e-15, values["qoff_155_small"]),
-                                   unit["small_scale"], values["mim_factor"])
-    if "tt" not in corners:
-        raise SynthesisError("unit.corner: missing key 'tt'")
+    figures_name = _need(unit_table, "figures", "unit", str)
+    corners = load_unit_figures(path.parent / figures_name, unit["small_scale"])
+    layout_table = _need(raw, "layout", str(path), dict)
+    layout = {key: float(_need(layout_table, key, "layout")) for key in LAYOUT_KEYS}
+    for key, value in layout.items():
+        if value <= 0:
+            raise SynthesisError(f"layout: {key} = {value} must be positive")
 
     start_table = _need(raw, "start", str(path), dict)
     start = {key: float(_need(start_table, key, "start")) for key in design_keys(groups)}
 
     sweep_table = _need(raw, "sweep", str(path), dict)
-    sweep = tuple(float(_need(sweep_table, key, "sweep")) for key in ("start_ghz", "stop_ghz", "points"))
+    sweep = tuple(float(_need(sweep_table, key, "sweep")) for key in ("start_ghz", "stop_ghz", "points", "optimise_points"))
 
     targets = Targets(path, published["f_high_ghz"] * 1e9, published,
                       float(_need(line, "quality", "line")), float(_need(line, "quality_ghz", "line")) * 1e9,
                       float(_need(line, "max_section_deg", "line")), goals, states, groups, unit, corners, start,
                       sweep, int(_need(raw, "evaluations", str(path))),
-                      float(_need(line, "wire_load_ff", "line")) * 1e-15)
+                      float(_need(line, "wire_load_ff", "line")) * 1e-15, layout)
     for name, value in (("line.quality", targets.quality), ("line.max_section_deg", targets.max_section_deg)):
         if value <= 0:
             raise SynthesisError(f"{name} must be positive, not {value}")
     return targets
+
+
+def load_unit_figures(path, small_scale):
+    """Unit bench figures at each corner of the supply and temperature box."""
+    try:
+        raw = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SynthesisError(f"{path}: cannot read the unit figures ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+    corners = {}
+    for name, entry in _need(raw, "corner", str(path), dict).items():
+        values = {key: float(_need(entry, key, f"{path}: corner.{name}")) for key in CORNER_KEYS}
+        for key, value in values.items():
+            if value <= 0:
+                kind = "negative capacitance" if key.endswith("_ff") else "a quality factor or scale that is not positive"
+                raise SynthesisError(f"{path}: corner.{name}: {kind}, {key} = {value}")
+        corners[name] = UnitCorner((values["con_135_ff"] * 1e-15, values["qon_135"]),
+                                   (values["con_135_small_ff"] * 1e-15, values["qon_135_small"]),
+                                   (values["coff_155_ff"] * 1e-15, values["qoff_155"]),
+                                   (values["coff_155_small_ff"] * 1e-15, values["qoff_155_small"]),
+                                   small_scale, values["mim_factor"],
+                                   (values["con_135_mim_ff"] / values["con_135_ff"] - 1) / MIM_STEP,
+                                   (values["coff_155_mim_ff"] / values["coff_155_ff"] - 1) / MIM_STEP)
+    if "tt" not in corners:
+        raise SynthesisError(f"{path}: missing key 'corner.tt'")
+    return corners
 
 
 # DESIGN VECTOR
@@ -225,14 +256,29 @@ def arm_layout(design, arm):
     return points, 2 * theta
 
 
-def ring_s_parameters(targets, design, state, corner, frequency):
-    """S-parameters of the whole lossy ring with every unit at its tap, ports at the ends of one z2 arm."""
+def tap_groups(targets, arm, tap):
+    return [group for group, entry in targets.groups.items() if tap.startswith(entry.tap) and arm in entry.arms]
+
+
+def tap_run(targets, frequency):
+    """The strap from a ring tap to its bank, as a short section of line."""
+    layout = targets.layout
+    return network.lumped_line(frequency, layout["tap_run_ohm"], layout["tap_run_um"] / layout["um_per_degree"],
+                               targets.f_high, targets.quality, targets.quality_frequency, targets.max_section_deg)
+
+
+def ring_s_parameters(targets, design, state, corner, frequency, mim=1.0):
+    """S-parameters of the whole lossy ring with every unit at its tap, ports at the ends of one z2 arm.
+    mim scales every MIM and wire load by that much on top of the corner's own factor."""
     unit = targets.corners[corner]
     frequency = np.asarray(frequency, dtype=float)
     omega = 2 * np.pi * frequency
     impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
     arms = (("z2", 0, 1), ("z1", 1, 2), ("z2", 2, 3), ("z1", 3, 0))
-    nodal = network.Nodal(frequency, 4 + 5 * len(arms))
+    pins = sum(1 for arm, _, _ in arms for tap, _ in arm_layout(design, arm)[0] if tap_groups(targets, arm, tap))
+    nodal = network.Nodal(frequency, 4 + 5 * len(arms) + pins)
+    run = network.two_port_admittance(tap_run(targets, frequency))
+    capacitor = unit.mim_factor * mim
     node = 4
     for arm, first, last in arms:
         points, length = arm_layout(design, arm)
@@ -243,32 +289,35 @@ def ring_s_parameters(targets, design, state, corner, frequency):
                                         targets.quality, targets.quality_frequency, targets.max_section_deg)
             nodal.two_port(previous, here, network.two_port_admittance(piece))
             if tap == "centre":
-                nodal.shunt(here, 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor)
+                nodal.shunt(here, 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * capacitor)
             loaded = tap == "centre"
-            for group, entry in targets.groups.items():
-                if tap.startswith(entry.tap) and arm in entry.arms:
+            groups = tap_groups(targets, arm, tap)
+            if groups:
+                node += 1
+                nodal.two_port(here, node, run)
+                for group in groups:
                     scale = design[f"scale_{group}_{arm}"]
-                    nodal.shunt(here, unit.admittance(frequency, scale, group in state.groups))
-                    loaded = True
+                    nodal.shunt(node, unit.admittance(frequency, scale, group in state.groups, mim))
+                loaded = True
             if tap != "end":
                 # A tap that carries no unit is only a joint of two line sections, with no wire.
                 if loaded:
-                    nodal.shunt(here, 1j * omega * targets.wire_load * unit.mim_factor)
+                    nodal.shunt(here, 1j * omega * targets.wire_load * capacitor)
                 node += 1
             previous, position = here, place
     for corner_node in (2, 3):
-        nodal.shunt(corner_node, 1j * omega * targets.wire_load * unit.mim_factor)
+        nodal.shunt(corner_node, 1j * omega * targets.wire_load * capacitor)
     return nodal.s_parameters()
 
 
-def sweep_frequency(targets):
-    start, stop, points = targets.sweep
-    return np.linspace(start * 1e9, stop * 1e9, int(points))
+def sweep_frequency(targets, points=None):
+    start, stop, report_points, _ = targets.sweep
+    return np.linspace(start * 1e9, stop * 1e9, int(points or report_points))
 
 
-def solve_state(targets, design, state, corner, frequency=None):
+def solve_state(targets, design, state, corner, frequency=None, mim=1.0):
     frequency = sweep_frequency(targets) if frequency is None else frequency
-    s = ring_s_parameters(targets, design, state, corner, frequency)
+    s = ring_s_parameters(targets, design, state, corner, frequency, mim)
     return measure.measure_state(frequency, s[:, 1, 0], s[:, 0, 0], state.target_hz, state.name)
 
 
@@ -298,18 +347,19 @@ def _scale(key):
 def residuals(targets, design, corners):
     """Weighted misses of every goal; insertion loss enters as a soft term so it is driven down."""
     goals = targets.goals
-    frequency = sweep_frequency(targets)
+    frequency = sweep_frequency(targets, targets.sweep[3])
     terms, results = [], {}
     for corner in corners:
         for state in targets.states:
             try:
                 result = solve_state(targets, design, state, corner, frequency)
             except (measure.MeasurementError, ValueError, np.linalg.LinAlgError):
-                return np.full(len(terms) + (3 * len(corners) + 1) * len(targets.states) + 2, 50.0)
+                return np.full((4 * len(corners) + 1) * len(targets.states) + 2, 50.0)
             results[corner, state.name] = result
             terms.append(5 * max(0.0, result.centre_error_pct - goals["centre_window_pct"]))
             terms.append(3 * max(0.0, goals["return_loss_db"] - result.passband.return_loss_db))
             terms.append(goals["loss_weight"] * result.passband.insertion_loss_db)
+            terms.append(goals["loss_goal_weight"] * max(0.0, result.passband.insertion_loss_db - goals["loss_goal_db"]))
     # Each state is aimed at the middle of its corner window.
     for state in targets.states:
         offsets = [results[corner, state.name].centre_offset_pct for corner in corners]
@@ -331,14 +381,23 @@ def optimise(targets, corners, evaluations):
 
 # OUTPUTS
 
+def on_grid(value, grid):
+    return round(value / grid) * grid
+
+
 def unit_size(targets, scale):
-    """Kit sizes of a unit at a scale of the reference unit; 2 um fingers as in the reference."""
+    """Kit sizes of a unit at a scale of the reference unit, with the reference's finger width.
+    Fingers and MIM sides are put on the 10 nm grid that the PCells draw, and a MIM is kept at the
+    kit's least size; a small unit's Cb can sit there, a little above its scaled value."""
     unit = targets.unit
-    width = scale * unit["wn_um"]
     fingers = max(1, round(scale * unit["ng"]))
-    return {"wn": width, "ng": fingers,
-            "ct_side": math.sqrt(scale * unit["ct_ff"] / MIM_AREA_FF_PER_UM2),
-            "cb_side": math.sqrt(scale * unit["cb_ff"] / MIM_AREA_FF_PER_UM2)}
+    finger = on_grid(scale * unit["wn_um"] / fingers, FINGER_GRID_UM)
+    return {"wn": fingers * finger, "ng": fingers,
+            "ct_side": mim_side(scale * unit["ct_ff"]), "cb_side": mim_side(scale * unit["cb_ff"])}
+
+
+def mim_side(capacitance_ff):
+    return max(on_grid(math.sqrt(capacitance_ff / MIM_AREA_FF_PER_UM2), MIM_GRID_UM), MIM_MIN_SIDE_UM)
 
 
 def segment_lengths(design, arm):
@@ -354,28 +413,34 @@ def netlist_text(targets, design, command):
         lines.append(f".param code1_{state.name}={state.code[0]} code0_{state.name}={state.code[1]}")
     lines += ["", "* CENTRE CAPACITORS"]
     for arm in ARMS:
-        side = math.sqrt(design[f"cm_{arm}_ff"] / MIM_AREA_FF_PER_UM2)
-        lines.append(f".param cm_{arm}_side={side:.4f}u")
+        lines.append(f".param cm_{arm}_side={mim_side(design[f'cm_{arm}_ff']):.2f}u")
     lines += ["", "* TUNING UNITS"]
     for group, entry in targets.groups.items():
         for arm in entry.arms:
             size = unit_size(targets, design[f"scale_{group}_{arm}"])
-            lines.append(f".param {group}_{arm}_wn={size['wn']:.3f}u {group}_{arm}_ng={size['ng']} "
-                         f"{group}_{arm}_ct_side={size['ct_side']:.4f}u {group}_{arm}_cb_side={size['cb_side']:.4f}u")
+            lines.append(f".param {group}_{arm}_wn={size['wn']:.2f}u {group}_{arm}_ng={size['ng']} "
+                         f"{group}_{arm}_ct_side={size['ct_side']:.2f}u {group}_{arm}_cb_side={size['cb_side']:.2f}u")
+    layout = targets.layout
+    lines += ["", "* TAP POSITIONS, from the arm centre along the line"]
+    for arm in ARMS:
+        for tap, name in (("narrow", "tap"), ("wide", "wide_tap")):
+            offset = design[f"theta_{arm}_deg"] * design[f"p_{tap}"] * layout["um_per_degree"]
+            lines.append(f".param {arm}_{name}_offset={offset:.2f}u")
     lines += ["", "* LINE SEGMENTS"]
     impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
-    for arm in ARMS:
-        for name, theta in segment_lengths(design, arm).items():
-            count, inductance, resistance, capacitance = network.section_values(
-                impedance[arm], theta, targets.f_high, targets.quality, targets.quality_frequency,
-                targets.max_section_deg)
-            lines.append(f"* {theta:.3f} degrees at {targets.f_high / 1e9:g} GHz, {impedance[arm]:.2f} ohm")
-            lines.append(f".subckt line_{arm}_{name} a b vss")
-            nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
-            for index in range(count):
-                lines.append(f"xs{index + 1} {nodes[index]} {nodes[index + 1]} vss tline_section "
-                             f"l={inductance:.5e} r={resistance:.5e} c={capacitance:.5e}")
-            lines.append(f".ends line_{arm}_{name}")
+    segments = [(f"line_{arm}_{name}", impedance[arm], theta)
+                for arm in ARMS for name, theta in segment_lengths(design, arm).items()]
+    segments.append(("tap_run", layout["tap_run_ohm"], layout["tap_run_um"] / layout["um_per_degree"]))
+    for name, ohm, theta in segments:
+        count, inductance, resistance, capacitance = network.section_values(
+            ohm, theta, targets.f_high, targets.quality, targets.quality_frequency, targets.max_section_deg)
+        lines.append(f"* {theta:.3f} degrees at {targets.f_high / 1e9:g} GHz, {ohm:.2f} ohm")
+        lines.append(f".subckt {name} a b vss")
+        nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
+        for index in range(count):
+            lines.append(f"xs{index + 1} {nodes[index]} {nodes[index + 1]} vss tline_section "
+                         f"l={inductance:.5e} r={resistance:.5e} c={capacitance:.5e}")
+        lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
@@ -404,8 +469,21 @@ def report_text(targets, design, corners):
             rows.append(f"| {state.name} | {state.code} | {corner} | {band.centre_hz / 1e9:.2f} | "
                         f"{result.centre_offset_pct:+.2f} | {band.bandwidth_hz / 1e9:.2f} | "
                         f"{band.insertion_loss_db:.2f} | {band.return_loss_db:.1f} |")
+    spread = ["| state | lowest (%) | highest (%) | middle (%) | MIM share at tt |", "|---|---|---|---|---|"]
+    for state in targets.states:
+        offsets = [solve_state(targets, design, state, corner).centre_offset_pct for corner in corners]
+        spread.append(f"| {state.name} | {min(offsets):+.2f} | {max(offsets):+.2f} | "
+                      f"{0.5 * (min(offsets) + max(offsets)):+.2f} | {mim_share(targets, design, state):.3f} |")
     values = "\n".join(f"| {key} | {value:.4f} |" for key, value in design.items())
-    return "\n".join(rows) + "\n\n| design value | solved |\n|---|---|\n" + values + "\n"
+    return ("\n".join(rows) + "\n\n" + "\n".join(spread) +
+            "\n\n| design value | solved |\n|---|---|\n" + values + "\n")
+
+
+def mim_share(targets, design, state, step=0.01):
+    """Share of the state's capacitance that follows the MIM corner: -2 d ln f0 / d ln C_MIM at tt."""
+    low = solve_state(targets, design, state, "tt", mim=1 - step).passband.centre_hz
+    high = solve_state(targets, design, state, "tt", mim=1 + step).passband.centre_hz
+    return -2 * math.log(high / low) / math.log((1 + step) / (1 - step))
 
 
 def main(argv=None):

@@ -67,9 +67,13 @@ def test_lumped_line_matches_quarter_wave():
 
 # TARGETS FILE ERRORS
 
-def _copy(tmp_path, edit):
+FIGURES = ROOT / "design" / "unit_figures.toml"
+
+
+def _copy(tmp_path, edit, edit_figures=lambda text: text):
     path = tmp_path / "targets.toml"
     path.write_text(edit(TARGETS.read_text()))
+    (tmp_path / "unit_figures.toml").write_text(edit_figures(FIGURES.read_text()))
     return path
 
 
@@ -87,12 +91,31 @@ def test_missing_file_fails(tmp_path):
     ("quality = 20.0\n", "", "missing key 'quality'"),
     ("[line]", "[line", "garbled TOML"),
     ("quality = 20.0", 'quality = "twenty"', "'quality' must be a number"),
-    ("coff_155_ff = 17.948", "coff_155_ff = -17.948", "negative capacitance, coff_155_ff"),
     ('code = "01"', 'code = "00"', "code must be a new two-bit string"),
+    ("tap_run_um = 5.0", "tap_run_um = -5.0", "tap_run_um = -5.0 must be positive"),
 ])
 def test_bad_targets_fail(tmp_path, old, new, message):
     path = _copy(tmp_path, lambda text: text.replace(old, new))
     with pytest.raises(synthesis.SynthesisError, match=message):
+        synthesis.load_targets(path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("coff_155_ff = ", "coff_155_ff = -", 1), "negative capacitance, coff_155_ff"),
+    (lambda text: text.replace("[corner.tt]", "[corner.typical]"), "missing key 'corner.tt'"),
+    (lambda text: text.replace("con_135_mim_ff", "con_135_mim", 1), "missing key 'con_135_mim_ff'"),
+    (lambda text: text.replace("[corner.tt]", "[corner.tt"), "garbled TOML"),
+])
+def test_bad_unit_figures_fail(tmp_path, edit, message):
+    path = _copy(tmp_path, lambda text: text, edit)
+    with pytest.raises(synthesis.SynthesisError, match=message):
+        synthesis.load_targets(path)
+
+
+def test_missing_unit_figures_fail(tmp_path):
+    path = _copy(tmp_path, lambda text: text)
+    (tmp_path / "unit_figures.toml").unlink()
+    with pytest.raises(synthesis.SynthesisError, match="cannot read the unit figures"):
         synthesis.load_targets(path)
 
 
@@ -122,6 +145,44 @@ def test_unit_admittance_is_affine_in_scale():
             admittance = unit.admittance(np.array([frequency]), scale, on)[0]
             assert admittance.imag / (2 * np.pi * frequency) == pytest.approx(capacitance, rel=1e-9)
             assert admittance.imag / admittance.real == pytest.approx(quality, rel=1e-9)
+
+
+def test_unit_mim_share_scales_only_that_share():
+    targets = synthesis.load_targets(TARGETS)
+    unit = targets.corners["tt"]
+    frequency = np.array([135e9])
+    plain = unit.admittance(frequency, 1.0, True)[0]
+    larger = unit.admittance(frequency, 1.0, True, mim=1.1)[0]
+    assert 0 < unit.mim_share_on < 1
+    assert larger.imag / plain.imag == pytest.approx(1 + 0.1 * unit.mim_share_on, rel=1e-9)
+    assert larger.real == pytest.approx(plain.real, rel=1e-9)
+
+
+def test_mim_share_of_states_lies_between_zero_and_one():
+    targets = synthesis.load_targets(TARGETS)
+    shares = {state.name: synthesis.mim_share(targets, targets.start, state) for state in targets.states}
+    assert all(0 < share < 1 for share in shares.values())
+    assert shares["135narrow"] > shares["155"]
+
+
+def test_sizes_lie_on_the_drawing_grid():
+    targets = synthesis.load_targets(TARGETS)
+    for scale in (0.05, 0.1573, 0.33, 1.0):
+        size = synthesis.unit_size(targets, scale)
+        finger_nm = size["wn"] / size["ng"] * 1000
+        assert finger_nm == pytest.approx(round(finger_nm / 10) * 10, abs=1e-6)
+        for side in ("ct_side", "cb_side"):
+            assert size[side] * 100 == pytest.approx(round(size[side] * 100), abs=1e-6)
+            assert size[side] >= 1.15
+        assert size["wn"] == pytest.approx(scale * targets.unit["wn_um"], rel=0.05)
+
+
+def test_netlist_carries_tap_runs_and_offsets():
+    targets = synthesis.load_targets(TARGETS)
+    text = synthesis.netlist_text(targets, targets.start, "test")
+    assert ".subckt tap_run a b vss" in text
+    offset = targets.start["theta_z1_deg"] * targets.start["p_narrow"] * targets.layout["um_per_degree"]
+    assert f".param z1_tap_offset={offset:.2f}u" in text
 
 
 def test_solved_start_meets_centres_at_tt():
