@@ -11,7 +11,7 @@
 * CODE FILTERS
 * Three poles give the first gates a soft start, so that no gate output is lifted past a
 * rail by its own input. The 1 pF end holds the charge that the decode stacks return to
-* c0 and c1 well inside the margin that the leakers give.
+* c0 and c1 well inside the margin that the bleeds give.
 xr0a code0 c0a vss rppd w=0.5u l=78u b=0 $ 40 kohm
 xc0a c0a vss cap_cmim w=12.9u l=12.9u $ 250 fF
 xr0b c0a c0b vss rppd w=0.5u l=58u b=0 $ 30 kohm
@@ -59,22 +59,27 @@ xc0g c0_late vss cap_cmim w=25.8u l=25.8u
 * TERMS
 * Minimum devices throughout, because the charge that a gate returns to its held inputs
 * scales with width. In each stack, the input that is held while the output moves away
-* from its rail sits at the rail end.
+* from its rail sits at the rail end. The rail-end input also drives a hold device that
+* ties the inner stack node to the output whenever that input turns its own device off, so
+* no stack node is left between two off devices.
 * a_raw_n = !(c1 | c0)
 xpa1 pa c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpa2 a_raw_n c0 pa vdd sg13_lv_pmos w=0.15u l=0.13u
 xna1 a_raw_n c0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xna2 a_raw_n c1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xha pa c1 a_raw_n vss sg13_lv_nmos w=0.15u l=0.13u
 * w_raw_n = !(c1 & c0)
 xpw1 w_raw_n c0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpw2 w_raw_n c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xnw1 w_raw_n c1 nw vss sg13_lv_nmos w=0.15u l=0.13u
 xnw2 nw c0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xhw nw c0 w_raw_n vdd sg13_lv_pmos w=0.15u l=0.13u
 * y_raw = !(c1 & c1_late), c1 on top because it is the input that moves when y rises
 xpy1 y_raw c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpy2 y_raw c1_late vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xny1 y_raw c1 ny vss sg13_lv_nmos w=0.15u l=0.13u
 xny2 ny c1_late vss vss sg13_lv_nmos w=0.15u l=0.13u
+xhy ny c1_late y_raw vdd sg13_lv_pmos w=0.15u l=0.13u
 xryo y_raw yd vss rppd w=0.5u l=116u b=0
 xcyo yd vss cap_cmim w=11.5u l=11.5u
 xryp yd y vss rppd w=0.5u l=116u b=0
@@ -100,38 +105,62 @@ xpbo pbo y vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xpbp enable_b c0_late pbo vdd sg13_lv_pmos w=0.15u l=0.13u
 xnbo enable_b y vss vss sg13_lv_nmos w=0.15u l=0.13u
 xnbp enable_b c0_late vss vss sg13_lv_nmos w=0.15u l=0.13u
+xhbo pbo y enable_b vss sg13_lv_nmos w=0.15u l=0.13u
 
-* LEAKERS
-* Off devices that keep a node a little inside the rails. At ff and 85 C, where vdd is
-* 1.32 V, the charge that a turning-off device returns to a held node would otherwise
-* lift it a few microvolts past a rail. The NMOS pull down, the PMOS pull up; 2 um NMOS
-* sit where the upward kick is the larger.
-xl0n c0 vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl0p c0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl1n c1 vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl1p c1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlc0n c0_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
-xlc0p c0_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlc1n c1_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
-xlc1p c1_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl1ln c1_late vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl1lp c1_late vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl0ln c0_late vss vss vss sg13_lv_nmos w=2u l=0.13u
-xl0lp c0_late vdd vdd vdd sg13_lv_pmos w=2u l=0.13u $ the b gate pulls c0_late down when enable_b falls
-xlpa pa vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlan a_raw_n vss vss vss sg13_lv_nmos w=1u l=0.13u
-xlap a_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlnw nw vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlwn w_raw_n vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlwp w_raw_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlny ny vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlyrn y_raw vss vss vss sg13_lv_nmos w=1u l=0.13u
-xlyrp y_raw vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlyn y vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlyp y vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlpbo pbo vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlbn enable_b vss vss vss sg13_lv_nmos w=1u l=0.13u
-xlbp enable_b vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* BLEED REFERENCE
+* A node held at a rail is still kicked past it by the charge that its neighbours return,
+* and off devices leak too little at -40 C to hold it back. The bleeds below therefore run
+* on purpose, each mirrored from this string at 9 to 32 nA over the corners and both
+* temperature ends.
+xrefp vbp vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xref1 ref1 vss vbp vdd sg13_lv_pmos w=0.15u l=10u
+xref2 ref2 vss ref1 vdd sg13_lv_pmos w=0.15u l=10u
+xref3 ref3 vss ref2 vdd sg13_lv_pmos w=0.15u l=10u
+xref4 ref4 vss ref3 vdd sg13_lv_pmos w=0.15u l=10u
+xref5 ref5 vss ref4 vdd sg13_lv_pmos w=0.15u l=10u
+xref6 ref6 vss ref5 vdd sg13_lv_pmos w=0.15u l=10u
+xref7 ref7 vss ref6 vdd sg13_lv_pmos w=0.15u l=10u
+xref8 ref8 vss ref7 vdd sg13_lv_pmos w=0.15u l=10u
+xref9 ref9 vss ref8 vdd sg13_lv_pmos w=0.15u l=10u
+xref10 vbn vss ref9 vdd sg13_lv_pmos w=0.15u l=10u
+xrefn vbn vbn vss vss sg13_lv_nmos w=0.15u l=10u
+
+* BLEEDS
+* A sink for each node's high state and a source for its low state, on the pin filters, the
+* shaped literals, the inner stack nodes and the outputs. Shaped nodes pass the offset back
+* to the gate output that drives them.
+xsink_c0 c0 vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_c0 c0 vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_c1 c1 vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_c1 c1 vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_c0_n c0_n vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_c0_n c0_n vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_c1_n c1_n vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_c1_n c1_n vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_c1_late c1_late vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_c1_late c1_late vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_c0_late c0_late vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_c0_late c0_late vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_y y vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_y y vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_a_n a_n vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_a_n a_n vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_w_n w_n vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_w_n w_n vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_pa pa vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_pa pa vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_nw nw vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_nw nw vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_ny ny vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_ny ny vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_pbo pbo vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_pbo pbo vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_enable_a enable_a vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_enable_a enable_a vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_enable_w enable_w vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_enable_w enable_w vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_enable_b enable_b vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_enable_b enable_b vbp vdd vdd sg13_lv_pmos w=0.3u l=10u ng=2 $ held low by two devices in parallel
 
 * WIRE LOADS
 xwc0a c0a vss cparasitic c=2f
@@ -165,4 +194,6 @@ xwa_n a_n vss cparasitic c=2f
 xwwd wd vss cparasitic c=2f
 xww_n w_n vss cparasitic c=2f
 xwpbo pbo vss cparasitic c=2f
+xwvbp vbp vss cparasitic c=2f
+xwvbn vbn vss cparasitic c=2f
 .ends band_decoder

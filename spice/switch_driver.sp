@@ -17,18 +17,21 @@ xcn2 en_n vss cap_cmim w=11.5u l=11.5u
 
 * BIAS STAGE
 * bias = !(en | gate_sense). gate_sense sits at the vdd end of the stack because it is the
-* input that is held low while bias falls.
-xpb2 pb gate_sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ weak, so the bleed below sets the off level
-xpb1 bias en pb vdd sg13_lv_pmos w=0.6u l=0.13u
+* input that is held low while bias falls. Whenever gate_sense turns xpb2 off, xhb ties pb
+* to bias, which is then low, so pb is never left between two off devices.
+xpb2 pb gate_sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak, so the bleeds set the off level
+xpb1 bias en pb vdd sg13_lv_pmos w=0.3u l=0.13u
 xnb1 bias en vss vss sg13_lv_nmos w=0.3u l=0.13u $ stack fall rate, half the gate assist
 xnb2 bias gate_sense vss vss sg13_lv_nmos w=0.3u l=0.13u
+xhb pb gate_sense bias vss sg13_lv_nmos w=0.15u l=0.13u
 
 * GATE STAGE
-* gate = !(en_n | bias_sense), bias_sense at the vdd end for the same reason
-xpg2 pg bias_sense vdd vdd sg13_lv_pmos w=1u l=0.13u $ gate rise well inside the settling budget at ss_cold
-xpg1 gate en_n pg vdd sg13_lv_pmos w=1u l=0.13u
+* gate = !(en_n | bias_sense), bias_sense at the vdd end and xhg holding pg, as above
+xpg2 pg bias_sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpg1 gate en_n pg vdd sg13_lv_pmos w=0.5u l=0.13u
 xng1 gate en_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ gate fall rate, half the bias assist
 xng2 gate bias_sense vss vss sg13_lv_nmos w=0.3u l=0.13u
+xhg pg bias_sense gate vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ASSISTS
 * While one output moves, the other is held at its rail, and the gate-to-channel charge
@@ -48,23 +51,39 @@ xcs3 bs_mid vss cap_cmim w=11.5u l=11.5u
 xrs4 bs_mid bias_sense vss rppd w=0.5u l=116u b=0
 xcs4 bias_sense vss cap_cmim w=11.5u l=11.5u
 
-* LEAKERS
-* Off devices that hold a node a fraction of a millivolt inside the rails, against the
-* charge that the stages return to it at ff and 85 C.
-xlen en vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlep en vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlnn en_n vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlnp en_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlgn gate_sense vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlgp gate_sense vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlbn bias_sense vss vss vss sg13_lv_nmos w=2u l=0.13u
-xlbp bias_sense vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlpb pb vss vss vss sg13_lv_nmos w=4u l=0.13u
-xlpg pg vss vss vss sg13_lv_nmos w=4u l=0.13u
-* The bleed holds an off group's bias about 0.5 mV below vdd at ff and 85 C. The ring
-* taps dip when other groups turn on, and an off unit's Ct would otherwise see the dip
-* on top of a full vdd.
-xlbias bias vss vss vss sg13_lv_nmos w=20u l=0.13u
+* BLEED REFERENCE
+* A node held at a rail is still kicked past it by the charge that its neighbours return,
+* and off devices leak too little at -40 C to hold it back. The bleeds below therefore run
+* on purpose, each mirrored from this string at 9 to 32 nA over the corners and both
+* temperature ends.
+xrefp vbp vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xref1 ref1 vss vbp vdd sg13_lv_pmos w=0.15u l=10u
+xref2 ref2 vss ref1 vdd sg13_lv_pmos w=0.15u l=10u
+xref3 ref3 vss ref2 vdd sg13_lv_pmos w=0.15u l=10u
+xref4 ref4 vss ref3 vdd sg13_lv_pmos w=0.15u l=10u
+xref5 ref5 vss ref4 vdd sg13_lv_pmos w=0.15u l=10u
+xref6 ref6 vss ref5 vdd sg13_lv_pmos w=0.15u l=10u
+xref7 ref7 vss ref6 vdd sg13_lv_pmos w=0.15u l=10u
+xref8 ref8 vss ref7 vdd sg13_lv_pmos w=0.15u l=10u
+xref9 ref9 vss ref8 vdd sg13_lv_pmos w=0.15u l=10u
+xref10 vbn vss ref9 vdd sg13_lv_pmos w=0.15u l=10u
+xrefn vbn vbn vss vss sg13_lv_nmos w=0.15u l=10u
+
+* BLEEDS
+* Every node gets a sink for its high state and a source for its low state, so one of each
+* pair conducts in any code state. Four sinks hold an on gate and an off bias at least
+* 0.3 mV below vdd at ss and -40 C, which is what an off unit's Ct needs while the ring taps
+* dip as other groups turn on.
+xsink_en_n en_n vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_en_n en_n vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_gate gate vbn vss vss sg13_lv_nmos w=0.6u l=10u ng=4
+xsource_gate gate vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_bias bias vbn vss vss sg13_lv_nmos w=0.6u l=10u ng=4
+xsource_bias bias vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_pb pb vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_pb pb vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsink_pg pg vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xsource_pg pg vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
 
 * WIRE LOADS
 xwen_mid en_mid vss cparasitic c=2f
@@ -78,4 +97,6 @@ xwpg pg vss cparasitic c=2f
 xwbias_sense bias_sense vss cparasitic c=2f
 xwgs_mid gs_mid vss cparasitic c=2f
 xwbs_mid bs_mid vss cparasitic c=2f
+xwvbp vbp vss cparasitic c=2f
+xwvbn vbn vss cparasitic c=2f
 .ends switch_driver
