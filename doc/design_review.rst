@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed against the requirement before design work, and a second set of
-cases was read against the plan later. Each case is kept below with its fix and the run
-that covers it. Results name the run that made them; all figures are on the schematic.
+cases was read against the plan later, and a third review read the whole circuit at
+transistor level and ran its benches at the ends of the supply and temperature ranges (rows
+14 to 20). Each case is kept below with its fix and the run that covers it. Results name the
+run that made them; rows 1 to 13 and A1 to A3 give the figures of the schematic when they were
+closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -48,12 +51,14 @@ that covers it. Results name the run that made them; all figures are on the sche
      - Wide-tap feeds of 55 um are invisible to extraction.
      - medium
      - Each unit sits at its own tap; tap runs enter the ring as line sections.
-     - not yet run (the drawn core is not built).
+     - Drawn: each group B unit hangs from its tap on a 5 um TopMetal2 strap, carried in the
+       ring as tap_run, and sparam runs with the bank extracted (whole sign-off run).
    * - 6
      - The planted tie fault cannot fail.
      - medium
      - A layout slip that this layout exposes is planted instead.
-     - not yet run (the drawn core is not built).
+     - layout_slip (an rppd drawn without EXTBlock) fails lvs of arm_bank_z1 (sign-off run
+       of signoff/arm_bank_z1.toml).
    * - 7
      - Equation (5) as transcribed drops a factor of 2, and the C_N search can land on the
        wrong root.
@@ -117,3 +122,54 @@ that covers it. Results name the run that made them; all figures are on the sche
      - high
      - Filtered code inputs and slowed internal edges.
      - switching, whole run: 1.32000 V at ff_hot and settling of 0.60 us at ss_cold.
+   * - 14
+     - At 1.32 V and -40 C isolated PMOS-stack nodes of the drivers reached 1.3526 V, because
+       off leakers held kicked nodes inside the rails only when hot.
+     - high
+     - Every inner stack node of the decoder and drivers is tied to its stage output by a hold
+       device whenever its rail-end device is off, and mirrored bleeds of 9 to 32 nA from a
+       reference string replace the leakers on every node that is kicked past a rail.
+     - switching at 1.32 V, -40 and 85 C, every corner: 1.32000 V at every corner at -40 and 85 C, met (whole sign-off run). The row is held at both
+       temperatures in the lock. The break-before-make fault fails it (1.4214 V on a unit gate resistor at ff_hot, 85 C, in a patched copy).
+   * - 15
+     - Over the whole supply and temperature box the tuned states' centres span the whole
+       8 % window, and the corners held each temperature at one supply only.
+     - high
+     - The synthesis takes unit figures at the nine ends of the box and aims every state at
+       the middle of its window over all of them; the lock holds every passband row over the
+       box. The spread was not cut enough, see the design notes.
+     - sparam over the box at every corner, extracted bank: 145 and 135 wide within 3.91 %; the 155 GHz state reads 4.66 % low at ss, 1.08 V, 85 C and 135 narrow 4.47 % high at ff, 1.08 V, 85 C (whole sign-off run), both listed in pending after three recorded attempts.
+   * - 16
+     - No margin was left for the drawn core.
+     - high
+     - The schematic's wire loads were refitted to the drawn bank's extraction, the stack was
+       redrawn as a folded array, and the synthesis was run on the refitted unit.
+     - sparam, extracted bank: 135 narrow 9.13 dB at ss, 1.08 V, 85 C (whole sign-off run), listed in pending. The schematic goals (8.6 dB, 3.5 %) were not
+       reached.
+   * - 17
+     - The unit trades merit against r, and its on capacitance follows vdd.
+     - medium
+     - Fewer, wider fingers (4 um) and a Cb of 8 fF on a 100 um reference; Ct was raised to
+       130 fF for tuning range. The gate-drive dependence was not cut: the larger Ct raised it
+       from 4.9 % to 6.3 % at ss, -40 C, between 1.08 and 1.32 V, and a limited gate rail,
+       the other fix, was not built.
+     - unit bench at the ends of the box (design notes, unit figures): r = 1.72, Q_on = 5.31, M = 2.22 at tt; M = 1.63 at ss, 1.08 V, 85 C and 2.53 at ss, 1.32 V, -40 C.
+   * - 18
+     - The README put the -3 dBm stress across a Ct, while the bench named a transistor, and
+       the P1dB figure is only the top of the search range.
+     - low
+     - The compression post script prints the stress by device class (MOS, MIM, resistor).
+       The README says which node carries it; the datasheet is not written yet.
+     - compression, whole run: 1.409 V at tt and 1.537 V at ff_hot, largest on a MOS and a resistor at the top node of a group W unit; largest on a MIM 1.311 V at tt (whole sign-off run).
+   * - 19
+     - The narrow taps sit at P = 0.5 where the specification asks for small P.
+     - low
+     - P = 0.5 is kept, because 0.3 cost 0.8 dB of 135 narrow loss at ss_hot and the loss row
+       has no margin left. The reason goes into the datasheet.
+     - synthesis report: p_narrow = 0.50, at its bound.
+   * - 20
+     - Two readers of one netlist: the compression post script typed out the units.
+     - low
+     - One reader (ringfilter.netlist) serves the compression and switching post scripts.
+     - test_netlist; compression and switching at tt printed the same figures before and
+       after the change (scratch copies of the sources).

@@ -14,8 +14,10 @@ A hard macro on IHP SG13G2 for a D-band backhaul transceiver. Four passbands fro
           +---------[ z2 arm ]----------------+
 
    each arm: corner - w1 - n1 - centre (Cm) - n2 - w2 - corner
-   units at n1/n2: groups A and B; at w1/w2: group W
-   unit: Ct - two-high sg13_lv NMOS stack - Cb, rppd gate and bias resistors
+   z2 arms: groups A and B at n1/n2, group W at w1/w2
+   z1 arms (arm_bank_z1, drawn): group B at n1/n2
+   unit: Ct - two-high sg13_lv NMOS stack - Cb, rppd gate and bias resistors,
+         hung from its tap on a 5 um strap
 ```
 
 | code | state | groups on |
@@ -29,40 +31,46 @@ The truth table is kept once, in `design/targets.toml`.
 
 ## Results
 
-| row | limit | worst figure | corner | status |
+| row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 3.95 / 5.82 / 8.94 / 7.57 dB | ff_hot / ss_hot / ss_hot / ss_hot | met |
-| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 13.7 / 16.1 / 13.3 / 11.8 dB | ff_hot / ss_hot / ss_hot / ss_hot | met |
-| centre error, 155 GHz | at most 4 % | 4.35 % | ss_hot | missed, pending |
-| centre error, 145 / 135 narrow / 135 wide | at most 4 % | 3.28 / 3.61 / 3.59 % | ss_cold / ff_hot / ff_hot | met |
-| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 3.02 GHz | ss_hot | met |
+| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 6.34 / 5.83 / 9.13 / 8.40 dB | ff -40 C 1.32 V / ss 85 C 1.08 V / ss 85 C 1.08 V / ss 85 C 1.08 V | 135 narrow missed, pending |
+| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 10.01 / 12.07 / 10.90 / 10.47 dB | ff -40 C 1.32 V / ss -40 C 1.32 V / ss 85 C 1.32 V / ss 85 C 1.32 V | met |
+| centre error, 155 / 145 / 135 narrow / 135 wide | at most 4 % | 4.66 / 3.73 / 4.47 / 3.91 % | ss 85 C 1.08 V / ss -40 C 1.32 V / ff 85 C 1.08 V / ss -40 C 1.32 V | 155 and 135 narrow missed, pending |
+| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.04 GHz | ff -40 C 1.08 V | met |
 | input P1dB, every state | at least -3 dBm | at least +20.25 dBm (no 1 dB compression up to the top of the search, +21 dBm) | every corner | met |
-| band-switch settling | at most 1 us | 0.60 us | ss_cold | met |
-| voltage across any two terminals, static and through all twelve code changes | at most 1.32 V | 1.32000 V | ff_hot | met |
-| supply current at 85 C | at most 2 uA | 0.63 uA | ff_hot | met |
+| band-switch settling | at most 1 us | 0.62 us | ss_cold | met |
+| voltage across any two terminals, static and through all twelve code changes, at 1.32 V | at most 1.32 V | 1.32000 V | every corner, -40 and 85 C | met |
+| supply current at 85 C | at most 2 uA | 1.35 uA | ff_hot | met |
 | codes working, typical corner | 4 | 4 | tt | met |
-| codes working, every corner | 4 | 3 | ss_hot, ss_cold | missed, pending |
-| centre error over 20 mismatch samples | at most 4 % | 1.32 % | tt | met |
-| return loss over 20 mismatch samples | at least 10 dB | 13.6 dB | tt | met |
+| codes working, every corner | 4 | 2 | ss 85 C 1.08 V | missed, pending |
+| centre error over 20 mismatch samples | at most 4 % | 1.48 % | tt | met |
+| return loss over 20 mismatch samples | at least 10 dB | 11.7 dB | tt | met |
 
-Every figure is from the schematic of the whole macro (transistor decoder and drivers, rppd bias networks, tuning units and lumped lossy lines), in the whole `signoff run signoff/ring_filter.toml` made by `make test` on these sources. The RF stress at -3 dBm is a figure of its own: 1.365 V across a Ct of group W in the rest state at tt (compression bench), above the 1.32 V limit, because the specification's rail bias leaves no room for the RF swing. The drawn core, the Verilog-A model, the band-control RTL and its flow are not built yet and stand in `signoff/pending`.
+Every figure is from the whole macro (transistor decoder and drivers, rppd bias networks, tuning units and lumped lossy lines) with arm_bank_z1 extracted from its layout in both z1 arms and every other block as its schematic, in the whole `signoff run signoff/ring_filter.toml` made by `make test` on these sources. The passband rows hold over both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 85 C) at each process corner; "ss" is ss with resistor and MIM corners wcs, "ff" is ff with bcs. The three missed rows stand in `signoff/pending` with the three recorded attempts behind them in the design notes.
+
+The RF stress at -3 dBm is a figure of its own (compression bench): 1.409 V at tt and 1.537 V at ff_hot in the rest state (at tt: MIM 1.311 V, MOS and resistor 1.409 V), on the top node of a group W unit against ground, which puts it across that unit's first transistor from drain to bulk and its top bias resistor. The specification's rail bias leaves no room for the RF swing, and no row is eased for it.
+
+The drawn bank is 65 x 47 um, clean in the kit's DRC deck, matched in LVS and extracted for capacitance (`signoff run signoff/arm_bank_z1.toml`), and `python3 -m ringfilter.layout_rules` finds no LU.b or wide-metal space violation in it. The Verilog-A model, the band-control RTL and its flow are not built yet and stand in `signoff/pending`.
 
 ## Use
 
 ```
-make        # synthesis: spice/ring_params.sp, Touchstone files and a report in build/synthesis
-make test   # Python tests, then signoff run signoff/ring_filter.toml
+make                # synthesis (spice/ring_params.sp, Touchstone files and a report in build/synthesis), then build/gds/arm_bank_z1.gds
+make test           # Python tests, the build, the own layout rules, then signoff run on both configurations
+make unit-figures   # unit bench at the ends of the supply and temperature box, for the synthesis
 ```
 
-The project needs the `signoff` command on the machine, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part not met or not built, with its reason.
+The project needs the `signoff` command on the machine, with ngspice, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part not met or not built, with its reason.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `ring_params.sp` is generated by the synthesis |
-| `ringfilter/` | synthesis (`synthesis.py`, `network.py`) and the S-parameter measurement (`measure.py`) |
-| `design/targets.toml` | band states, published cell, line model, unit bench figures and the solved start |
+| `ringfilter/` | synthesis (`synthesis.py`, `network.py`, `unit_figures.py`), the S-parameter measurement (`measure.py`), the netlist and raw-file reader of the post scripts (`netlist.py`) and the own layout rule check (`layout_rules.py`) |
+| `design/targets.toml` | band states, published cell, line model, reference unit, drawn-bank geometry and the solved start |
+| `design/unit_figures.toml` | unit bench figures at the ends of the box, generated by `make unit-figures` |
+| `layout/` | the klayout.db script that draws arm_bank_z1 and the script of its picture |
 | `benches/` | ngspice decks run by signoff, with their Python post scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review |

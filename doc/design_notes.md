@@ -14,24 +14,87 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Narrow taps at small P cost loss.** With P of the narrow taps held to 0.3, 135 narrow lost 8.91 dB at tt on the transistors (sparam at tt) and 9.7 dB at ss_hot in the synthesis model. With 0.5 the loss is 8.24 dB at tt and 8.80 dB at ss_hot (sparam, whole run). P = 0.5 is used; the wide taps sit at 0.98.
 - **The bandwidth difference fell to 1.6 GHz** when the optimiser traded it for loss. Its weight was raised from 3 to 10 per GHz, which gives 3.3 to 3.7 GHz over the corners (sparam, whole run).
 - **Group W did little on the z1 arms.** The synthesis gave it a scale of 0.05 there, yet each such unit and its wire still cost the rest state about 3 fF of fixed load. W now sits on the z2 arms only, which lowered 135 narrow from 8.38 to 8.14 dB at tt in the synthesis model.
-- **The 155 GHz state reads low at the slow corners.** The rest state carries every off unit with Cm at its drawable minimum, so its window runs from -4.35 % (ss_hot) to +1.83 % (ff_hot) on the transistors (whole sign-off run). Centring trades directly against the loss of 135 narrow at ss_hot, as three recorded attempts show:
-  1. Aim at the mean of tt, ss_hot and ff_hot: 155 GHz reached -3.89 % at ss_hot, but both 135 GHz states read +4.2 % at ff_hot (whole sign-off run).
-  2. Aim at the middle of the tt, ss_hot, ss_cold and ff_hot window, W on the z2 arms only: 155 GHz reads -4.35 % at ss_hot, every other state is inside 3.7 %, and 135 narrow loses 8.94 dB at ss_hot (whole sign-off run). This is the design.
-  3. The same with the 155 GHz aim raised by 0.5 %: -3.79 % at ss_hot, but 135 narrow rose to 9.06 dB at ss_hot (synthesis model, which agreed with the transistors to 0.03 dB in attempt 2). A harder centring weight gave every centre inside 3.8 % but 9.74 dB at tt.
+- **The 155 GHz state read low at the slow corners.** On the landed schematic the rest state ran from -4.35 % (ss_hot) to +1.83 % (ff_hot) (whole sign-off run of the landed sources). Three attempts at the time traded its centring against the loss of 135 narrow at ss_hot: aiming at the mean of tt, ss_hot and ff_hot (155 GHz at -3.89 %, both 135 GHz states at +4.2 %), aiming at the middle of the four corners' window (155 GHz at -4.35 %, 135 narrow 8.94 dB), and the same with the 155 GHz aim raised by 0.5 % (-3.79 %, but 9.06 dB in the synthesis model). The work over the whole box below supersedes them.
 
-  The row stays open. A unit with a higher on to off ratio at the same merit is the way out.
+## Supply and temperature box
+
+- **The corners held each temperature at one supply only.** The landed ring read 135 narrow from -3.69 % (ss, cap wcs, 1.32 V, -40 C) to +4.28 % (ff, cap bcs, 1.08 V, 85 C), because the on unit's capacitance follows its gate drive. Fix: the synthesis takes unit bench figures at the nine ends of the box (`make unit-figures`, which runs `signoff sim signoff/ring_filter.toml unit` at each), and aims every state at the middle of its window over all nine.
+- **The unit's spread does not follow its sizing.** A sweep of width, finger width, Ct and Cb (scratch unit decks, nine box ends each) gave an on capacitance that moves 20 to 25 % over the box for every size, because the MIM corner and the junction corners move together (ss with cap wcs, ff with cap bcs). A unit's share of the tuned state falls as r rises, so r buys centre spread and costs merit. Fewer and wider fingers (4 um against 2 um) and a smaller Cb raised merit by 9 % at the same r, as the design review had found.
+- **The optimiser left the 155 GHz state 1.2 % low.** Its soft loss term and a 15 dB return-loss goal outweighed the centring terms (residuals of the synthesis at its solution). Fix: a soft loss weight of 0.2, a hinge on insertion loss above its goal, and a 12 dB return-loss goal. Every state then centred within 0.2 % in the synthesis model.
+- **Group A had nothing to do on the z1 arms.** The synthesis drove its scale there to the 0.05 floor, where the unit's fixed leads and resistors still loaded the rest state. Group A now sits on the z2 arms only, which lowered the worst 135 narrow loss from 8.64 to 8.18 dB in the synthesis model (same unit figures), and the drawn bank holds group B alone.
+- **A small unit's Cb fell under the kit's smallest MIM.** Scaled units asked for Cb sides of 0.92 um. MIM.a and MIM.f need 1.14 um and 1.30 um2, so the synthesis keeps every MIM at 1.15 um or more, and a small unit's Cb sits a little above its scaled value.
+
+## Drawn bank
+
+- **The first drawn bank moved the rest state 5 % down.** Extraction of the first cut (`signoff extract signoff/arm_bank_z1.toml arm_bank_z1`) put 140 fF of wiring into the bank, against the schematic's 2 fF a node. The two stack devices were kit PCells side by side, so every Metal1 strip of the middle node ran beside a strip of top or bottom, coupling 0.15 fF per um of width to each across the off switches. With the schematic's wire loads refitted to that extraction the reference unit fell from r = 1.83 and M = 2.93 to r = 1.46 and M = 2.24 at tt (unit bench, tt). Fix: each stack is one hand-drawn folded array, top, g1, middle, g2, bottom, whose middle diffusion carries the RF current from channel to channel with no metal and has one bias contact at its end. The kit's nmos PCell ties every finger to one gate and cannot draw that array.
+- **Top and bottom see each other across the bare middle.** The folded array couples top to bottom by about 0.05 fF per um of width, across the whole off stack. It cannot be removed within that strip order, and the schematic's wire loads carry it.
+- **The schematic's wire loads were guesses.** The tuning unit's loads are now a fit to the extraction of the folded array over 3 to 11 fingers of 4 um, a fixed part and a part per um of width for each node and each coupling.
+- **The ring deck did not name the control blocks.** Under the drawn bank's own configuration the sparam bench stopped on an unknown band_decoder, since only the models configuration supplies listed cells. ring_filter.sp now includes every block it instantiates, and signoff drops those copies where it supplies the cells.
+
+## Rows missed over the box with the bank drawn
+
+With arm_bank_z1 extracted in both z1 arms, the whole sign-off run of these sources (`signoff run signoff/ring_filter.toml`) misses three rows by a small amount: 135 narrow loses 9.13 dB at ss, 1.08 V, 85 C, the 155 GHz state reads 4.66 % low there, and 135 narrow reads 4.47 % high at ff, 1.08 V, 85 C, so 2 of 4 codes work at that ss point. The centre spread over the box is about 8 % in the tuned states and 7 % in the rest state, and the worst loss sits at the ss, low-supply, hot end. Three recorded attempts:
+
+1. **Unit resized on the schematic's old wire loads.** 100 um in 25 fingers, Ct 75 fF, Cb 8 fF, r = 1.83 and M = 2.93 at tt (scratch unit decks). The synthesis model put every centre within 3.91 % and 135 narrow at 8.64 dB, but the first extraction of the drawn bank showed the schematic's 2 fF a node far too small (drawn bank above), so these figures were never real.
+2. **Wire loads refitted to the first drawn bank.** With the middle node's strip coupling in the unit, r fell to 1.46 and the synthesis model gave 135 narrow from -3.30 to +5.42 % and 9.41 dB (synthesis model, Ct 75 fF).
+3. **Folded stack, Ct 130 fF, loads refitted to its extraction.** The synthesis model gives 155 GHz from -4.49 to +2.94 %, 135 narrow from -3.59 to +4.40 % and 9.10 dB at ss, 1.08 V, 85 C (synthesis report of these sources), and the extracted ring gives the figures above. Raising Ct to 160 fF, loosening the loss goal to 8.8 dB, narrowing the bandwidth-difference goal to 2.8 GHz and a longer solve each moved the worst centre by less than 0.1 % (synthesis model, five variants).
+
+The unit's on capacitance moves 20 to 25 % over the box for every size tried, because MIM and junctions follow the same corner, and 1.3 % of each tuned state's spread is the gate drive following vdd at ss. The way out is a gate drive whose high level stops following vdd above about 1.1 V. That is a new block with its own review, start-up and stability benches, and it is not built. The goals of 8.6 dB and 3.5 % on the schematic were not reached.
+
+Crossings, run once outside CI with scratch copies of the signoff run folders, the resistor, MIM and bipolar libraries swapped (sparam of signoff/arm_bank_z1.toml, so the bank is extracted):
+
+| crossing | 155 (%) | 145 (%) | 135 narrow (%) | 135 wide (%) | 135 narrow loss (dB) | 135 wide return loss (dB) | codes working |
+|---|---|---|---|---|---|---|---|
+| ss, res and cap bcs, 1.08 V, -40 C | +0.47 | +1.78 | +3.41 | +2.72 | 8.82 | 12.8 | 4 |
+| ss, res and cap bcs, 1.08 V, 85 C | +0.18 | +1.78 | +3.67 | +2.96 | 9.05 | 12.5 | 3 |
+| ss, res and cap bcs, 1.32 V, -40 C | +0.96 | +1.34 | +2.19 | +1.52 | 8.07 | 13.2 | 4 |
+| ss, res and cap bcs, 1.32 V, 85 C | +0.69 | +1.38 | +2.43 | +1.72 | 8.58 | 12.5 | 4 |
+| ff, res and cap wcs, 1.08 V, -40 C | -3.34 | -2.34 | -1.38 | -1.83 | 8.62 | 11.2 | 4 |
+| ff, res and cap wcs, 1.08 V, 85 C | -3.60 | -2.26 | -1.02 | -1.49 | 8.95 | 10.9 | 4 |
+| ff, res and cap wcs, 1.32 V, -40 C | -2.87 | -2.58 | -2.17 | -2.62 | 8.08 | 11.4 | 4 |
+| ff, res and cap wcs, 1.32 V, 85 C | -3.11 | -2.48 | -1.87 | -2.34 | 8.61 | 10.9 | 4 |
+
+The ss crossing with bcs passives at 1.08 V and 85 C misses the loss row (9.05 dB), as the ss corner itself does; it is covered by ring_filter:spec:insertion_loss_135narrow in the pending list. The unit bench at the same crossings gave r from 1.61 to 1.78 and M from 1.77 to 2.77 (unit bench, scratch copies), inside the spread of the box corners.
+
+Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`, reference of 100 um in 25 fingers, Ct 130 fF, Cb 8 fF; r is Con at 135 GHz over Coff at 155 GHz):
+
+| corner | supply (V) | temperature (C) | r | Q_on | M |
+|---|---|---|---|---|---|
+| tt | 1.20 | 27 | 1.72 | 5.31 | 2.22 |
+| ss | 1.08 | -40 | 1.65 | 4.67 | 1.85 |
+| ss | 1.32 | -40 | 1.79 | 5.74 | 2.53 |
+| ss | 1.08 | 85 | 1.61 | 4.31 | 1.63 |
+| ss | 1.32 | 85 | 1.74 | 4.90 | 2.09 |
+| ff | 1.08 | -40 | 1.68 | 5.60 | 2.26 |
+| ff | 1.32 | -40 | 1.77 | 6.60 | 2.86 |
+| ff | 1.08 | 85 | 1.64 | 4.98 | 1.94 |
+| ff | 1.32 | 85 | 1.73 | 5.57 | 2.35 |
 
 ## Control path and stress
 
 - **Long bias resistors destroy the off-state Q.** Bias and gate rppd resistors sized for 5 ns and 2 ns time constants (up to 270 um long) took the unit's Q_off at 155 GHz from 182 to 12 and its Coff from 17.9 to 20.3 fF (unit bench, tt), because the resistor body's distributed capacitance to the substrate loads every stack node. The unit keeps 20 um resistors (about 10 kohm), whose RF loading is the least of the lengths tried (8 um gave Q_off = 123), and the driver slows its own output edges instead.
 - **Ideal drivers hid a corner shift.** With behavioural stand-ins that drove 1.2 V at every corner, both 135 GHz states read +4.2 % at ff_hot. With the transistor drivers, which follow vdd, the same ring reads +3.6 % (sparam, ff_hot).
-- **The rail limit is met by 0.3 uV.** The largest voltage of any device is 1.3200003 V at ff_hot, on a decoder device (switching, whole sign-off run), which the bench prints as 1.32000 at its 0.01 mV resolution. Settling is 0.60 us at ss_cold.
+- **The rail limit has no margin by construction.** The largest voltage of any device is 1.3200000 V at 1.32 V on every corner at both temperature ends, across a device of the decoder's reference string that spans vdd to vss; the tightest kicked node sits 8 uV inside its rail (switching at 1.32 V, -40 and 85 C, each corner). Settling is 0.62 us at ss_cold (whole sign-off run).
 
 - **Break-before-make pulled the driver outputs below ground.** A held output must supply the switches' gate-to-channel charge through a device that sits at its rail, and the plain scheme let the outputs reach 111 mV below ground. Fix: an NMOS follower from vdd on each output (`xag`, `xab`), gated with the device that moves the other output.
 - **Fast edges overshot the rails by 10 to 20 mV.** The 100 ps code edges and fast internal edges coupled through gate-drain capacitance. Fix: a three-pole rppd and MIM filter on each code pin and a two-pole RC shaper in front of every stage input.
 - **Held gate inputs were kicked past a rail.** A NOR or NAND input held at a rail rose 1.3 mV past it when the output moved, and isolated stack nodes moved by up to 170 mV at ss_cold (a NAND3 middle node reached -68 mV). Fix: the held input at the rail end of each stack, minimum devices, 1 pF on the filtered code nodes, off devices as leakers on shaped nodes, and no three-high stacks.
 - **Group B could glitch on 00 to 11.** Fix: early and late copies of the code bits in the B term.
+- **Isolated stack nodes went past vdd when cold.** At 1.32 V and -40 C the drivers' `pg` and `pb` reached 1.3526 V at ss (switching at ss_cold, 1.32 V), because with both stack devices off only leakage held them, and nothing leaks cold. A hold device now ties each inner stack node of the decoder and drivers to its stage output whenever its rail-end device is off.
+- **Held nodes were still kicked past the rails when cold.** With the stacks held, ss at -40 C still reached 1.32045 V: `y` went 445 uV below vss through its shaper, and an off unit's Ct saw a 0.2 mV tap dip on top of a full vdd (switching, ss_cold at 1.32 V). Mirrored bleeds of 9 to 32 nA from a reference string in each cell now hold every such node inside its rails at both temperature ends, and the output pull-ups were halved so that a small bleed holds an on gate and an off bias 0.3 mV below vdd. The cost is about 0.75 uA at ff_hot, 85 C; the whole sign-off run gives 1.35 uA against 2 uA.
+- **Internal supply rails were tried and dropped.** Logic run from rails offset by a resistor and a bleeder held the small nodes, but the switches' coupled charge pulled the inner low rail 1.5 mV below vss and `bias` 3.2 mV below it (switching, scratch copies).
 - **Taps dip when other groups turn on.** An off unit's Ct then saw 1.32024 V at ff_hot. Fix: a bleed NMOS on each bias net holds an off group's bias about 0.57 mV below vdd; a series resistor on the bias line instead broke the assist timing (3.4 mV of overshoot).
+
+## Layout
+
+- **Small MIMs fail DRC as the kit draws them.** A cmim below about 1.8 um gets a TopMetal1 plate narrower than TM1.a allows, and a TopVia2 needs 1.9 um of TopMetal1. Each small MIM gets a 1.9 um TopMetal1 square around it.
+- **MIM sides off the 10 nm grid put Vmim off the 5 nm grid.** The cmim PCell centres its Vmim array, so the synthesis writes every side on a 10 nm grid.
+- **Via1 does not fit the PCell's 0.16 um Metal1 strips.** Each via gets a 0.21 um Metal1 pad.
+- **A gate poly bar ending at the outermost finger broke Cnt.g.** The bar runs 0.15 um past every contacted finger.
+- **A Metal1 notch where the gate line met its pad (M1.b).** The horizontal run of the line is drawn as tall as the pad.
+- **Floating dummy nets.** The first bank's dummies each formed a net of their own; the folded array has no dummies.
+- **TopMetal2 carries most of the tap load.** Magic gives it 31 aF/um of edge capacitance to the substrate, so the strap lands on Ct's own plate at strap width and tap_c is only as large as its via landing.
+- **The layout fault.** Deleting EXTBlock from one rppd makes the resistor vanish in Magic's extraction, and LVS of arm_bank_z1 fails; the fault runs as `layout_slip`.
 
 ## Benches
 
