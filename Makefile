@@ -7,14 +7,16 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all synthesis gds rules unit-figures test
 
-all: gds
+# The drawn bank reads its sizes from spice/ring_params.sp, so it is redrawn after the synthesis.
+all:
+	$(MAKE) synthesis
+	$(MAKE) gds
 
 synthesis:
 	$(PYTHON) -m ringfilter.synthesis design/targets.toml
 
 # LAYOUT
-# The drawn bank reads its sizes from spice/ring_params.sp, so it is redrawn after every synthesis.
-gds: synthesis
+gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/arm_bank_z1.py
 
 rules:

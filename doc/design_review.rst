@@ -24,7 +24,8 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - Each state is synthesised to the midpoint of its lossy 3-dB band and aimed at the
        middle of its corner window (tt, ss_hot, ff_hot in the synthesis model).
      - sparam, whole run: 145 and both 135 GHz states inside 3.61 %. The 155 GHz state
-       reads 4.35 % low at ss_hot and stays listed after three recorded attempts.
+       reads 4.35 % low at ss_hot and stays listed after three recorded attempts. Over the box with
+       the bank extracted, see 15.
    * - 2
      - With every group off, the rest state needs a negative Cm.
      - high
@@ -38,7 +39,8 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - high
      - Unit merit as the first gate, r of about 1.7, and a ring redesigned for a wider band.
      - unit bench: M = 2.80 at tt, 2.01 at ss_hot (r = 1.64). sparam: 135 narrow
-       8.12 dB at tt, 8.94 dB at ss_hot (met, with 0.06 dB of margin).
+       8.12 dB at tt, 8.94 dB at ss_hot (met, with 0.06 dB of margin). Over the box with the bank
+       extracted: 9.39 dB at ss, 1.08 V, 85 C (whole sign-off run), listed in pending; see 16.
    * - 4
      - At ff_hot an off unit already holds 1.32 V, so any overshoot fails.
      - high
@@ -79,7 +81,8 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - Lines alone cost 3.1 dB, and the bandwidth difference has little margin.
      - high
      - A wider band and a bandwidth-difference weight in the synthesis.
-     - sparam: bandwidth difference 3.02 to 3.83 GHz over the corners.
+     - sparam: bandwidth difference 3.02 to 3.83 GHz over the corners. Over the box with the bank
+       extracted: 1.97 GHz at ff, 1.08 V, -40 C (whole sign-off run), listed in pending.
    * - 10
      - At -3 dBm the RF swing adds to the static 1.32 V, so the specification's bias and its
        1.32 V limit cannot both hold.
@@ -138,13 +141,13 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - The synthesis takes unit figures at the nine ends of the box and aims every state at
        the middle of its window over all of them; the lock holds every passband row over the
        box. The spread was not cut enough, see the design notes.
-     - sparam over the box at every corner, extracted bank: 145 and 135 wide within 3.91 %; the 155 GHz state reads 4.66 % low at ss, 1.08 V, 85 C and 135 narrow 4.47 % high at ff, 1.08 V, 85 C (whole sign-off run), both listed in pending after three recorded attempts.
+     - sparam over the box at every corner, extracted bank: 145 and 135 wide within 3.90 %; the 155 GHz state reads 4.48 % low at ss, 1.08 V, 85 C and 135 narrow 4.55 % high at ff, 1.08 V, 85 C (whole sign-off run), both listed in pending after three recorded attempts.
    * - 16
      - No margin was left for the drawn core.
      - high
      - The schematic's wire loads were refitted to the drawn bank's extraction, the stack was
        redrawn as a folded array, and the synthesis was run on the refitted unit.
-     - sparam, extracted bank: 135 narrow 9.13 dB at ss, 1.08 V, 85 C (whole sign-off run), listed in pending. The schematic goals (8.6 dB, 3.5 %) were not
+     - sparam, extracted bank: 135 narrow 9.39 dB at ss, 1.08 V, 85 C, 155 GHz return loss 9.96 dB and bandwidth difference 1.97 GHz at ff (whole sign-off run), all listed in pending. The schematic goals (8.6 dB, 3.5 %) were not
        reached.
    * - 17
      - The unit trades merit against r, and its on capacitance follows vdd.
@@ -160,7 +163,7 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - low
      - The compression post script prints the stress by device class (MOS, MIM, resistor).
        The README says which node carries it; the datasheet is not written yet.
-     - compression, whole run: 1.409 V at tt and 1.537 V at ff_hot, largest on a MOS and a resistor at the top node of a group W unit; largest on a MIM 1.311 V at tt (whole sign-off run).
+     - compression, whole run: 1.408 V at tt and 1.536 V at ff_hot, largest on a MOS and a resistor at the top node of a group W unit; largest on a MIM 1.313 V at tt and 1.442 V at ff_hot (whole sign-off run).
    * - 19
      - The narrow taps sit at P = 0.5 where the specification asks for small P.
      - low

@@ -131,7 +131,7 @@ def load_targets(path):
     goals = {key: float(_need(goals_table, key, "goals"))
              for key in ("narrow_min_fractional_bandwidth", "bandwidth_difference_ghz", "return_loss_db",
                          "centre_window_pct", "cm_min_ff", "scale_min", "loss_weight", "narrow_max_position", "bandwidth_weight",
-                       "loss_goal_db", "loss_goal_weight")}
+                       "loss_goal_db", "loss_goal_weight", "zc2_min_ohm", "zc2_max_ohm")}
 
     groups_table = _need(raw, "groups", str(path), dict)
     groups = {}
@@ -336,6 +336,7 @@ def _design(targets, vector):
         elif key.startswith("scale_"):
             design[key] = max(design[key], targets.goals["scale_min"])
     design["p_narrow"] = min(max(design["p_narrow"], 0.05), targets.goals["narrow_max_position"])
+    design["zc2_ohm"] = min(max(design["zc2_ohm"], targets.goals["zc2_min_ohm"]), targets.goals["zc2_max_ohm"])
     design["p_wide"] = min(max(design["p_wide"], design["p_narrow"] + 0.05), 0.98)
     return design
 
@@ -460,21 +461,22 @@ def write_touchstone(targets, design, folder, command):
 
 
 def report_text(targets, design, corners):
+    results = {(state.name, corner): solve_state(targets, design, state, corner)
+               for state in targets.states for corner in corners}
     rows = ["| state | code | corner | f0 (GHz) | error (%) | 3-dB bandwidth (GHz) | insertion loss (dB) | return loss (dB) |",
             "|---|---|---|---|---|---|---|---|"]
+    spread = ["| state | lowest (%) | highest (%) | middle (%) | MIM share at tt |", "|---|---|---|---|---|"]
     for state in targets.states:
         for corner in corners:
-            result = solve_state(targets, design, state, corner)
+            result = results[state.name, corner]
             band = result.passband
             rows.append(f"| {state.name} | {state.code} | {corner} | {band.centre_hz / 1e9:.2f} | "
                         f"{result.centre_offset_pct:+.2f} | {band.bandwidth_hz / 1e9:.2f} | "
                         f"{band.insertion_loss_db:.2f} | {band.return_loss_db:.1f} |")
-    spread = ["| state | lowest (%) | highest (%) | middle (%) | MIM share at tt |", "|---|---|---|---|---|"]
-    for state in targets.states:
-        offsets = [solve_state(targets, design, state, corner).centre_offset_pct for corner in corners]
+        offsets = [results[state.name, corner].centre_offset_pct for corner in corners]
         spread.append(f"| {state.name} | {min(offsets):+.2f} | {max(offsets):+.2f} | "
                       f"{0.5 * (min(offsets) + max(offsets)):+.2f} | {mim_share(targets, design, state):.3f} |")
-    values = "\n".join(f"| {key} | {value:.4f} |" for key, value in design.items())
+    values = "\n".join(f"| {key} | {value:.6f} |" for key, value in design.items())
     return ("\n".join(rows) + "\n\n" + "\n".join(spread) +
             "\n\n| design value | solved |\n|---|---|\n" + values + "\n")
 

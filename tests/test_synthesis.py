@@ -185,6 +185,13 @@ def test_netlist_carries_tap_runs_and_offsets():
     assert f".param z1_tap_offset={offset:.2f}u" in text
 
 
+@pytest.mark.parametrize("asked, held", [(149.0, 80.0), (12.0, 20.0), (55.0, 55.0)])
+def test_z2_impedance_is_held_to_what_can_be_drawn(asked, held):
+    targets = synthesis.load_targets(TARGETS)
+    vector = synthesis._vector(targets, dict(targets.start, zc2_ohm=asked))
+    assert synthesis._design(targets, vector)["zc2_ohm"] == pytest.approx(held)
+
+
 def test_solved_start_meets_centres_at_tt():
     targets = synthesis.load_targets(TARGETS)
     design = synthesis._design(targets, synthesis._vector(targets, targets.start))

@@ -33,24 +33,24 @@ The truth table is kept once, in `design/targets.toml`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 6.34 / 5.83 / 9.13 / 8.40 dB | ff -40 C 1.32 V / ss 85 C 1.08 V / ss 85 C 1.08 V / ss 85 C 1.08 V | 135 narrow missed, pending |
-| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 10.01 / 12.07 / 10.90 / 10.47 dB | ff -40 C 1.32 V / ss -40 C 1.32 V / ss 85 C 1.32 V / ss 85 C 1.32 V | met |
-| centre error, 155 / 145 / 135 narrow / 135 wide | at most 4 % | 4.66 / 3.73 / 4.47 / 3.91 % | ss 85 C 1.08 V / ss -40 C 1.32 V / ff 85 C 1.08 V / ss -40 C 1.32 V | 155 and 135 narrow missed, pending |
-| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.04 GHz | ff -40 C 1.08 V | met |
+| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 6.41 / 5.99 / 9.39 / 8.60 dB | ff -40 C 1.32 V / ss 85 C 1.08 V / ss 85 C 1.08 V / ss 85 C 1.08 V | 135 narrow missed, pending |
+| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 9.96 / 12.11 / 10.94 / 10.50 dB | ff -40 C 1.32 V / ss -40 C 1.32 V / ss 85 C 1.32 V / ss 85 C 1.32 V | 155 missed, pending |
+| centre error, 155 / 145 / 135 narrow / 135 wide | at most 4 % | 4.48 / 3.73 / 4.55 / 3.89 % | ss 85 C 1.08 V / ss -40 C 1.32 V / ff 85 C 1.08 V / ff 85 C 1.08 V | 155 and 135 narrow missed, pending |
+| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 1.97 GHz | ff -40 C 1.08 V | missed, pending |
 | input P1dB, every state | at least -3 dBm | at least +20.25 dBm (no 1 dB compression up to the top of the search, +21 dBm) | every corner | met |
 | band-switch settling | at most 1 us | 0.62 us | ss_cold | met |
 | voltage across any two terminals, static and through all twelve code changes, at 1.32 V | at most 1.32 V | 1.32000 V | every corner, -40 and 85 C | met |
 | supply current at 85 C | at most 2 uA | 1.35 uA | ff_hot | met |
 | codes working, typical corner | 4 | 4 | tt | met |
-| codes working, every corner | 4 | 2 | ss 85 C 1.08 V | missed, pending |
-| centre error over 20 mismatch samples | at most 4 % | 1.48 % | tt | met |
-| return loss over 20 mismatch samples | at least 10 dB | 11.7 dB | tt | met |
+| codes working, every corner | 4 | 2 | ss -40 and 85 C, 1.08 V | missed, pending |
+| centre error over 20 mismatch samples | at most 4 % | 1.34 % | tt | met |
+| return loss over 20 mismatch samples | at least 10 dB | 11.4 dB | tt | met |
 
-Every figure is from the whole macro (transistor decoder and drivers, rppd bias networks, tuning units and lumped lossy lines) with arm_bank_z1 extracted from its layout in both z1 arms and every other block as its schematic, in the whole `signoff run signoff/ring_filter.toml` made by `make test` on these sources. The passband rows hold over both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 85 C) at each process corner; "ss" is ss with resistor and MIM corners wcs, "ff" is ff with bcs. The three missed rows stand in `signoff/pending` with the three recorded attempts behind them in the design notes.
+Every figure is from the whole macro (transistor decoder and drivers, rppd bias networks, tuning units and lumped lossy lines) with arm_bank_z1 extracted from its layout in both z1 arms and every other block as its schematic, in the whole `signoff run signoff/ring_filter.toml` made by `make test` on these sources. The passband rows hold over both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 85 C) at each process corner; "ss" is ss with resistor and MIM corners wcs, "ff" is ff with bcs. The missed rows stand in `signoff/pending`, with the recorded attempts behind them in the design notes.
 
-The RF stress at -3 dBm is a figure of its own (compression bench): 1.409 V at tt and 1.537 V at ff_hot in the rest state (at tt: MIM 1.311 V, MOS and resistor 1.409 V), on the top node of a group W unit against ground, which puts it across that unit's first transistor from drain to bulk and its top bias resistor. The specification's rail bias leaves no room for the RF swing, and no row is eased for it.
+The RF stress at -3 dBm is a figure of its own (compression bench): 1.408 V at tt and 1.536 V at ff_hot in the rest state (largest on a MIM: 1.313 V at tt, 1.442 V at ff_hot), on the top node of a group W unit against ground, which puts it across that unit's first transistor from drain to bulk and its top bias resistor. The specification's rail bias leaves no room for the RF swing, and no row is eased for it.
 
-The drawn bank is 65 x 47 um, clean in the kit's DRC deck, matched in LVS and extracted for capacitance (`signoff run signoff/arm_bank_z1.toml`), and `python3 -m ringfilter.layout_rules` finds no LU.b or wide-metal space violation in it. The Verilog-A model, the band-control RTL and its flow are not built yet and stand in `signoff/pending`.
+The drawn bank is 64 x 47 um, clean in the kit's DRC deck, matched in LVS and extracted for capacitance (`signoff run signoff/arm_bank_z1.toml`), and `python3 -m ringfilter.layout_rules` finds no LU.b or wide-metal space violation in it. The Verilog-A model, the band-control RTL and its flow are not built yet and stand in `signoff/pending`.
 
 ## Use
 

@@ -22,6 +22,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The unit's spread does not follow its sizing.** A sweep of width, finger width, Ct and Cb (scratch unit decks, nine box ends each) gave an on capacitance that moves 20 to 25 % over the box for every size, because the MIM corner and the junction corners move together (ss with cap wcs, ff with cap bcs). A unit's share of the tuned state falls as r rises, so r buys centre spread and costs merit. Fewer and wider fingers (4 um against 2 um) and a smaller Cb raised merit by 9 % at the same r, as the design review had found.
 - **The optimiser left the 155 GHz state 1.2 % low.** Its soft loss term and a 15 dB return-loss goal outweighed the centring terms (residuals of the synthesis at its solution). Fix: a soft loss weight of 0.2, a hinge on insertion loss above its goal, and a 12 dB return-loss goal. Every state then centred within 0.2 % in the synthesis model.
 - **Group A had nothing to do on the z1 arms.** The synthesis drove its scale there to the 0.05 floor, where the unit's fixed leads and resistors still loaded the rest state. Group A now sits on the z2 arms only, which lowered the worst 135 narrow loss from 8.64 to 8.18 dB in the synthesis model (same unit figures), and the drawn bank holds group B alone.
+- **The optimiser turned the z2 arms into a 149 ohm line of 6.5 degrees.** Nothing bounded the impedance of the z2 line, and a short high-impedance section behaves as a small inductor that helps the tuning range (synthesis report). Such a TopMetal2 line would be a fraction of a micron wide. The synthesis now holds the z2 impedance between 20 and 80 ohm.
 - **A small unit's Cb fell under the kit's smallest MIM.** Scaled units asked for Cb sides of 0.92 um. MIM.a and MIM.f need 1.14 um and 1.30 um2, so the synthesis keeps every MIM at 1.15 um or more, and a small unit's Cb sits a little above its scaled value.
 
 ## Drawn bank
@@ -33,11 +34,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Rows missed over the box with the bank drawn
 
-With arm_bank_z1 extracted in both z1 arms, the whole sign-off run of these sources (`signoff run signoff/ring_filter.toml`) misses three rows by a small amount: 135 narrow loses 9.13 dB at ss, 1.08 V, 85 C, the 155 GHz state reads 4.66 % low there, and 135 narrow reads 4.47 % high at ff, 1.08 V, 85 C, so 2 of 4 codes work at that ss point. The centre spread over the box is about 8 % in the tuned states and 7 % in the rest state, and the worst loss sits at the ss, low-supply, hot end. Three recorded attempts:
+With arm_bank_z1 extracted in both z1 arms, the whole sign-off run of these sources (`signoff run signoff/ring_filter.toml`) misses five rows by a small amount: 135 narrow loses 9.39 dB at ss, 1.08 V, 85 C, the 155 GHz state reads 4.48 % low there, 135 narrow reads 4.55 % high at ff, 1.08 V, 85 C, the 155 GHz return loss is 9.96 dB at ff, 1.32 V, -40 C and the bandwidth difference 1.97 GHz at ff, 1.08 V, -40 C, so 2 of 4 codes work at the ss, 1.08 V points. The centre spread over the box is about 8 % in the tuned states and 7 % in the rest state, and the worst loss sits at the ss, low-supply, hot end. Three recorded attempts:
 
 1. **Unit resized on the schematic's old wire loads.** 100 um in 25 fingers, Ct 75 fF, Cb 8 fF, r = 1.83 and M = 2.93 at tt (scratch unit decks). The synthesis model put every centre within 3.91 % and 135 narrow at 8.64 dB, but the first extraction of the drawn bank showed the schematic's 2 fF a node far too small (drawn bank above), so these figures were never real.
 2. **Wire loads refitted to the first drawn bank.** With the middle node's strip coupling in the unit, r fell to 1.46 and the synthesis model gave 135 narrow from -3.30 to +5.42 % and 9.41 dB (synthesis model, Ct 75 fF).
-3. **Folded stack, Ct 130 fF, loads refitted to its extraction.** The synthesis model gives 155 GHz from -4.49 to +2.94 %, 135 narrow from -3.59 to +4.40 % and 9.10 dB at ss, 1.08 V, 85 C (synthesis report of these sources), and the extracted ring gives the figures above. Raising Ct to 160 fF, loosening the loss goal to 8.8 dB, narrowing the bandwidth-difference goal to 2.8 GHz and a longer solve each moved the worst centre by less than 0.1 % (synthesis model, five variants).
+3. **Folded stack, Ct 130 fF, loads refitted to its extraction.** With the z2 line free the synthesis model gave 155 GHz from -4.49 to +2.94 %, 135 narrow from -3.59 to +4.40 % and 9.10 dB, and the extracted ring missed only loss (9.13 dB) and the two centres (4.66 and 4.47 %), with return loss (10.01 dB) and bandwidth difference (2.04 GHz) just met (whole sign-off run of that design). Its z2 line was a 149 ohm section that cannot be drawn; held to 80 ohm, the model gives 155 GHz from -4.53 to +2.79 %, 135 narrow from -3.48 to +4.45 % and 9.21 dB (synthesis report of these sources), and the extracted ring gives the figures above. Raising Ct to 160 fF, loosening the loss goal to 8.8 dB, narrowing the bandwidth-difference goal to 2.8 GHz and a longer solve each moved the worst centre by less than 0.1 % (synthesis model, five variants).
 
 The unit's on capacitance moves 20 to 25 % over the box for every size tried, because MIM and junctions follow the same corner, and 1.3 % of each tuned state's spread is the gate drive following vdd at ss. The way out is a gate drive whose high level stops following vdd above about 1.1 V. That is a new block with its own review, start-up and stability benches, and it is not built. The goals of 8.6 dB and 3.5 % on the schematic were not reached.
 
@@ -45,16 +46,16 @@ Crossings, run once outside CI with scratch copies of the signoff run folders, t
 
 | crossing | 155 (%) | 145 (%) | 135 narrow (%) | 135 wide (%) | 135 narrow loss (dB) | 135 wide return loss (dB) | codes working |
 |---|---|---|---|---|---|---|---|
-| ss, res and cap bcs, 1.08 V, -40 C | +0.47 | +1.78 | +3.41 | +2.72 | 8.82 | 12.8 | 4 |
-| ss, res and cap bcs, 1.08 V, 85 C | +0.18 | +1.78 | +3.67 | +2.96 | 9.05 | 12.5 | 3 |
-| ss, res and cap bcs, 1.32 V, -40 C | +0.96 | +1.34 | +2.19 | +1.52 | 8.07 | 13.2 | 4 |
-| ss, res and cap bcs, 1.32 V, 85 C | +0.69 | +1.38 | +2.43 | +1.72 | 8.58 | 12.5 | 4 |
-| ff, res and cap wcs, 1.08 V, -40 C | -3.34 | -2.34 | -1.38 | -1.83 | 8.62 | 11.2 | 4 |
-| ff, res and cap wcs, 1.08 V, 85 C | -3.60 | -2.26 | -1.02 | -1.49 | 8.95 | 10.9 | 4 |
-| ff, res and cap wcs, 1.32 V, -40 C | -2.87 | -2.58 | -2.17 | -2.62 | 8.08 | 11.4 | 4 |
-| ff, res and cap wcs, 1.32 V, 85 C | -3.11 | -2.48 | -1.87 | -2.34 | 8.61 | 10.9 | 4 |
+| ss, res and cap bcs, 1.08 V, -40 C | +0.61 | +1.75 | +3.50 | +2.82 | 9.02 | 12.8 | 3 |
+| ss, res and cap bcs, 1.08 V, 85 C | +0.32 | +1.78 | +3.77 | +3.08 | 9.26 | 12.5 | 3 |
+| ss, res and cap bcs, 1.32 V, -40 C | +1.09 | +1.27 | +2.28 | +1.61 | 8.26 | 13.2 | 4 |
+| ss, res and cap bcs, 1.32 V, 85 C | +0.83 | +1.33 | +2.52 | +1.83 | 8.78 | 12.5 | 4 |
+| ff, res and cap wcs, 1.08 V, -40 C | -3.19 | -2.34 | -1.24 | -1.69 | 8.84 | 11.2 | 4 |
+| ff, res and cap wcs, 1.08 V, 85 C | -3.44 | -2.24 | -0.88 | -1.35 | 9.19 | 11.0 | 3 |
+| ff, res and cap wcs, 1.32 V, -40 C | -2.73 | -2.61 | -2.04 | -2.50 | 8.29 | 11.4 | 4 |
+| ff, res and cap wcs, 1.32 V, 85 C | -2.97 | -2.49 | -1.74 | -2.21 | 8.83 | 10.9 | 4 |
 
-The ss crossing with bcs passives at 1.08 V and 85 C misses the loss row (9.05 dB), as the ss corner itself does; it is covered by ring_filter:spec:insertion_loss_135narrow in the pending list. The unit bench at the same crossings gave r from 1.61 to 1.78 and M from 1.77 to 2.77 (unit bench, scratch copies), inside the spread of the box corners.
+Both crossings miss the loss row at 1.08 V (up to 9.26 dB with ss and bcs passives at 85 C), as the ss corner itself does; they are covered by ring_filter:spec:insertion_loss_135narrow in the pending list, and every centre there lies inside 3.8 %. The unit bench at the same crossings gave r from 1.61 to 1.78 and M from 1.77 to 2.77 (unit bench, scratch copies), inside the spread of the box corners.
 
 Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`, reference of 100 um in 25 fingers, Ct 130 fF, Cb 8 fF; r is Con at 135 GHz over Coff at 155 GHz):
 
@@ -101,4 +102,5 @@ Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`
 - **A false spike from the timestep control.** Default ngspice timestep control showed a 318 uV spike where the excursion was 40 uV. The switching and idle benches use gear integration with `trtol=1`.
 - **A `run` inside the idle deck's control block simulated twice,** and the second set of measures read as failed. The deck has no `run`.
 
+- **An operating point of the sparam bench fell back to a transient.** The whole sign-off run notes that at least one of its operating points converged only through ngspice's transient fallback; the group gate voltages that the bench prints sat at their rails in every state of the runs read here. The run that fell back was not singled out yet.
 - **ngspice loses vectors between plots.** Loop state kept in `let` vectors vanished after each transient of the compression bisection. Loop state is now kept in control variables.
