@@ -57,6 +57,8 @@ Crossings, run once outside CI with scratch copies of the signoff run folders, t
 
 Both crossings miss the loss row at 1.08 V (up to 9.26 dB with ss and bcs passives at 85 C), as the ss corner itself does; they are covered by ring_filter:spec:insertion_loss_135narrow in the pending list, and every centre there lies inside 3.8 %. The unit bench at the same crossings gave r from 1.61 to 1.78 and M from 1.77 to 2.77 (unit bench, scratch copies), inside the spread of the box corners.
 
+The switching bench at the ends of the box that the sign-off run does not hold (`signoff sim signoff/ring_filter.toml switching` with `--at`, extracted bank) settles in 0.33 us at ff, 1.08 V, -40 and 85 C, 0.45 us at tt, 1.08 V, -40 C and 0.44 us at tt, 1.08 V, 85 C, with every unit clean and no device above 1.08 V; the sign-off run holds the other ends (settling 0.62 us at ss_cold, 1.32000 V at 1.32 V on every corner).
+
 Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`, reference of 100 um in 25 fingers, Ct 130 fF, Cb 8 fF; r is Con at 135 GHz over Coff at 155 GHz):
 
 | corner | supply (V) | temperature (C) | r | Q_on | M |
