@@ -105,8 +105,9 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - P1dB over many levels and corners overruns the CI budget.
      - medium
      - P1dB bisected in six levels from short transients.
-     - compression: about 4 minutes at one corner; the whole sign-off run spends 277 s on
-       its benches.
+     - compression: about 4 minutes at one corner. With the passband rows over the box and
+       the drawn bank, the whole of .ci/run took 12.8 minutes on 8 cores in a clean clone
+       (spec 513 s and faults 152 s of signoff/ring_filter.toml).
    * - A1
      - The off units alone exceed the ring's capacitance when the two 135 GHz states use
        separate groups.
