@@ -12,27 +12,17 @@ rin rf_in 0 50
 rout rf_out 0 50
 
 * CODE PINS
-* The sequence 00 01 00 10 00 11 01 10 01 11 10 11 00 holds every ordered pair once.
-vcode0 code0_src 0 pwl(0 0
-+ {first+0*interval} 0 {first+0*interval+edge} {vdd}
-+ {first+1*interval} {vdd} {first+1*interval+edge} 0
-+ {first+4*interval} 0 {first+4*interval+edge} {vdd}
-+ {first+6*interval} {vdd} {first+6*interval+edge} 0
-+ {first+7*interval} 0 {first+7*interval+edge} {vdd}
-+ {first+9*interval} {vdd} {first+9*interval+edge} 0
-+ {first+10*interval} 0 {first+10*interval+edge} {vdd}
-+ {first+11*interval} {vdd} {first+11*interval+edge} 0
-+ )
-vcode1 code1_src 0 pwl(0 0
-+ {first+2*interval} 0 {first+2*interval+edge} {vdd}
-+ {first+3*interval} {vdd} {first+3*interval+edge} 0
-+ {first+4*interval} 0 {first+4*interval+edge} {vdd}
-+ {first+5*interval} {vdd} {first+5*interval+edge} 0
-+ {first+6*interval} 0 {first+6*interval+edge} {vdd}
-+ {first+7*interval} {vdd} {first+7*interval+edge} 0
-+ {first+8*interval} 0 {first+8*interval+edge} {vdd}
-+ {first+11*interval} {vdd} {first+11*interval+edge} 0
-+ )
+* band_control drives the code pins through d_cosim, from build/cosim (make cosim). The
+* stimulus file holds its clock, a reset pulse at 20 ns and a band request 100 ns before each
+* rising clock edge at first+k*interval, so the code walks 00 01 00 10 00 11 01 10 01 11 10 11 00
+* and takes every ordered pair once. The file's times must be kept in step with first and
+* interval. Each code edge starts 100 ps after its clock edge, the delay of d_cosim.
+astimulus [clk rst_n band1 band0] stimulus
+.model stimulus d_source input_file="$ROOT/benches/switching_stimulus.txt"
+acontrol [band1 band0 rst_n clk] [code1_d code0_d] band_logic
+.model band_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/band_control_cosim.vvp"] delay=100p
+abridge [code0_d code1_d] [code0_src code1_src] code_dac
+.model code_dac dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}
 rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 

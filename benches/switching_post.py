@@ -22,7 +22,8 @@ RAW_NAME = "switching.raw"
 LEVEL = 0.1                  # V, a clean unit is this close to its rails
 DUT_CELL = "ring_filter"
 UNIT_CELL = "tuning_unit"
-CODE_SOURCES = ("code0_src", "code1_src")
+CODE_SOURCES = ("code0_src", "code1_src")   # band_control through the DAC bridges
+REST_CODE = 0b00
 
 
 class Failure(Exception):
@@ -117,6 +118,8 @@ def main():
     pairs = {(before, after) for _, before, after in changes}
     if len(changes) != CHANGES or len(pairs) != CHANGES:
         raise Failure(f"expected the {CHANGES} ordered code changes once each, found {len(changes)} changes")
+    if changes[0][1] != REST_CODE:
+        raise Failure(f"the code pins start at {changes[0][1]:02b}, not at the rest code {REST_CODE:02b} after reset")
     results = settling(raw, unit_mos, changes)
     for before, after, seconds, node in results:
         print(f"settling_{before:02b}_to_{after:02b}_us = {seconds * 1e6:.4f}")
