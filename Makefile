@@ -11,6 +11,8 @@ export OMP_NUM_THREADS := 1
 all:
 	$(MAKE) synthesis
 	$(MAKE) gds
+	$(MAKE) cosim
+	$(MAKE) model
 
 synthesis:
 	$(PYTHON) -m ringfilter.synthesis design/targets.toml
@@ -26,6 +28,38 @@ rules:
 # Run after a change of the tuning unit or its reference sizes, and commit the result.
 unit-figures:
 	$(PYTHON) -m ringfilter.unit_figures
+
+# MODEL
+.PHONY: model model-sweep model-two-tone
+model: build/model/arm_bank.osdi
+
+build/model/arm_bank.osdi: model/arm_bank.va
+	mkdir -p build/model
+	openvaf model/arm_bank.va -o $@
+
+# The sweeps refit the model at each corner through the model_sweep bench, which copies its
+# Touchstone files and tables to build/model/sweep/CORNER, because each run empties the last.
+model-sweep:
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/ring_filter.toml model_sweep --corner $$corner --samples 0 || exit 1; \
+	done
+
+model-two-tone:
+	signoff sim signoff/ring_filter.toml model_sweep --corner tt --samples 0 --at two_tone=1
+
+# LOGIC
+# The switching bench runs band_control in ngspice through d_cosim, from this build.
+.PHONY: cosim
+cosim: build/cosim/band_control_cosim.vvp
+
+build/cosim/band_control_cosim.vvp: benches/band_control_cosim.sv rtl/band_control.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s band_control_cosim -o $@ benches/band_control_cosim.sv rtl/band_control.sv
+
+# FLOW
+.PHONY: flow
+flow:
+	sh flow/run_flow.sh
 
 # The unit tests run before the build, so a broken synthesis cannot hide them.
 test:

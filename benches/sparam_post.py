@@ -106,15 +106,26 @@ def read_sweep(path):
 # FIGURES
 
 def figures(folder, targets, limits):
-    sweeps, results = {}, {}
+    """Figures of every state that has a passband in its sweep, and the states that have none.
+
+    A state without a 3-dB band prints no figures of its own, so its rows fail as not measured,
+    and it counts as not working. The other states are still measured, so that a row of one state
+    is judged even when another state has lost its band.
+    """
+    sweeps, results, lost = {}, {}, {}
     for name, target_hz in targets.items():
         sweeps[name] = read_sweep(Path(folder) / f"sparam_{name}.txt")
         frequency, s21, s11 = sweeps[name]
-        results[name] = measure_state(frequency, s21, s11, target_hz, state=name)
+        try:
+            results[name] = measure_state(frequency, s21, s11, target_hz, state=name)
+        except MeasurementError as error:
+            lost[name] = str(error)
 
     for needed in ("135narrow", "135wide"):
-        if needed not in results:
+        if needed not in targets:
             raise BenchError(f"state {needed} is missing from the targets, so the bandwidth difference cannot be taken")
+    if not results:
+        raise BenchError("no state has a passband in its sweep: " + "; ".join(lost.values()))
 
     summary = summarise(results, limits)
     values = []
@@ -128,18 +139,21 @@ def figures(folder, targets, limits):
             (f"centre_error_{name}_pct", result.centre_error_pct),
             (f"centre_offset_{name}_pct", result.centre_offset_pct),
         ]
-    values += [
-        ("bandwidth_difference_ghz", (results["135wide"].passband.bandwidth_hz - results["135narrow"].passband.bandwidth_hz) / 1e9),
-        ("bands_working", summary.bands_working),
-        ("centre_error_worst_pct", summary.centre_error_worst_pct),
-        ("return_loss_worst_db", summary.return_loss_worst_db),
-    ]
+    if "135narrow" in results and "135wide" in results:
+        values.append(("bandwidth_difference_ghz",
+                       (results["135wide"].passband.bandwidth_hz - results["135narrow"].passband.bandwidth_hz) / 1e9))
+    values.append(("bands_working", summary.bands_working))
+    if not lost:
+        values += [
+            ("centre_error_worst_pct", summary.centre_error_worst_pct),
+            ("return_loss_worst_db", summary.return_loss_worst_db),
+        ]
     for name, (frequency, s21, _) in sweeps.items():
         for other, result in results.items():
             if other != name:
                 at_hz = result.passband.centre_hz
                 values.append((f"rejection_{name}_at_{other}_db", -level_db(frequency, s21, at_hz, state=name)))
-    return values
+    return values, lost
 
 
 def main(argv=None):
@@ -153,10 +167,14 @@ def main(argv=None):
         if not arguments.dir:
             raise BenchError("no run folder: SIGNOFF_DIR is not set and --dir was not given")
         targets = read_targets(arguments.targets)
-        values = figures(arguments.dir, targets, read_limits(arguments.limits, targets))
+        values, lost = figures(arguments.dir, targets, read_limits(arguments.limits, targets))
     except (BenchError, MeasurementError) as error:
         print(f"Error: sparam post: {error}", file=sys.stderr)
         return 1
+
+    for name, reason in lost.items():
+        print(f"sparam post: state {name} has no passband, so none of its figures is printed "
+              f"and its rows read as not measured: {reason}", file=sys.stderr)
 
     for name, value in values:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}")

@@ -310,8 +310,25 @@ def test_post_wrong_header(tmp_path):
 
 def test_post_without_edge(tmp_path):
     write_states(tmp_path, frequency=uneven_grid(128.0, 200.0))
+    done = run_post(tmp_path)
 
-    assert_fails(run_post(tmp_path), "state 135narrow", "no lower 3-dB edge")
+    # both 135 GHz states lose their lower edge; the others are still measured
+    assert done.returncode == 0, done.stderr
+    assert "state 135narrow" in done.stderr and "state 135wide" in done.stderr
+    assert "no lower 3-dB edge" in done.stderr
+    figures = parse_figures(done.stdout)
+    assert figures["f0_155_ghz"] == pytest.approx(sum(butterworth_edges(155.0, 25.0)) / 2, rel=1e-3)
+    assert "centre_error_145_pct" in figures
+    assert not [name for name in figures if "135" in name and not name.startswith("rejection_135")]
+    for absent in ("bandwidth_difference_ghz", "centre_error_worst_pct", "return_loss_worst_db"):
+        assert absent not in figures
+    assert figures["bands_working"] == 2
+
+
+def test_post_without_any_passband(tmp_path):
+    write_states(tmp_path, frequency=uneven_grid(160.0, 200.0))
+
+    assert_fails(run_post(tmp_path), "no state has a passband")
 
 
 def test_post_without_run_folder(tmp_path):
