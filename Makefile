@@ -30,7 +30,7 @@ unit-figures:
 	$(PYTHON) -m ringfilter.unit_figures
 
 # MODEL
-.PHONY: model model-sweep model-two-tone
+.PHONY: model model-sweep model-two-tone model-check
 model: build/model/arm_bank.osdi
 
 build/model/arm_bank.osdi: model/arm_bank.va
@@ -43,6 +43,11 @@ model-sweep:
 	for corner in tt ss_cold ss_hot ff_hot; do \
 		signoff sim signoff/ring_filter.toml model_sweep --corner $$corner --samples 0 || exit 1; \
 	done
+
+# The bias_from_gate_model fault runs this in a patched copy: the model's fitted group A
+# capacitance at tt against the synthesis's.
+model-check:
+	$(PYTHON) -m ringfilter.model_check
 
 model-two-tone:
 	signoff sim signoff/ring_filter.toml model_sweep --corner tt --samples 0 --at two_tone=1
@@ -61,10 +66,17 @@ build/cosim/band_control_cosim.vvp: benches/band_control_cosim.sv rtl/band_contr
 flow:
 	sh flow/run_flow.sh
 
+# DATASHEET
+# The plots are drawn from the last whole run of signoff/ring_filter.toml and name it.
+.PHONY: plots
+plots:
+	$(PYTHON) -m ringfilter.datasheet build/signoff/ring_filter --out doc/plots
+
 # The unit tests run before the build, so a broken synthesis cannot hide them.
 test:
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) all
 	$(MAKE) rules
 	signoff run signoff/ring_filter.toml
+	$(PYTHON) -m ringfilter.datasheet build/signoff/ring_filter --out build/plots
 	signoff run signoff/arm_bank_z1.toml
