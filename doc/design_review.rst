@@ -6,7 +6,9 @@ cases was read against the plan later, and a third review read the whole circuit
 transistor level and ran its benches at the ends of the supply and temperature ranges (rows
 14 to 20). Each case is kept below with its fix and the run that covers it. Results name the
 run that made them; rows 1 to 13 and A1 to A3 give the figures of the schematic when they were
-closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
+closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted. Rows 8,
+12 and 18 were closed with the model, the band-control logic and the datasheet, and give the
+figures of the whole sign-off run that the datasheet names.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +78,9 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - The truth table is kept once in the state file of the synthesis, which also writes the
        code parameters that the benches use.
      - sparam prints every group gate in every state (all as the table at tt). The logic
-       bench is not yet run.
+       bench reads the table at build time and walks every code change and reset: 0 failures,
+       and the code-swap fault fails it with 26 (whole sign-off run). The switching bench takes
+       its code edges from band_control through d_cosim.
    * - 9
      - Lines alone cost 3.1 dB, and the bandwidth difference has little margin.
      - high
@@ -100,14 +104,17 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
      - Removing break-before-make moves no model figure.
      - medium
      - The bias-from-gate fault carries the model requirement.
-     - not yet run (faults and model are not built).
+     - bias_from_gate fails centre_error_145 at ff (7.26 % at 1.32 V, -40 C); with the same
+       patch the model's fitted group A capacitance falls from 11.35 fF to -1.74 fF against
+       11.60 fF from the synthesis (make model-check, tolerance 15 %). Whole sign-off run.
    * - 13
      - P1dB over many levels and corners overruns the CI budget.
      - medium
      - P1dB bisected in six levels from short transients.
      - compression: about 4 minutes at one corner. With the passband rows over the box and
        the drawn bank, the whole of .ci/run took 12.8 minutes on 8 cores in a clean clone
-       (spec 513 s and faults 152 s of signoff/ring_filter.toml).
+       (spec 513 s and faults 152 s of signoff/ring_filter.toml). With the model, logic and flow
+       benches and four faults, see the CI time in the design notes.
    * - A1
      - The off units alone exceed the ring's capacitance when the two 135 GHz states use
        separate groups.
@@ -163,13 +170,14 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
        the P1dB figure is only the top of the search range.
      - low
      - The compression post script prints the stress by device class (MOS, MIM, resistor).
-       The README says which node carries it; the datasheet is not written yet.
+       The README says which node carries it, and the datasheet gives the stress by class
+       and states P1dB as a lower bound set by the search.
      - compression, whole run: 1.408 V at tt and 1.536 V at ff_hot, largest on a MOS and a resistor at the top node of a group W unit; largest on a MIM 1.313 V at tt and 1.442 V at ff_hot (whole sign-off run).
    * - 19
      - The narrow taps sit at P = 0.5 where the specification asks for small P.
      - low
      - P = 0.5 is kept, because 0.3 cost 0.8 dB of 135 narrow loss at ss_hot and the loss row
-       has no margin left. The reason goes into the datasheet.
+       has no margin left. The datasheet gives the chosen P and this reason.
      - synthesis report: p_narrow = 0.50, at its bound.
    * - 20
      - Two readers of one netlist: the compression post script typed out the units.

@@ -5,7 +5,7 @@ from pathlib import Path
 import pya
 
 GDS = Path(globals().get("gds", "build/gds/arm_bank_z1.gds"))
-IMAGE = Path(globals().get("image", "doc/arm_bank_z1_layout.png"))
+IMAGE = Path(globals().get("image", "doc/plots/arm_bank_z1_layout.png"))
 WIDTH = 1200
 
 properties = Path(os.environ.get("KLAYOUT_PATH", "")) / "tech" / "sg13g2.lyp"

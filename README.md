@@ -3,8 +3,12 @@
 A hard macro on IHP SG13G2 for a D-band backhaul transceiver. Four passbands from 135 to 155 GHz are selected by a two-bit band code. The filter is a miniaturised ring resonator whose arms are tuned by capacitor displacement: switched MIM units at symmetric taps along each arm move the centre frequency, and their position along the arm sets the bandwidth (Synthesis of a tunable ring filter, Sections II.A and II.B).
 
 ```
-          code1 code0
-             |  |
+   clk rst_n band[1:0]
+          |
+     band_control (RTL, registers both bits on one edge)
+          |
+     code1 code0
+          |  |
         band_decoder ---- switch_driver A, B, W (gate and complementary bias)
                                   |
    rf_in o---[ z2 arm: line - taps - line ]---o rf_out
@@ -31,26 +35,25 @@ The truth table is kept once, in `design/targets.toml`.
 
 ## Results
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 6.41 / 5.99 / 9.39 / 8.60 dB | ff -40 C 1.32 V / ss 85 C 1.08 V / ss 85 C 1.08 V / ss 85 C 1.08 V | 135 narrow missed, pending |
-| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 9.96 / 12.11 / 10.94 / 10.50 dB | ff -40 C 1.32 V / ss -40 C 1.32 V / ss 85 C 1.32 V / ss 85 C 1.32 V | 155 missed, pending |
-| centre error, 155 / 145 / 135 narrow / 135 wide | at most 4 % | 4.48 / 3.73 / 4.55 / 3.89 % | ss 85 C 1.08 V / ss -40 C 1.32 V / ff 85 C 1.08 V / ff 85 C 1.08 V | 155 and 135 narrow missed, pending |
-| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 1.97 GHz | ff -40 C 1.08 V | missed, pending |
-| input P1dB, every state | at least -3 dBm | at least +20.25 dBm (no 1 dB compression up to the top of the search, +21 dBm) | every corner | met |
-| band-switch settling | at most 1 us | 0.62 us | ss_cold | met |
-| voltage across any two terminals, static and through all twelve code changes, at 1.32 V | at most 1.32 V | 1.32000 V | every corner, -40 and 85 C | met |
-| supply current at 85 C | at most 2 uA | 1.35 uA | ff_hot | met |
-| codes working, typical corner | 4 | 4 | tt | met |
-| codes working, every corner | 4 | 2 | ss -40 and 85 C, 1.08 V | missed, pending |
-| centre error over 20 mismatch samples | at most 4 % | 1.34 % | tt | met |
-| return loss over 20 mismatch samples | at least 10 dB | 11.4 dB | tt | met |
+The datasheet (doc/datasheet.md) gives every row of the specification with its typical and worst figure, its tag (model, schematic or extracted) and the run that made it. In short, from the whole `signoff run signoff/ring_filter.toml` on the sources of commit da8a9c4 (2026-12-24, 06:03 to 06:23 UTC), with arm_bank_z1 extracted in both z1 arms and every other block at transistor level:
 
-Every figure is from the whole macro (transistor decoder and drivers, rppd bias networks, tuning units and lumped lossy lines) with arm_bank_z1 extracted from its layout in both z1 arms and every other block as its schematic, in the whole `signoff run signoff/ring_filter.toml` made by `make test` on these sources. The passband rows hold over both supply ends (1.08 and 1.32 V) and both temperature ends (-40 and 85 C) at each process corner; "ss" is ss with resistor and MIM corners wcs, "ff" is ff with bcs. The missed rows stand in `signoff/pending`, with the recorded attempts behind them in the design notes.
+| row | limit | worst over the box | status |
+|---|---|---|---|
+| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 6.41 / 5.99 / 9.39 / 8.60 dB | 135 narrow missed |
+| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 9.96 / 12.1 / 10.9 / 10.5 dB | 155 missed |
+| centre error, untrimmed, 155 / 145 / 135 narrow / 135 wide | within 4 % | -4.48 / -3.73 / +4.55 / +3.89 % | 155 and 135 narrow missed |
+| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 1.97 GHz | missed |
+| input P1dB, every state | at least -3 dBm | above +20.25 dBm (top of the search) | met |
+| band-switch settling | at most 1 us | 0.62 us | met |
+| voltage across any two terminals at 1.32 V | at most 1.32 V | 1.32000 V | met |
+| supply current at 85 C | at most 2 uA | 1.35 uA | met |
+| codes working, typical / every corner | 4 | 4 / 2 | every corner missed |
+| centre error and return loss, 20 mismatch samples | 4 %, 10 dB | 1.34 %, 11.4 dB | met |
+| model against transistors, centre S21 (tt) | within 0.5 dB | 0.14 dB | met |
+| IIP3, model (stretch) | at least +10 dBm | +24.6 dBm | met |
+| band-control bench failures, slack slow / fast, routing violations | 0, 0 ns, 0 | 0, 0.118 / 0.051 ns, 0 | met |
 
-The RF stress at -3 dBm is a figure of its own (compression bench): 1.408 V at tt and 1.536 V at ff_hot in the rest state (largest on a MIM: 1.313 V at tt, 1.442 V at ff_hot), on the top node of a group W unit against ground, which puts it across that unit's first transistor from drain to bulk and its top bias resistor. The specification's rail bias leaves no room for the RF swing, and no row is eased for it.
-
-The drawn bank is 64 x 47 um, clean in the kit's DRC deck, matched in LVS and extracted for capacitance (`signoff run signoff/arm_bank_z1.toml`), and `python3 -m ringfilter.layout_rules` finds no LU.b or wide-metal space violation in it. The Verilog-A model, the band-control RTL and its flow are not built yet and stand in `signoff/pending`.
+The missed rows stand in `signoff/pending`, with three recorded attempts each in the design notes. The RF stress at -3 dBm is 1.408 V at tt and 1.536 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. The drawn bank is clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml`).
 
 ## Use
 
@@ -58,19 +61,26 @@ The drawn bank is 64 x 47 um, clean in the kit's DRC deck, matched in LVS and ex
 make                # synthesis (spice/ring_params.sp, Touchstone files and a report in build/synthesis), then build/gds/arm_bank_z1.gds
 make test           # Python tests, the build, the own layout rules, then signoff run on both configurations
 make unit-figures   # unit bench at the ends of the supply and temperature box, for the synthesis
+make model-sweep    # model ring from 90 to 220 GHz at every corner, Touchstone files in build/model/sweep
+make model-two-tone # IIP3 of the model ring against tone spacing and centre offset, at tt
+make flow           # band_control through the OpenROAD flow, slack and routing violations
+make plots          # the datasheet's plots from the last whole signoff run
 ```
 
-The project needs the `signoff` command on the machine, with ngspice, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part not met or not built, with its reason.
+The project needs the `signoff` command on the machine, with ngspice (with its d_cosim code model), KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part not met or not built, with its reason.
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `ring_params.sp` is generated by the synthesis |
-| `ringfilter/` | synthesis (`synthesis.py`, `network.py`, `unit_figures.py`), the S-parameter measurement (`measure.py`), the netlist and raw-file reader of the post scripts (`netlist.py`) and the own layout rule check (`layout_rules.py`) |
+| `ringfilter/` | synthesis (`synthesis.py`, `network.py`, `unit_figures.py`), the S-parameter measurement (`measure.py`), the netlist and raw-file reader of the post scripts (`netlist.py`), the own layout rule check (`layout_rules.py`), the model bench and its fault check (`model_bench.py`, `model_check.py`), the logic bench (`logic_bench.py`), the flow report reader (`flow_report.py`) and the datasheet plots (`datasheet.py`) |
 | `design/targets.toml` | band states, published cell, line model, reference unit, drawn-bank geometry and the solved start |
 | `design/unit_figures.toml` | unit bench figures at the ends of the box, generated by `make unit-figures` |
+| `rtl/` | `band_control.sv` and its self-checking Icarus testbench |
+| `model/` | the Verilog-A arm bank for OpenVAF |
+| `flow/` | the OpenROAD flow configuration, constraints and script of band_control |
 | `layout/` | the klayout.db script that draws arm_bank_z1 and the script of its picture |
 | `benches/` | ngspice decks run by signoff, with their Python post scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `doc/` | datasheet and its plots, model sweep results, design notes and the design review |

@@ -106,3 +106,22 @@ Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`
 
 - **An operating point of the sparam bench fell back to a transient.** The whole sign-off run notes that at least one of its operating points converged only through ngspice's transient fallback; the group gate voltages that the bench prints sat at their rails in every state of the runs read here. The run that fell back was not singled out yet.
 - **ngspice loses vectors between plots.** Loop state kept in `let` vectors vanished after each transient of the compression bisection. Loop state is now kept in control variables.
+
+## Band control and its flow
+
+- **The stock power grid did not fit a small core.** The platform's TopMetal straps sit at a 13.6 um offset, and a 35 um core stopped the floorplan with PDN-0185. The block now has a fixed 100 x 100 um die with its core from 17.5 to 82.5 um, which the two registers and their buffers fill to about 4 %.
+- **A changed configuration reused the old floorplan.** The flow's make rules do not depend on config.mk, so the run after a change of die area failed the same way as before. `flow/run_flow.sh` now empties its own flow tree and its old timing reports before every run, so stale figures can't be read again.
+- **Fill cells came after routing.** The flow places them after detailed routing. A hook before detailed routing places them instead (1027 fillers), and the route is clean (flow bench, 0 violations).
+- **A load set in the SDC was timed wrongly.** OpenSTA applies the SDC's `set_load` correctly only once the SPEF is read again after it, so the timing script reads the SPEF, the SDC, then the SPEF once more.
+- **Fast hold has little margin.** The worst hold slack at the fast corner is 0.05 ns, the flow's own hold margin, because every input's minimum delay is taken as 0 ns (flow bench). That is the safe reading for a code register driven from the same clock.
+- **Icarus calls a concatenation unknown.** `$isunknown({code1, code0})` returned 1 whatever the bits held, so the testbench tests `(^{code1, code0}) === 1'bx` instead.
+- **d_cosim has its own output delay.** Besides the bridges' 1 ns default edges, d_cosim delays its outputs by 1 ns unless told otherwise. The switching bench sets `delay=100p` and 100 ps edges on the bridge, so each code edge starts 100 ps after its clock edge. Every settling and device-voltage figure then moved by 1 ns at most against the PWL drive (switching at tt and at 1.32 V, -40 and 85 C).
+
+## Model
+
+- **OpenVAF rejects `ddt` under a condition.** A tap with no capacitance could not be switched out with an `if`, even on parameters alone. Every tap is an unconditional R and C, a tap with C = 0 carries no current, and a fitted R is floored at 1 mohm for the taps that hold a MIM alone.
+- **The two-tone run showed products that were not there.** At 40 points a period of the upper tone ngspice varied its step, and a linear model ring showed third-order products at -55 dBm for 5 dBm tones. At 80 points a period the step stays fixed and that floor is about -109 dBm.
+- **Rounded steps broke the FFT grid.** Transient steps written with 7 digits moved the window off whole beat periods. Steps are written with 12 digits and checked against the mean step of the run.
+- **One R for both frequencies.** The on unit's series R falls by about 6 % from 135 to 155 GHz, and one R fitted over both leaves the model slightly less lossy at 135 GHz. The worst error is 0.139 dB in 135 narrow at tt, inside the 0.2 dB target (model bench, tt).
+- **The bias-from-gate fault first read as a crash.** With the bias network fed from the gates, 135 narrow has no 3-dB band in the sweep, and the sparam post script stopped at the first state it could not measure, so every row read as not measured and the fault was no catch. Each state is now measured on its own, and a state without a band prints none of its figures, so its rows still fail. The fault then fails centre_error_145 at ff_hot (7.26 % at 1.32 V, -40 C, `signoff sim` of the sparam bench on a patched copy).
+- **The model check could not import the synthesis.** The bias_from_gate_model fault ran `python3 -m ringfilter.model_check` in its copy with the caller's PATH, and a sign-off run started outside the project's environment had no scipy there. The fault's command is now `make -s model-check`, and the Makefile puts the project's environment first.

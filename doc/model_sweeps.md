@@ -7,7 +7,7 @@ The sweeps below use the same fits through the model_sweep bench:
 - `make model-sweep` runs `signoff sim signoff/ring_filter.toml model_sweep --corner CORNER --samples 0` at tt, ss_cold, ss_hot and ff_hot. Each run writes the model ring from 90 to 220 GHz as Touchstone files (50 ohm) and a table of the passbands to `build/model/sweep/CORNER`.
 - `make model-two-tone` runs the same bench at tt with `--at two_tone=1`, which adds the two-tone sweep against tone spacing and centre offset (`two_tone_sweep.csv` in the same folder).
 
-Both targets were run once on 2026-12-24 (the machine's date), on the tree with arm_bank_z1 extracted. Every run finished and every intercept showed a third-order slope within 0.3 dB/dB of 3. The figures that the model rows judge met their limits in these runs (0.5 dB at tt, 10 dBm at every corner). `make model-two-tone` took 2 min 3 s and `make model-sweep` 3 min 15 s of wall time, with two ngspice processes at a time.
+Both targets were run once on 2026-12-24, on the model and bench sources committed in 2cbecb0, with arm_bank_z1 extracted. Every run finished and every intercept showed a third-order slope within 0.3 dB/dB of 3. The figures that the model rows judge met their limits in these runs (0.5 dB at tt, 10 dBm at every corner). `make model-two-tone` took 2 min 3 s and `make model-sweep` 3 min 15 s of wall time, with two ngspice processes at a time.
 
 ## Model against transistors
 
