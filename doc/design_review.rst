@@ -114,7 +114,9 @@ figures of the whole sign-off run that the datasheet names.
      - compression: about 4 minutes at one corner. With the passband rows over the box and
        the drawn bank, the whole of .ci/run took 12.8 minutes on 8 cores in a clean clone
        (spec 513 s and faults 152 s of signoff/ring_filter.toml). With the model, logic and flow
-       benches and four faults, see the CI time in the design notes.
+       benches and four faults it took 21.9 minutes (spec 651 s, faults 498 s). The faults
+       share the cores four ways, so the eight switching runs of the break-before-make fault
+       set the length of that step.
    * - A1
      - The off units alone exceed the ring's capacitance when the two 135 GHz states use
        separate groups.
