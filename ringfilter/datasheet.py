@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from ringfilter.measure import MeasurementError, level_db, magnitude_db, measure_state
+from ringfilter.states import StateTableError, read_states
 
-STATES = ("155", "145", "135narrow", "135wide")
-TARGET_GHZ = {"155": 155.0, "145": 145.0, "135narrow": 135.0, "135wide": 135.0}
-COLOURS = {"155": "tab:blue", "145": "tab:orange", "135narrow": "tab:green", "135wide": "tab:red"}
+PALETTE = ("tab:blue", "tab:orange", "tab:green", "tab:red")
 SWEEP_HEADER = ["frequency", "s21", "s21", "s11", "s11"]
 CORNER_FOLDER = re.compile(r"(?P<corner>[a-z]+(?:_[a-z]+)?)(?:_temp_(?P<temp>-?\d+))?(?:_vdd_(?P<vdd>[\d.]+))?$")
 
@@ -76,7 +75,11 @@ def corner_label(folder):
     return label
 
 
-def sparam_runs(run):
+def colours(names):
+    return dict(zip(names, PALETTE))
+
+
+def sparam_runs(run, states):
     base = run / "spec" / "sparam"
     folders = sorted(path for path in base.glob("*") if path.is_dir() and "_sample_" not in path.name)
     if not folders:
@@ -86,13 +89,13 @@ def sparam_runs(run):
     runs = {}
     for folder in folders:
         sweeps = {}
-        for state in STATES:
-            frequency, s21, s11 = read_sweep(folder / f"sparam_{state}.txt")
+        for state in states:
+            frequency, s21, s11 = read_sweep(folder / f"sparam_{state.name}.txt")
             try:
-                result = measure_state(frequency, s21, s11, TARGET_GHZ[state] * 1e9, state=state)
+                result = measure_state(frequency, s21, s11, state.target_hz, state=state.name)
             except MeasurementError as error:
                 raise DatasheetError(f"{folder}: {error}") from None
-            sweeps[state] = (frequency, s21, s11, result)
+            sweeps[state.name] = (frequency, s21, s11, result)
         runs[folder.name] = (folder, sweeps)
     return runs
 
@@ -101,10 +104,10 @@ def sparam_runs(run):
 
 def rejection_rows(sweeps):
     rows = []
-    for state in STATES:
+    for state in sweeps:
         frequency, s21, _, _ = sweeps[state]
         cells = []
-        for other in STATES:
+        for other in sweeps:
             if other == state:
                 cells.append("")
                 continue
@@ -128,8 +131,9 @@ def rejection_table(runs):
                 key = (state, index)
                 if key not in least or value < least[key][0]:
                     least[key] = (value, name)
-    lines = ["| state | " + " | ".join(f"at {other} centre" for other in STATES) + " |",
-             "|---|" + "---|" * len(STATES)]
+    names = list(runs["tt"][1])
+    lines = ["| state | " + " | ".join(f"at {other} centre" for other in names) + " |",
+             "|---|" + "---|" * len(names)]
     for state, cells in typical:
         text = []
         for index, value in enumerate(cells):
@@ -150,18 +154,19 @@ def plot_sparam(runs, run_name, image):
     import matplotlib.pyplot as plt
 
     figure, panels = plt.subplots(2, 2, figsize=(8.0, 6.0), sharex=True, sharey=True)
-    for state, axes in zip(STATES, panels.flat):
+    palette = colours(runs["tt"][1])
+    for state, axes in zip(runs["tt"][1], panels.flat):
         centres = {name: sweeps[state][3].passband.centre_hz for name, (_, sweeps) in runs.items()}
         low = min(centres, key=centres.get)
         high = max(centres, key=centres.get)
         for name, style, width in (("tt", "-", 1.5), (low, "--", 0.8), (high, ":", 0.8)):
             frequency, s21, s11, _ = runs[name][1][state]
             label = "tt" if name == "tt" else corner_label(Path(name))
-            axes.plot(frequency / 1e9, magnitude_db(s21), style, color=COLOURS[state], linewidth=width,
+            axes.plot(frequency / 1e9, magnitude_db(s21), style, color=palette[state], linewidth=width,
                       label=f"S21 {label}")
             axes.plot(frequency / 1e9, magnitude_db(s11), style, color="dimgray", linewidth=width,
                       label=f"S11 {label}")
-        axes.axvline(TARGET_GHZ[state], color="black", linewidth=0.4)
+        axes.axvline(runs["tt"][1][state][3].target_hz / 1e9, color="black", linewidth=0.4)
         axes.set_title(f"state {state}", fontsize=9)
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=6, loc="lower left")
@@ -179,19 +184,20 @@ def plot_sparam(runs, run_name, image):
     plt.close(figure)
 
 
-def plot_model(folder, run_name, image):
+def plot_model(folder, names, run_name, image):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.0, 5.5), sharex=True)
-    for state in STATES:
+    palette = colours(names)
+    for state in names:
         transistor = read_sweep(folder / f"ring_{state}.txt")
         model = read_sweep(folder / f"model_{state}.txt")
         for (frequency, s21, s11), style, kind in ((transistor, "-", "transistors"), (model, "--", "model")):
-            top.plot(frequency / 1e9, magnitude_db(s21), style, color=COLOURS[state], linewidth=1.2,
+            top.plot(frequency / 1e9, magnitude_db(s21), style, color=palette[state], linewidth=1.2,
                      label=f"{state} {kind}")
-            bottom.plot(frequency / 1e9, magnitude_db(s11), style, color=COLOURS[state], linewidth=1.2)
+            bottom.plot(frequency / 1e9, magnitude_db(s11), style, color=palette[state], linewidth=1.2)
     top.set_ylabel("|S21| (dB)")
     top.set_ylim(-30, 0)
     bottom.set_ylabel("|S11| (dB)")
@@ -207,7 +213,7 @@ def plot_model(folder, run_name, image):
     plt.close(figure)
 
 
-def read_two_tone(path):
+def read_two_tone(path, names):
     import csv
 
     try:
@@ -223,7 +229,7 @@ def read_two_tone(path):
         except (KeyError, TypeError, ValueError):
             raise DatasheetError(f"{path}: line {number} lacks a number under one of {', '.join(needed)}") from None
         table.setdefault(row["state"], []).append((values[0], values[1], max(values[2], values[3])))
-    missing = [state for state in STATES if len(table.get(state, [])) < 2]
+    missing = [state for state in names if len(table.get(state, [])) < 2]
     if missing:
         raise DatasheetError(f"{path}: state {missing[0]} has fewer than two tone levels")
     return table
@@ -234,14 +240,15 @@ def input_intercept_dbm(level_dbm, fundamental_dbm, third_dbm):
     return level_dbm + (fundamental_dbm - third_dbm) / 2
 
 
-def plot_two_tone(path, run_name, image):
+def plot_two_tone(path, names, run_name, image):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    table = read_two_tone(path)
+    table = read_two_tone(path, names)
+    palette = colours(names)
     figure, axes = plt.subplots(figsize=(6.0, 4.5))
-    for state in STATES:
+    for state in names:
         points = sorted(table[state])
         level = np.array([point[0] for point in points])
         fundamental = np.array([point[1] for point in points])
@@ -249,11 +256,11 @@ def plot_two_tone(path, run_name, image):
         gain = fundamental[-1] - level[-1]
         intercept = input_intercept_dbm(level[-1], fundamental[-1], third[-1])
         line = np.linspace(level[0] - 10, intercept + 2, 50)
-        axes.plot(level, fundamental, "o", color=COLOURS[state])
-        axes.plot(level, third, "s", color=COLOURS[state], markerfacecolor="none")
-        axes.plot(line, line + gain, "-", color=COLOURS[state], linewidth=0.8,
+        axes.plot(level, fundamental, "o", color=palette[state])
+        axes.plot(level, third, "s", color=palette[state], markerfacecolor="none")
+        axes.plot(line, line + gain, "-", color=palette[state], linewidth=0.8,
                   label=f"{state}: IIP3 {intercept:.1f} dBm")
-        axes.plot(line, third[-1] + 3 * (line - level[-1]), "--", color=COLOURS[state], linewidth=0.8)
+        axes.plot(line, third[-1] + 3 * (line - level[-1]), "--", color=palette[state], linewidth=0.8)
     axes.set_xlabel("input power of each tone (dBm)")
     axes.set_ylabel("output power (dBm)")
     axes.set_ylim(-120, 40)
@@ -287,20 +294,23 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default="build/signoff/ring_filter", help="the run's folder")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
     parser.add_argument("--gds", default="build/gds/arm_bank_z1.gds", help="the drawn bank")
+    parser.add_argument("--targets", default="design/targets.toml", help="the band states")
     arguments = parser.parse_args(argv)
 
     run, out = Path(arguments.run), Path(arguments.out)
     model = run / "spec" / "model" / "tt"
     try:
         run_name = describe_run(run)
-        runs = sparam_runs(run)
+        states = read_states(arguments.targets)
+        names = [state.name for state in states]
+        runs = sparam_runs(run, states)
         out.mkdir(parents=True, exist_ok=True)
         plot_sparam(runs, run_name, out / "sparam.png")
-        plot_model(model, run_name, out / "model.png")
-        plot_two_tone(model / "two_tone.csv", run_name, out / "two_tone.png")
+        plot_model(model, names, run_name, out / "model.png")
+        plot_two_tone(model / "two_tone.csv", names, run_name, out / "two_tone.png")
         plot_layout(arguments.gds, out / "arm_bank_z1_layout.png")
         table = rejection_table(runs)
-    except DatasheetError as error:
+    except (DatasheetError, StateTableError) as error:
         print(f"Error: datasheet: {error}", file=sys.stderr)
         return 1
 

@@ -4,16 +4,16 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from .states import StateTableError
+from .states import read_states as band_states
 
 TARGETS = Path("design/targets.toml")
 RTL = Path("rtl/band_control.sv")
 BENCH = Path("rtl/band_control_tb.sv")
 TOP = "band_control_tb"
 INCLUDE = "band_states.svh"
-CODES = ("00", "01", "10", "11")
-NAME = re.compile(r"[\w.+-]+")
 SUMMARY = re.compile(r"failures = (\d+)")
 FAILURE = re.compile(r"FAIL (\S.*)")
 
@@ -27,33 +27,9 @@ class BenchError(Exception):
 def read_states(path):
     """(name, code) of every [[state]], with code written as 'code1 code0'."""
     try:
-        raw = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read the targets file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: garbled TOML ({error})") from None
-
-    entries = raw.get("state")
-    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
-        raise BenchError(f"{path}: key 'state' must be an array of [[state]] tables")
-    states, owners = [], {}
-    for index, entry in enumerate(entries):
-        name = entry.get("name")
-        if not isinstance(name, str) or not NAME.fullmatch(name):
-            raise BenchError(f"{path}: state[{index}]: key 'name' must be a word such as '145', not {name!r}")
-        if any(name == other for other, _ in states):
-            raise BenchError(f"{path}: state {name}: key 'name' is used twice")
-        code = entry.get("code")
-        if not isinstance(code, str) or code not in CODES:
-            raise BenchError(f"{path}: state {name}: key 'code' must be two bits such as '01', not {code!r}")
-        if code in owners:
-            raise BenchError(f"{path}: state {name}: key 'code' repeats {code}, the code of state {owners[code]}")
-        owners[code] = name
-        states.append((name, code))
-    if missing := [code for code in CODES if code not in owners]:
-        raise BenchError(f"{path}: key 'state' holds no state with the code {', '.join(missing)}; "
-                         f"the two code bits need all four states")
-    return states
+        return [(state.name, state.code) for state in band_states(path)]
+    except StateTableError as error:
+        raise BenchError(str(error)) from None
 
 
 def write_include(states, path, source):

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasurementError, level_db, measure_state
+from .states import StateTableError
+from .states import read_states as band_states
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "arm_bank.va"
@@ -59,18 +60,6 @@ class BenchError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class State:
-    name: str
-    code: str
-    target_hz: float
-
-    @property
-    def index(self):
-        """The model's state parameter, which is the band code read as a binary number."""
-        return int(self.code, 2)
-
-
 @dataclass
 class Context:
     folder: Path
@@ -88,26 +77,9 @@ class Context:
 
 def read_states(path=TARGETS):
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path} is not valid TOML: {error}") from None
-    states = []
-    for number, entry in enumerate(data.get("state") or [], start=1):
-        try:
-            name, code, target = str(entry["name"]), str(entry["code"]), float(entry["target_ghz"]) * 1e9
-        except (KeyError, TypeError, ValueError):
-            raise BenchError(f"{path}: [[state]] number {number} needs a name, a code and a target_ghz") from None
-        if not re.fullmatch(r"\w+", name) or not re.fullmatch(r"[01]{2}", code):
-            raise BenchError(f"{path}: state {name!r} has a bad name or code ({code!r})")
-        states.append(State(name, code, target))
-    if not states:
-        raise BenchError(f"{path}: no [[state]] table")
-    if len({state.code for state in states}) != len(states):
-        raise BenchError(f"{path}: two states share a code")
-    return states
+        return band_states(path)
+    except StateTableError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_columns(path, names, scale="frequency"):

@@ -5,7 +5,7 @@ import pytest
 
 from ringfilter import datasheet
 
-STATES = datasheet.STATES
+STATES = ("155", "145", "135narrow", "135wide")
 
 
 def write_report(folder, **fields):
@@ -54,7 +54,7 @@ def test_two_tone_takes_the_larger_product(tmp_path):
         rows.append(f"{state},1,2,0,-6,-70,-66")
         rows.append(f"{state},1,2,5,-1,-51,-55")
     write_two_tone(tmp_path / "two_tone.csv", rows)
-    table = datasheet.read_two_tone(tmp_path / "two_tone.csv")
+    table = datasheet.read_two_tone(tmp_path / "two_tone.csv", STATES)
     assert sorted(table["145"]) == [(0.0, -6.0, -66.0), (5.0, -1.0, -51.0)]
 
 
@@ -68,7 +68,7 @@ def test_two_tone_bad_table(tmp_path, change, cause):
         rows += [f"{state},1,2,0,-6,-70,-66", f"{state},1,2,5,-1,-51,-55"]
     write_two_tone(tmp_path / "two_tone.csv", change(rows))
     with pytest.raises(datasheet.DatasheetError, match=cause):
-        datasheet.read_two_tone(tmp_path / "two_tone.csv")
+        datasheet.read_two_tone(tmp_path / "two_tone.csv", STATES)
 
 
 def test_rejection_reads_each_state_at_the_others_centre():
