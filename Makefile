@@ -29,6 +29,20 @@ rules:
 unit-figures:
 	$(PYTHON) -m ringfilter.unit_figures
 
+# Bank pin fits of the drawn banks at the ends of the box, which the synthesis adds to its unit
+# model. Run after the banks are redrawn from a new synthesis, and commit the result.
+.PHONY: tap-fits fifth-state agreement
+tap-fits:
+	$(PYTHON) -m ringfilter.tap_fits
+
+# The 125 GHz fifth state on the present unit, a study that is not built.
+fifth-state:
+	$(PYTHON) -m ringfilter.fifth_state design/targets.toml
+
+# Synthesis model against the sparam runs of the last whole sign-off run.
+agreement:
+	$(PYTHON) -m ringfilter.agreement build/signoff/ring_filter/spec/sparam
+
 # MODEL
 .PHONY: model model-sweep model-two-tone model-check
 model: build/model/arm_bank.osdi

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -13,9 +12,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ringfilter.measure import MeasurementError, StateLimits, level_db, measure_state, summarise  # noqa: E402
+from ringfilter.states import StateTableError, read_states  # noqa: E402
 
 HEADER = ["frequency", "s21", "s21", "s11", "s11"]
-STATE_CODE = re.compile(r"[01]{2}")
 
 
 class BenchError(Exception):
@@ -35,26 +34,10 @@ def read_toml(path):
 
 
 def read_targets(path):
-    data = read_toml(path)
-    states = data.get("state")
-    if not isinstance(states, list) or not states:
-        raise BenchError(f"{path}: no [[state]] table")
-    targets = {}
-    for number, state in enumerate(states, start=1):
-        for key in ("name", "code", "target_ghz"):
-            if key not in state:
-                raise BenchError(f"{path}: [[state]] number {number} has no key '{key}'")
-        name, code, target = state["name"], state["code"], state["target_ghz"]
-        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
-            raise BenchError(f"{path}: [[state]] number {number} has a bad key 'name' ({name!r})")
-        if not isinstance(code, str) or not STATE_CODE.fullmatch(code):
-            raise BenchError(f"{path}: state {name} has a bad key 'code' ({code!r}), not two binary digits")
-        if isinstance(target, bool) or not isinstance(target, (int, float)) or not target > 0:
-            raise BenchError(f"{path}: state {name} has a bad key 'target_ghz' ({target!r})")
-        if name in targets:
-            raise BenchError(f"{path}: state {name} is given twice")
-        targets[name] = float(target) * 1e9
-    return targets
+    try:
+        return {state.name: state.target_hz for state in read_states(path)}
+    except StateTableError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_limits(path, names):

@@ -21,7 +21,7 @@ TARGETS = ROOT / "design" / "targets.toml"
 SWEEP_EXPORT = ROOT / "build" / "model" / "sweep"
 
 BANKS = {"z1": "arm_bank_z1", "z2": "arm_bank_z2"}
-MODEL_TAPS = ("w1", "n1", "c", "n2", "w2")
+MODEL_TAPS = ("w1", "n1", "n1b", "c", "n2", "n2b", "w2")
 CONTROL_CELLS = ("band_decoder", "switch_driver")
 PORT_OHM = 50.0
 CODE_OHM = 1e3

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -92,6 +93,62 @@ class UnitCorner:
         return 1 / (resistance + 1 / (1j * omega * series_capacitance))
 
 
+class TapFits:
+    """Series R and C of every bank pin as fitted by the model bench on the drawn banks, at each end of
+    the box and in each state, with the design they were drawn from. The synthesis adds, at each pin,
+    the difference between the fit and its own unit model of that design, so that its ring carries
+    what extraction and the real drivers add to the units."""
+
+    def __init__(self, path, design, fits):
+        self.path, self.design, self.fits = path, design, fits
+
+    @classmethod
+    def load(cls, path, corners, states, groups):
+        try:
+            raw = tomllib.loads(Path(path).read_text())
+        except OSError as error:
+            raise SynthesisError(f"{path}: cannot read the tap fits ({error.strerror})") from None
+        except tomllib.TOMLDecodeError as error:
+            raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+        table = _need(raw, "design", str(path), dict)
+        design = {key: float(_need(table, key, f"{path}: design")) for key in design_keys(groups)}
+        fits = {}
+        corner_table = _need(raw, "corner", str(path), dict)
+        for corner in corners:
+            entry = _need(corner_table, corner, f"{path}: corner", dict)
+            for state in states:
+                pins = _need(entry, state.name, f"{path}: corner.{corner}", dict)
+                for pin, pair in pins.items():
+                    where = f"{path}: corner.{corner}.{state.name}.{pin}"
+                    if (not isinstance(pair, list) or len(pair) != 2 or
+                            any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in pair)):
+                        raise SynthesisError(f"{where} must be [r_ohm, c_ff], not {pair!r}")
+                    if not (pair[0] >= 0 and pair[1] > 0 and all(map(math.isfinite, pair))):
+                        raise SynthesisError(f"{where}: a fit of {pair[0]} ohm and {pair[1]} fF")
+                    fits[corner, state.name, pin] = (float(pair[0]), float(pair[1]) * 1e-15)
+        return cls(Path(path), design, fits)
+
+    def correction(self, targets, corner, state):
+        unit = targets.corners[corner]
+
+        def difference(arm, pin, frequency):
+            key = (corner, state.name, f"{arm}_{pin}")
+            if key not in self.fits:
+                raise SynthesisError(f"{self.path}: no fit of pin {arm}_{pin} in state {state.name} at {corner}")
+            resistance, capacitance = self.fits[key]
+            omega = 2 * np.pi * frequency
+            fitted = 1 / (resistance + 1 / (1j * omega * capacitance))
+            if pin == "c":
+                modelled = 1j * omega * self.design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor
+            else:
+                tap = {"n": "narrow", "w": "wide"}[pin[0]] + pin[1]
+                group = next(group for group in tap_groups(targets, arm, tap) if pin_name(targets, arm, tap, group) == pin)
+                modelled = unit.admittance(frequency, self.design[f"scale_{group}_{arm}"], group in state.groups)
+            return fitted - modelled
+
+        return difference
+
+
 @dataclass
 class Targets:
     path: Path
@@ -110,6 +167,7 @@ class Targets:
     evaluations: int
     wire_load: float
     layout: dict
+    fits: TapFits = None
 
 
 def load_targets(path):
@@ -192,6 +250,9 @@ def load_targets(path):
     for name, value in (("line.quality", targets.quality), ("line.max_section_deg", targets.max_section_deg)):
         if value <= 0:
             raise SynthesisError(f"{name} must be positive, not {value}")
+    if "tap_fits" in unit_table:
+        fits_name = _need(unit_table, "tap_fits", "unit", str)
+        targets.fits = TapFits.load(path.parent / fits_name, corners, states, groups)
     return targets
 
 
@@ -260,6 +321,13 @@ def tap_groups(targets, arm, tap):
     return [group for group, entry in targets.groups.items() if tap.startswith(entry.tap) and arm in entry.arms]
 
 
+def pin_name(targets, arm, tap, group):
+    """The bank pin of a group's strap: n1, w2 and so on, with a b for the second unit at a tap."""
+    groups = tap_groups(targets, arm, tap)
+    base = {"wide": "w", "narrow": "n"}[tap[:-1]] + tap[-1]
+    return base + ("b" * groups.index(group))
+
+
 def tap_run(targets, frequency):
     """The strap from a ring tap to its bank, as a short section of line."""
     layout = targets.layout
@@ -275,7 +343,8 @@ def ring_s_parameters(targets, design, state, corner, frequency, mim=1.0):
     omega = 2 * np.pi * frequency
     impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
     arms = (("z2", 0, 1), ("z1", 1, 2), ("z2", 2, 3), ("z1", 3, 0))
-    pins = sum(1 for arm, _, _ in arms for tap, _ in arm_layout(design, arm)[0] if tap_groups(targets, arm, tap))
+    pins = sum(len(tap_groups(targets, arm, tap)) for arm, _, _ in arms for tap, _ in arm_layout(design, arm)[0])
+    correction = targets.fits.correction(targets, corner, state) if targets.fits else None
     nodal = network.Nodal(frequency, 4 + 5 * len(arms) + pins)
     run = network.two_port_admittance(tap_run(targets, frequency))
     capacitor = unit.mim_factor * mim
@@ -290,14 +359,18 @@ def ring_s_parameters(targets, design, state, corner, frequency, mim=1.0):
             nodal.two_port(previous, here, network.two_port_admittance(piece))
             if tap == "centre":
                 nodal.shunt(here, 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * capacitor)
+            if tap == "centre" and correction:
+                nodal.shunt(here, correction(arm, "c", frequency))
             loaded = tap == "centre"
             groups = tap_groups(targets, arm, tap)
-            if groups:
+            # Each unit hangs on its own drawn strap, so each gets its own run.
+            for group in groups:
                 node += 1
                 nodal.two_port(here, node, run)
-                for group in groups:
-                    scale = design[f"scale_{group}_{arm}"]
-                    nodal.shunt(node, unit.admittance(frequency, scale, group in state.groups, mim))
+                scale = design[f"scale_{group}_{arm}"]
+                nodal.shunt(node, unit.admittance(frequency, scale, group in state.groups, mim))
+                if correction:
+                    nodal.shunt(node, correction(arm, pin_name(targets, arm, tap, group), frequency))
                 loaded = True
             if tap != "end":
                 # A tap that carries no unit is only a joint of two line sections, with no wire.
@@ -371,13 +444,24 @@ def residuals(targets, design, corners):
     return np.array(terms)
 
 
+@dataclass(frozen=True)
+class Solution:
+    design: dict
+    status: int
+    message: str
+    cost: float
+    start_cost: float
+    evaluations: int
+
+
 def optimise(targets, corners, evaluations):
     start = _vector(targets, targets.start)
+    start_cost = 0.5 * float(np.sum(residuals(targets, _design(targets, start), corners) ** 2))
     result = least_squares(lambda vector: residuals(targets, _design(targets, vector), corners), start,
                            diff_step=1e-3, max_nfev=evaluations, x_scale=1.0)
     design = _design(targets, result.x)
     check_design(design, targets.groups)
-    return design
+    return Solution(design, int(result.status), str(result.message), float(result.cost), start_cost, int(result.nfev))
 
 
 # OUTPUTS
@@ -386,15 +470,47 @@ def on_grid(value, grid):
     return round(value / grid) * grid
 
 
-def unit_size(targets, scale):
+def unit_size(targets, scale, held=None):
     """Kit sizes of a unit at a scale of the reference unit, with the reference's finger width.
     Fingers and MIM sides are put on the 10 nm grid that the PCells draw, and a MIM is kept at the
-    kit's least size; a small unit's Cb can sit there, a little above its scaled value."""
+    kit's least size; a small unit's Cb can sit there, a little above its scaled value.
+
+    A drawn size in held is kept while the optimum lies within one step of it, and a finger count
+    keeps its parity, because the parity moves the stack's junction areas by several percent, a
+    step that the unit model does not have."""
     unit = targets.unit
-    fingers = max(1, round(scale * unit["ng"]))
+    exact = scale * unit["ng"]
+    fingers = max(1, round(exact))
+    if held:
+        if abs(exact - held["ng"]) <= 1:
+            fingers = held["ng"]
+        elif fingers % 2 != held["ng"] % 2:
+            fingers = max(1, fingers + (1 if exact > fingers else -1))
     finger = on_grid(scale * unit["wn_um"] / fingers, FINGER_GRID_UM)
-    return {"wn": fingers * finger, "ng": fingers,
+    size = {"wn": fingers * finger, "ng": fingers,
             "ct_side": mim_side(scale * unit["ct_ff"]), "cb_side": mim_side(scale * unit["cb_ff"])}
+    if held:
+        if held["ng"] == fingers and abs(size["wn"] - held["wn"]) <= fingers * FINGER_GRID_UM + 1e-9:
+            size["wn"] = held["wn"]
+        for key in ("ct_side", "cb_side"):
+            if abs(size[key] - held[key]) <= MIM_GRID_UM + 1e-9:
+                size[key] = held[key]
+    return size
+
+
+HELD_LINE = re.compile(r"\.param (\w+)_(z[12])_wn=([\d.]+)u \1_\2_ng=(\d+) \1_\2_ct_side=([\d.]+)u \1_\2_cb_side=([\d.]+)u")
+
+
+def held_sizes(path):
+    """The unit sizes of the netlist that the banks were last drawn from, or none where there is no such file."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        return {}
+    except OSError as error:
+        raise SynthesisError(f"{path}: cannot read the drawn sizes ({error.strerror})") from None
+    return {(match[1], match[2]): {"wn": float(match[3]), "ng": int(match[4]), "ct_side": float(match[5]),
+                                   "cb_side": float(match[6])} for match in HELD_LINE.finditer(text)}
 
 
 def mim_side(capacitance_ff):
@@ -407,7 +523,7 @@ def segment_lengths(design, arm):
             "outer": theta * (1 - design["p_wide"])}
 
 
-def netlist_text(targets, design, command):
+def netlist_text(targets, design, command, held=None):
     lines = [f"* Generated by `{command}`; do not edit.", ""]
     lines.append("* BAND CODES, code1 code0 of each state")
     for state in targets.states:
@@ -418,7 +534,7 @@ def netlist_text(targets, design, command):
     lines += ["", "* TUNING UNITS"]
     for group, entry in targets.groups.items():
         for arm in entry.arms:
-            size = unit_size(targets, design[f"scale_{group}_{arm}"])
+            size = unit_size(targets, design[f"scale_{group}_{arm}"], (held or {}).get((group, arm)))
             lines.append(f".param {group}_{arm}_wn={size['wn']:.2f}u {group}_{arm}_ng={size['ng']} "
                          f"{group}_{arm}_ct_side={size['ct_side']:.2f}u {group}_{arm}_cb_side={size['cb_side']:.2f}u")
     layout = targets.layout
@@ -481,6 +597,12 @@ def report_text(targets, design, corners):
             "\n\n| design value | solved |\n|---|---|\n" + values + "\n")
 
 
+def solver_text(solution, targets):
+    fits = f"pin fits of {targets.fits.path.name}" if targets.fits else "no pin fits"
+    return (f"\nSolver: status {solution.status} ({solution.message}), cost {solution.start_cost:.4g} at the start "
+            f"and {solution.cost:.4g} at the end, {solution.evaluations} of {targets.evaluations} evaluations, {fits}.\n")
+
+
 def mim_share(targets, design, state, step=0.01):
     """Share of the state's capacitance that follows the MIM corner: -2 d ln f0 / d ln C_MIM at tt."""
     low = solve_state(targets, design, state, "tt", mim=1 - step).passband.centre_hz
@@ -500,13 +622,18 @@ def main(argv=None):
     try:
         targets = load_targets(arguments.targets)
         corners = list(targets.corners)
-        design = optimise(targets, corners, targets.evaluations)
-        report = report_text(targets, design, corners)
-        netlist = netlist_text(targets, design, command)
+        solution = optimise(targets, corners, targets.evaluations)
+        design = solution.design
+        report = report_text(targets, design, corners) + solver_text(solution, targets)
+        netlist = netlist_text(targets, design, command, held_sizes(arguments.netlist))
     except (SynthesisError, measure.MeasurementError) as error:
         print(f"synthesis: {error}", file=sys.stderr)
         return 1
     Path(arguments.netlist).write_text(netlist)
+    Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.report).with_name("design.toml").write_text(
+        f"# Generated by `{command}`: the solved design of the last run.\n[design]\n" +
+        "".join(f"{key} = {value:.6f}\n" for key, value in design.items()))
     write_touchstone(targets, design, arguments.touchstone, command)
     Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.report).write_text(report)

@@ -350,7 +350,7 @@ def test_post_garbled_targets(tmp_path):
     targets = tmp_path / "targets.toml"
     targets.write_text(TARGETS.read_text().replace('code = "01"', 'code = 01"'))
 
-    assert_fails(run_post(tmp_path, targets=targets), str(targets), "not valid TOML")
+    assert_fails(run_post(tmp_path, targets=targets), str(targets), "garbled TOML")
 
 
 def test_post_bad_state_code(tmp_path):

@@ -181,7 +181,7 @@ in1 0 n1 dc 0 ac 1
 iw1 0 w1 dc 0 ac 1
 rn1 n1 0 1e9
 rw1 w1 0 1e9
-nbank w1 n1 0 0 0 0 bank state=2
+nbank w1 n1 0 0 0 0 0 0 bank state=2
 .control
 pre_osdi {osdi}
 set num_threads=1

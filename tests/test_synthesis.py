@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -198,3 +199,101 @@ def test_solved_start_meets_centres_at_tt():
     for state in targets.states:
         result = synthesis.solve_state(targets, design, state, "tt")
         assert result.centre_error_pct < 2.0, state.name
+
+
+# DRAWN SIZES AND PIN FITS
+
+def test_held_size_is_kept_within_one_step():
+    targets = synthesis.load_targets(TARGETS)
+    free = synthesis.unit_size(targets, 0.42)
+    held = dict(free, ng=free["ng"] + 1, wn=free["wn"] + 0.5)
+    kept = synthesis.unit_size(targets, 0.42, held)
+    assert kept["ng"] == held["ng"]
+    assert kept["ct_side"] == free["ct_side"]
+
+
+def test_held_size_moves_two_fingers_to_keep_parity():
+    targets = synthesis.load_targets(TARGETS)
+    held = dict(synthesis.unit_size(targets, 0.4), ng=10)
+    moved = synthesis.unit_size(targets, 0.52, held)
+    assert moved["ng"] % 2 == 0 and moved["ng"] == 12
+    assert moved["wn"] == pytest.approx(0.52 * targets.unit["wn_um"], rel=0.05)
+
+
+def test_held_mim_side_is_kept_within_one_grid_step():
+    targets = synthesis.load_targets(TARGETS)
+    free = synthesis.unit_size(targets, 0.3)
+    held = dict(free, ct_side=free["ct_side"] + 0.01, cb_side=free["cb_side"] + 0.03)
+    kept = synthesis.unit_size(targets, 0.3, held)
+    assert kept["ct_side"] == held["ct_side"]
+    assert kept["cb_side"] == free["cb_side"]
+
+
+def test_held_sizes_read_from_the_netlist(tmp_path):
+    targets = synthesis.load_targets(TARGETS)
+    path = tmp_path / "ring_params.sp"
+    path.write_text(synthesis.netlist_text(targets, targets.start, "test"))
+    held = synthesis.held_sizes(path)
+    assert set(held) == {(group, arm) for group, entry in targets.groups.items() for arm in entry.arms}
+    assert synthesis.held_sizes(tmp_path / "none.sp") == {}
+
+
+def _fits_text(targets, design, extra_ff=0.0, pin="z2_n1b"):
+    """Pin fits equal to the synthesis's own model of design, with extra_ff more at one pin."""
+    lines = ["[design]"] + [f"{key} = {value!r}" for key, value in design.items()]
+    frequency = np.array([145e9])
+    omega = 2 * np.pi * frequency[0]
+    for corner, unit in targets.corners.items():
+        for state in targets.states:
+            lines.append(f'[corner.{corner}."{state.name}"]')
+            for arm in synthesis.ARMS:
+                pins = {"c": (0.0, design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor)}
+                for tap in ("narrow1", "wide1"):
+                    for group in synthesis.tap_groups(targets, arm, tap):
+                        impedance = 1 / unit.admittance(frequency, design[f"scale_{group}_{arm}"], group in state.groups)[0]
+                        pins[synthesis.pin_name(targets, arm, tap, group)] = (float(impedance.real), float(-1 / (omega * impedance.imag)))
+                for name, (resistance, capacitance) in pins.items():
+                    if f"{arm}_{name}" == pin:
+                        capacitance += extra_ff * 1e-15
+                    names = [name] if name == "c" else [name, name[0] + "2" + name[2:]]
+                    lines += [f"{arm}_{each} = [{resistance!r}, {capacitance * 1e15!r}]" for each in names]
+    return "\n".join(lines) + "\n"
+
+
+def _with_fits(tmp_path, text):
+    fits = tmp_path / "tap_fits.toml"
+    fits.write_text(text)
+    return _copy(tmp_path, lambda targets: targets.replace('figures = "unit_figures.toml"',
+                                                         'figures = "unit_figures.toml"\ntap_fits = "tap_fits.toml"'))
+
+
+def test_fits_equal_to_the_model_change_nothing(tmp_path):
+    plain = synthesis.load_targets(TARGETS)
+    fitted = synthesis.load_targets(_with_fits(tmp_path, _fits_text(plain, plain.start)))
+    state = plain.states[0]
+    before = synthesis.solve_state(plain, plain.start, state, "tt").passband.centre_hz
+    after = synthesis.solve_state(fitted, plain.start, state, "tt").passband.centre_hz
+    assert after == pytest.approx(before, rel=2e-4)
+
+
+def test_a_larger_fitted_pin_lowers_the_centre(tmp_path):
+    plain = synthesis.load_targets(TARGETS)
+    fitted = synthesis.load_targets(_with_fits(tmp_path, _fits_text(plain, plain.start, extra_ff=2.0)))
+    state = plain.states[0]
+    before = synthesis.solve_state(plain, plain.start, state, "tt").passband.centre_hz
+    after = synthesis.solve_state(fitted, plain.start, state, "tt").passband.centre_hz
+    assert after < before * 0.995
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('[corner.tt."155"]', '[corner.tt."156"]'), "missing key '155'"),
+    (lambda text: text.replace("[design]", "[drawn]"), "missing key 'design'"),
+    (lambda text: text.replace("z1_c = [", "z1_c = [1, ", 1), re.escape("must be [r_ohm, c_ff]")),
+    (lambda text: text.replace("z1_c = [0.0, ", "z1_c = [0.0, -", 1), "a fit of"),
+    (lambda text: text + "garbled = [", "garbled TOML"),
+])
+def test_bad_fits_fail(tmp_path, edit, message):
+    plain = synthesis.load_targets(TARGETS)
+    path = _with_fits(tmp_path, edit(_fits_text(plain, plain.start)))
+    with pytest.raises(synthesis.SynthesisError, match=message):
+        synthesis.load_targets(path)
