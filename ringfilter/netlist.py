@@ -1,3 +1,6 @@
+import ast
+import math
+import operator
 import os
 import re
 from pathlib import Path
@@ -149,6 +152,153 @@ def flatten(subckts, top, dut):
     name, nodes, model = duts[0]
     walk(name, model, ["0" if node in GROUND else node for node in nodes], ())
     return devices
+
+
+# PARAMETERS
+# .param values and subcircuit parameters, as the drawn banks need them. Names are
+# case-insensitive, numbers take SPICE's scale suffixes, and an expression in braces may use
+# + - * / **, parentheses and the functions below.
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*(?![\w.])")
+FUNCTIONS = {"floor": math.floor, "ceil": math.ceil, "sqrt": math.sqrt, "abs": abs, "min": min, "max": max,
+             "exp": math.exp, "log": math.log, "int": int}
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+class Element(NamedTuple):
+    name: str
+    nodes: list
+    model: str          # a subcircuit, or primitive_r and the like
+    parameters: dict    # name: text as written
+
+
+class Subcircuit(NamedTuple):
+    name: str
+    ports: list
+    defaults: dict      # name: text as written
+    elements: dict      # instance name: Element
+
+
+class Library(NamedTuple):
+    params: dict        # name: value of every top-level .param, in file order
+    subckts: dict       # name: Subcircuit
+
+
+def evaluate(text, scope):
+    """The value of a number, a parameter name or an {expression} over the names in scope."""
+    source = text.strip().lower()
+    if source.startswith("{") and source.endswith("}"):
+        source = source[1:-1].strip()
+    source = NUMBER.sub(lambda match: f"({float(match[1]) * SCALES.get(match[2], 1.0)!r})", source).replace("^", "**")
+    try:
+        tree = ast.parse(source, mode="eval")
+    except SyntaxError:
+        raise NetlistError(f"cannot read the value '{text}'") from None
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in scope:
+                raise NetlistError(f"'{text}' names {node.id}, which is no parameter here")
+            return scope[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS
+                and not node.keywords):
+            return float(FUNCTIONS[node.func.id](*(value(argument) for argument in node.args)))
+        raise NetlistError(f"cannot read the value '{text}'")
+
+    try:
+        result = value(tree)
+    except (ArithmeticError, ValueError, TypeError):
+        raise NetlistError(f"cannot evaluate '{text}'") from None
+    if not math.isfinite(result):
+        raise NetlistError(f"'{text}' is not finite")
+    return result
+
+
+def split_words(line):
+    """Words of a card, with name=value kept together and braces kept whole."""
+    words, current, depth = [], "", 0
+    for character in re.sub(r"\s*=\s*", "=", line.strip()):
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        if character.isspace() and depth == 0:
+            if current:
+                words.append(current)
+            current = ""
+        else:
+            current += character
+    if depth != 0:
+        raise NetlistError(f"unbalanced braces in '{line.strip()}'")
+    return words + ([current] if current else [])
+
+
+def assignments(words, where):
+    found = {}
+    for word in words:
+        name, equals, text = word.partition("=")
+        if not equals or not name or not text:
+            raise NetlistError(f"{where}: '{word}' is not name=value")
+        found[name.lower()] = text
+    return found
+
+
+def read_library(path):
+    """Top-level .param values and every subcircuit with its defaults and instance parameters."""
+    params, subckts, inside = {}, {}, None
+    for line in logical_lines(path):
+        words = split_words(line)
+        first = words[0].lower()
+        plain = [word.lower() for word in words[1:] if "=" not in word and word.lower() != "params:"]
+        named = [word for word in words[1:] if "=" in word]
+        if first == ".subckt":
+            if inside or not plain:
+                raise NetlistError(f"{path}: cannot read '{line}'")
+            inside = Subcircuit(plain[0], plain[1:], assignments(named, f".subckt {plain[0]}"), {})
+        elif first == ".ends":
+            if inside is None:
+                raise NetlistError(f"unmatched .ends in {path}")
+            subckts[inside.name] = inside
+            inside = None
+        elif first == ".param":
+            if inside:
+                raise NetlistError(f"a .param inside .subckt {inside.name}, which this reader does not scope")
+            for name, text in assignments(words[1:], ".param").items():
+                params[name] = evaluate(text, params)
+        elif first.startswith("."):
+            continue
+        elif inside:
+            element = parse_element([word.lower() for word in words if "=" not in word])
+            if element and element[0] in inside.elements:
+                raise NetlistError(f".subckt {inside.name} holds two elements named {element[0]}")
+            if element:
+                inside.elements[element[0]] = Element(*element, assignments(named, f"{inside.name}.{element[0]}"))
+    if inside:
+        raise NetlistError(f".subckt {inside.name} has no .ends")
+    return Library(params, subckts)
+
+
+def instance_scope(definition, passed, caller, where):
+    """Parameters inside one instance: the caller's scope, the subcircuit's defaults, then the instance's own."""
+    scope = dict(caller)
+    for name, text in definition.defaults.items():
+        scope[name] = evaluate(text, caller)
+    for name, text in passed.items():
+        if name not in definition.defaults:
+            raise NetlistError(f"{where}: {definition.name} has no parameter {name}")
+        scope[name] = evaluate(text, caller)
+    return scope
 
 
 # RAW FILE

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ringfilter.netlist import (NetlistError, device_class, device_voltages, flatten, logical_lines, parse_element,
-                                read_netlist, read_raw)
+from ringfilter.netlist import (NetlistError, device_class, device_voltages, evaluate, flatten, instance_scope,
+                                logical_lines, parse_element, read_library, read_netlist, read_raw)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -137,6 +137,79 @@ def test_unreadable_element():
     ("tuning_unit", None), ("sg13_lv_nmosx", None)])
 def test_device_class(model, kind):
     assert device_class(model) == kind
+
+
+# PARAMETERS
+
+LIBRARY = """\
+* library of the parameter tests
+.param side=2.5u count=3
+.param area={side*side} half = { side / 2 }
+.subckt unit tap vss params: w=1u ng=2
++ l={2*side}
+xc1 tap mid cap_cmim w={w} l={l}
+xm1 mid gate vss vss sg13_lv_nmos w={w*ng} ng={ng}
+.ends unit
+.subckt bank tap vss
+x1 tap vss unit w={side} ng={count}
+x2 tap vss unit
+.ends bank
+"""
+
+
+@pytest.mark.parametrize("text, value", [
+    ("2.5u", 2.5e-6), ("10K", 1e4), ("3meg", 3e6), ("1.5e-15", 1.5e-15), ("7fF", 7e-15), ("2m", 2e-3),
+    ("{-(1+2)*3}", -9.0), ("{2^3}", 8.0), ("{2**3/4}", 2.0), ("{floor(7/2)+max(1, 4)}", 7.0), ("{x-y}", -4.0),
+    ("{y-x}", 4.0), ("{1.6e-15+4.67e-11*x}", 1.6e-15 + 4.67e-11)])
+def test_evaluate(text, value):
+    assert evaluate(text, {"x": 1.0, "y": 5.0}) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["{z*2}", "{x+}", "abc", "{__import__('os')}", "{x.real}", "{1/0}", "{sqrt(-1)}"])
+def test_evaluate_refuses(text):
+    with pytest.raises(NetlistError):
+        evaluate(text, {"x": 1.0})
+
+
+def test_library_params_and_defaults(tmp_path):
+    (tmp_path / "cells.sp").write_text(LIBRARY)
+    library = read_library(tmp_path / "cells.sp")
+    assert library.params == pytest.approx({"side": 2.5e-6, "count": 3.0, "area": 6.25e-12, "half": 1.25e-6})
+    unit, bank = library.subckts["unit"], library.subckts["bank"]
+    assert unit.ports == ["tap", "vss"]
+    assert unit.defaults == {"w": "1u", "ng": "2", "l": "{2*side}"}
+    assert unit.elements["xm1"].parameters == {"w": "{w*ng}", "ng": "{ng}"}
+    assert bank.elements["x1"].nodes == ["tap", "vss"] and bank.elements["x1"].model == "unit"
+
+    given = instance_scope(unit, bank.elements["x1"].parameters, library.params, "bank.x1")
+    assert (given["w"], given["ng"], given["l"]) == pytest.approx((2.5e-6, 3.0, 5e-6))
+    assert evaluate(unit.elements["xm1"].parameters["w"], given) == pytest.approx(7.5e-6)
+    default = instance_scope(unit, bank.elements["x2"].parameters, library.params, "bank.x2")
+    assert (default["w"], default["ng"]) == pytest.approx((1e-6, 2.0))
+
+
+def test_library_refuses_unknown_parameter(tmp_path):
+    (tmp_path / "cells.sp").write_text(LIBRARY.replace("x2 tap vss unit", "x2 tap vss unit wn=2u"))
+    library = read_library(tmp_path / "cells.sp")
+    with pytest.raises(NetlistError, match="bank.x2: unit has no parameter wn"):
+        instance_scope(library.subckts["unit"], library.subckts["bank"].elements["x2"].parameters, library.params,
+                       "bank.x2")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (".param area={side*side}", "names nothing"),
+    ("x2 tap vss unit", "two elements named x1"),
+    (".ends bank", "has no .ends"),
+    ("+ l={2*side}", "unbalanced braces"),
+])
+def test_library_garbled(tmp_path, damage, message):
+    replacement = {".param area={side*side}": ".param area={side*side} bad={nothing}",
+                   "x2 tap vss unit": "x1 tap vss unit",
+                   ".ends bank": "",
+                   "+ l={2*side}": "+ l={2*side"}[damage]
+    (tmp_path / "cells.sp").write_text(LIBRARY.replace(damage, replacement))
+    with pytest.raises(NetlistError, match=message):
+        read_library(tmp_path / "cells.sp")
 
 
 # RAW FILE
