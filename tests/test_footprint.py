@@ -1,0 +1,100 @@
+import pytest
+
+from ringfilter.footprint import FootprintError, Placement, Reach, check_bank, span, strap_span, unit_reach
+
+HALF_ARM = 32.73   # um, theta_z2 of 12.17 degrees at 2.69 um a degree
+
+
+def pair(name, tap, side, inner, outer):
+    reach = Reach(inner, outer)
+    return [Placement(f"{name}1", -tap, side, reach), Placement(f"{name}2", tap, side, reach)]
+
+
+# BANK CHECK
+
+def test_bank_that_fits():
+    bank = pair("xa", 16.37, 1, 11.07, 5.45) + pair("xb", 16.37, -1, 10.28, 1.5) + pair("xw", 32.08, -1, 13.87, 0.5)
+    check_bank(bank, HALF_ARM)
+
+
+def test_group_a_and_w_on_one_side_overlap():
+    # A spans -5.42 to +11.04 um and W -5.21 to +10.93 um about their taps, with the bodies inward.
+    bank = pair("xa", 16.37, -1, 11.04, 5.42) + pair("xw", 32.08, -1, 10.93, 5.21)
+    with pytest.raises(FootprintError) as error:
+        check_bank(bank, HALF_ARM)
+    message = str(error.value)
+    assert "xa2 (5.33 to 21.79 um) and xw2 (21.15 to 37.29 um) overlap by 0.64 um" in message
+    assert "xa1 (-21.79 to -5.33 um) and xw1 (-37.29 to -21.15 um) overlap by 0.64 um" in message
+    assert "xw2 runs 4.56 um past the arm end" in message
+
+
+def test_the_same_units_on_opposite_sides_pass():
+    bank = pair("xa", 16.37, 1, 11.04, 5.42) + pair("xw", 26.0, -1, 10.93, 5.21)
+    check_bank(bank, HALF_ARM)
+
+
+def test_unit_past_the_arm_end():
+    bank = pair("xw", 32.08, -1, 13.87, 0.7)
+    with pytest.raises(FootprintError, match=r"xw1 runs 0.05 um past the arm end .*xw2 runs 0.05 um past"):
+        check_bank(bank, HALF_ARM)
+
+
+def test_unit_across_the_centre():
+    with pytest.raises(FootprintError, match="xb2 spans the arm centre"):
+        check_bank([Placement("xb2", 4.0, 1, Reach(5.0, 1.0))], HALF_ARM)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_overlap_found_in_either_order(order):
+    units = [Placement("xn", 10.0, 1, Reach(2.0, 3.0)), Placement("xm", 16.0, 1, Reach(3.5, 1.0))]
+    with pytest.raises(FootprintError, match="overlap by 0.50 um"):
+        check_bank([units[index] for index in order], HALF_ARM)
+
+
+def test_bad_side():
+    with pytest.raises(FootprintError, match="side 0"):
+        check_bank([Placement("xb1", -16.0, 0, Reach(1.0, 1.0))], HALF_ARM)
+
+
+def test_span_mirrors_about_the_centre():
+    assert span(Placement("x", 20.0, 1, Reach(8.0, 2.0))) == (12.0, 22.0)
+    assert span(Placement("x", -20.0, 1, Reach(8.0, 2.0))) == (-22.0, -12.0)
+
+
+# UNIT REACH
+# Figures of the drawn units (klayout -zz -r layout/arm_bank.py for each bank); the model may
+# exceed them by its 0.02 um rounding margin and nothing more.
+
+@pytest.mark.parametrize("sizes, landing, drawn", [
+    ((6, 4.25, 4.70, 1.17), "centre", (10.11, 4.78)),
+    ((11, 3.83, 6.04, 1.50), "centre", (11.07, 5.45)),
+    ((2, 4.63, 2.83, 1.15), "edge", (10.28, 1.50)),
+    ((9, 4.04, 5.62, 1.39), "end", (13.87, 0.50)),
+])
+def test_reach_covers_the_drawing(sizes, landing, drawn):
+    reach = unit_reach(*sizes, landing=landing)
+    assert drawn[0] <= reach.inner <= drawn[0] + 0.03
+    assert drawn[1] <= reach.outer <= drawn[1] + 0.03
+
+
+def test_reach_grows_with_the_mims():
+    small = unit_reach(6, 4.25, 4.7, 1.17)
+    assert unit_reach(6, 4.25, 6.7, 1.17).inner > small.inner
+    assert unit_reach(6, 4.25, 6.7, 1.17).outer == pytest.approx(small.outer + 1.0)
+    assert unit_reach(6, 4.25, 4.7, 2.17).inner == pytest.approx(small.inner + 1.0)
+
+
+def test_landings_set_the_outer_reach():
+    sizes = (9, 4.04, 5.62, 1.39)
+    assert unit_reach(*sizes, landing="centre").outer > unit_reach(*sizes, landing="edge").outer
+    assert unit_reach(*sizes, landing="edge").outer == pytest.approx(1.52)
+    assert unit_reach(*sizes, landing="end").outer == pytest.approx(0.52)
+    assert strap_span(3.0, "end") == (-0.5, 2.5)
+
+
+@pytest.mark.parametrize("sizes, landing", [
+    ((0, 4.0, 5.0, 1.2), "centre"), ((2.5, 4.0, 5.0, 1.2), "centre"), ((2, -4.0, 5.0, 1.2), "centre"),
+    ((2, 4.0, None, 1.2), "centre"), ((2, 4.0, 5.0, True), "centre"), ((2, 4.0, 5.0, 1.2), "middle")])
+def test_garbled_sizes(sizes, landing):
+    with pytest.raises(FootprintError):
+        unit_reach(*sizes, landing=landing)
