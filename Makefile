@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all synthesis gds rules unit-figures test
 
-# The drawn bank reads its sizes from spice/ring_params.sp, so it is redrawn after the synthesis.
+# The drawn banks read their sizes from spice/ring_params.sp, so they are redrawn after the synthesis.
 all:
 	$(MAKE) synthesis
 	$(MAKE) gds
@@ -18,11 +18,17 @@ synthesis:
 	$(PYTHON) -m ringfilter.synthesis design/targets.toml
 
 # LAYOUT
+BANKS := arm_bank_z1 arm_bank_z2
+
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/arm_bank_z1.py
+	for bank in $(BANKS); do \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$bank -r layout/arm_bank.py || exit 1; \
+	done
 
 rules:
-	$(PYTHON) -m ringfilter.layout_rules build/gds/arm_bank_z1.gds --cell arm_bank_z1
+	for bank in $(BANKS); do \
+		$(PYTHON) -m ringfilter.layout_rules build/gds/$$bank.gds --cell $$bank || exit 1; \
+	done
 
 # Unit bench figures at the ends of the supply and temperature box, for the synthesis.
 # Run after a change of the tuning unit or its reference sizes, and commit the result.
@@ -80,3 +86,4 @@ test:
 	signoff run signoff/ring_filter.toml
 	$(PYTHON) -m ringfilter.datasheet build/signoff/ring_filter --out build/plots
 	signoff run signoff/arm_bank_z1.toml
+	signoff run signoff/arm_bank_z2.toml

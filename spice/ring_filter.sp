@@ -16,7 +16,8 @@ xdrive_b enable_b gate_b bias_b vdd vss switch_driver
 xdrive_w enable_w gate_w bias_w vdd vss switch_driver
 
 * ARMS
-* Each unit hangs from its ring tap on a drawn strap, carried here as tap_run.
+* Each unit hangs from its ring tap on a drawn strap of its own, carried here as tap_run. At a
+* z2 narrow tap group A's strap and group B's leave the line on opposite sides.
 
 * ARM 1, z2, rf_in to rf_out
 xl1o1 rf_in a1_w1 vss line_z2_outer
@@ -27,9 +28,11 @@ xl1m2 a1_n2 a1_w2 vss line_z2_middle
 xl1o2 a1_w2 rf_out vss line_z2_outer
 xr1w1 a1_w1 a1_w1_unit vss tap_run
 xr1n1 a1_n1 a1_n1_unit vss tap_run
+xr1n1b a1_n1 a1_n1b_unit vss tap_run
 xr1n2 a1_n2 a1_n2_unit vss tap_run
+xr1n2b a1_n2 a1_n2b_unit vss tap_run
 xr1w2 a1_w2 a1_w2_unit vss tap_run
-xbank1 a1_w1_unit a1_n1_unit a1_c a1_n2_unit a1_w2_unit gate_a bias_a gate_b bias_b gate_w bias_w vss arm_bank_z2
+xbank1 a1_w1_unit a1_n1_unit a1_n1b_unit a1_c a1_n2_unit a1_n2b_unit a1_w2_unit gate_a bias_a gate_b bias_b gate_w bias_w vss arm_bank_z2
 
 * ARM 2, z1, rf_out to corner3
 xl2o1 rf_out a2_w1 vss line_z1_outer
@@ -51,9 +54,11 @@ xl3m2 a3_n2 a3_w2 vss line_z2_middle
 xl3o2 a3_w2 corner4 vss line_z2_outer
 xr3w1 a3_w1 a3_w1_unit vss tap_run
 xr3n1 a3_n1 a3_n1_unit vss tap_run
+xr3n1b a3_n1 a3_n1b_unit vss tap_run
 xr3n2 a3_n2 a3_n2_unit vss tap_run
+xr3n2b a3_n2 a3_n2b_unit vss tap_run
 xr3w2 a3_w2 a3_w2_unit vss tap_run
-xbank3 a3_w1_unit a3_n1_unit a3_c a3_n2_unit a3_w2_unit gate_a bias_a gate_b bias_b gate_w bias_w vss arm_bank_z2
+xbank3 a3_w1_unit a3_n1_unit a3_n1b_unit a3_c a3_n2_unit a3_n2b_unit a3_w2_unit gate_a bias_a gate_b bias_b gate_w bias_w vss arm_bank_z2
 
 * ARM 4, z1, corner4 to rf_in
 xl4o1 corner4 a4_w1 vss line_z1_outer

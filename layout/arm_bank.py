@@ -6,18 +6,29 @@ from pathlib import Path
 
 import pya
 
-PARAMS = Path(globals().get("params", "spice/ring_params.sp"))
-BANK_NETLIST = Path(globals().get("bank_netlist", "spice/arm_bank_z1.sp"))
-UNIT_NETLIST = Path(globals().get("unit_netlist", "spice/tuning_unit.sp"))
-BIAS_NETLIST = Path(globals().get("bias_netlist", "spice/bias_network.sp"))
-TARGETS = Path(globals().get("targets", "design/targets.toml"))
-OUTPUT = Path(globals().get("output", "build/gds/arm_bank_z1.gds"))
+# klayout -zz runs its own Python, which finds the project's packages only from here.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-TOP = "arm_bank_z1"
-ARM = "z1"
+from ringfilter.footprint import (END_REACH, LANDINGS, FootprintError, Placement, Reach, check_bank,  # noqa: E402
+                                  strap_span, unit_reach)
+from ringfilter.netlist import NetlistError, evaluate, instance_scope, read_library  # noqa: E402
+
+TOP = globals().get("cell", "arm_bank_z1")
+BANK_NETLIST = Path(globals().get("bank_netlist", f"spice/{TOP}.sp"))
+TARGETS = Path(globals().get("targets", "design/targets.toml"))
+OUTPUT = Path(globals().get("output", f"build/gds/{TOP}.gds"))
+
 UNIT_MODEL = "tuning_unit_core"
 DEVICES_MODEL = "tuning_unit_devices"
-TAP_OFFSETS = {"n": f"{ARM}_tap_offset", "w": f"{ARM}_wide_tap_offset"}
+
+# PLACEMENT of each group's units: side of the line axis (+1 above, -1 below) and strap landing,
+# as ringfilter/footprint.py defines them. On z2, group A alone fills one side, and group W sits
+# beside the small group B unit on the other.
+PLACEMENT = {
+    "arm_bank_z1": {"b": (-1, "centre")},
+    "arm_bank_z2": {"a": (1, "centre"), "b": (-1, "edge"), "w": (-1, "end")},
+}
 
 # LAYERS, GDS number and datatype
 ACTIV = (1, 0)
@@ -81,16 +92,19 @@ LINE_STEP = 0.45
 RESISTOR_PITCH = 1.4
 RESISTOR_LIFT = 0.5  # lower heads above the upper line level
 RESISTOR_ORDER = ("xrg1", "xrt", "xrm", "xrb", "xrg2")
+RPPD_MARGIN = 0.2  # the kit's rppd outline beyond its body
 RISER = (0.4, 0.5)
 RISER_GAP = 0.35
 RING_WIDTH = 1.0
 RING_GAP = 0.4  # between the side bars and the top and bottom bars
 RING_CLEAR = 0.8
+TIE_PSD = 0.03  # pSD of the ptap1 PCell beyond its Activ
 FLOOR_DROP = 1.0  # inner edge of the near ring bar below the tap run's end
 METAL5_CLEAR = 0.3  # node Metal5 from the ring
 RISER_REACH = 0.5
 TOPMETAL1_SPACE = 1.64
 TOPMETAL2_WIDTH = 2.0
+TOPMETAL2_SPACE = 2.0  # TM2.b, between the two pins at a tap with two straps
 METAL5_SPACE = 0.6
 AXIS_CLEAR = 0.5
 BUS_WIDTH = 0.5
@@ -104,142 +118,31 @@ class LayoutError(Exception):
 
 # INPUTS
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def number(text, where):
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", text.strip().lower())
-    if not match:
-        raise LayoutError(f"{where}: '{text}' is not a number")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
-
-
-def evaluate(text, scope, where):
-    match = re.fullmatch(r"\{\s*(\w+)\s*\}", text.strip())
-    if not match:
-        return number(text, where)
-    name = match[1].lower()
-    if name not in scope:
-        raise LayoutError(f"{where}: {text} names no parameter")
-    return scope[name]
-
-
-def spice_lines(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LayoutError(f"cannot read {path} ({error.strerror})") from None
-    lines = []
-    for index, line in enumerate(text.splitlines(), 1):
-        line = re.sub(r"\s\$.*|;.*", "", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((index, line))
-    return lines
-
-
-def assignments(words, where):
-    found = {}
-    for word in words:
-        name, equals, value = word.partition("=")
-        if not equals or not name or not value:
-            raise LayoutError(f"{where}: '{word}' is not name=value")
-        found[name.lower()] = value
-    return found
-
-
-def read_params(path):
-    scope = {}
-    for line_number, line in spice_lines(path):
-        words = re.sub(r"\s*=\s*", "=", line).split()
-        if words[0].lower() == ".param":
-            for name, value in assignments(words[1:], f"{path}:{line_number}").items():
-                scope[name] = evaluate(value, scope, f"{path}:{line_number}")
-    return scope
-
-
-class Subcircuit:
-    def __init__(self, path, name, ports, defaults):
-        self.path, self.name, self.ports, self.defaults = path, name, ports, defaults
-        self.elements = {}  # instance: (nodes, model, parameters)
-
-
-def read_subcircuits(path):
-    found, inside = {}, None
-    for line_number, line in spice_lines(path):
-        where = f"{path}:{line_number}"
-        words = re.sub(r"\s*=\s*", "=", line).split()
-        first = words[0].lower()
-        if first == ".subckt":
-            if inside or len(words) < 2:
-                raise LayoutError(f"{where}: a .subckt that cannot be read")
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            inside = Subcircuit(path, words[1].lower(), ports, assignments([w for w in words[2:] if "=" in w], where))
-        elif first == ".ends":
-            if inside:
-                found[inside.name] = inside
-            inside = None
-        elif inside and first.startswith("."):
-            raise LayoutError(f"{where}: {words[0]} inside .subckt {inside.name}")
-        elif inside:
-            if first[0] != "x":
-                raise LayoutError(f"{where}: {words[0]} is no subcircuit instance, which is all this script reads")
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            if len(nodes) < 2:
-                raise LayoutError(f"{where}: {words[0]} has no model")
-            inside.elements[first] = (nodes[:-1], nodes[-1], assignments([w for w in words[1:] if "=" in w], where))
-    if inside:
-        raise LayoutError(f"{path}: .subckt {inside.name} has no .ends")
-    return found
-
-
-def subcircuit(table, name, path):
-    if name not in table:
-        raise LayoutError(f"{path} has no complete .subckt {name}")
-    return table[name]
-
-
-def instance_scope(definition, passed, caller, where):
-    """Parameters inside one instance: the subcircuit's defaults, overridden by the instance."""
-    scope = dict(caller)
-    for name, value in definition.defaults.items():
-        scope[name] = evaluate(value, caller, f"{definition.path}, .subckt {definition.name} {name}")
-    for name, value in passed.items():
-        if name not in definition.defaults:
-            raise LayoutError(f"{where}: {definition.name} has no parameter {name}")
-        scope[name] = evaluate(value, caller, f"{where}, {name}")
-    return scope
-
-
 def element(definition, name):
     if name not in definition.elements:
-        raise LayoutError(f"{definition.path}: {definition.name} has no {name}")
+        raise LayoutError(f"{definition.name} has no {name}")
     return definition.elements[name]
 
 
 def sizes(definition, name, keys, scope):
-    _, _, values = element(definition, name)
+    values = element(definition, name).parameters
     found = {}
     for key in keys:
         if key not in values:
-            raise LayoutError(f"{definition.path}: {name} gives no {key}")
-        found[key] = evaluate(values[key], scope, f"{definition.path}, {name}.{key}")
+            raise LayoutError(f"{definition.name}.{name} gives no {key}")
+        found[key] = evaluate(values[key], scope)
     return found
 
 
-def unit_size(library, params, model, passed, where):
+def unit_size(library, passed, where):
     """Every size that the drawing needs for one tuning unit instance, in um."""
-    core = library[model]
-    scope = instance_scope(core, passed, params, where)
-    found = [entry for entry in core.elements.items() if entry[1][1] == DEVICES_MODEL]
+    core = library.subckts[UNIT_MODEL]
+    scope = instance_scope(core, passed, library.params, where)
+    found = [entry for entry in core.elements.values() if entry.model == DEVICES_MODEL]
     if len(found) != 1:
-        raise LayoutError(f"{core.path}: {model} holds {len(found)} instances of {DEVICES_MODEL}, not one")
-    name, (_, _, inner) = found[0]
-    devices = library[DEVICES_MODEL]
-    scope = instance_scope(devices, inner, scope, f"{core.path}, {name}")
+        raise LayoutError(f"{UNIT_MODEL} holds {len(found)} instances of {DEVICES_MODEL}, not one")
+    devices = library.subckts[DEVICES_MODEL]
+    scope = instance_scope(devices, found[0].parameters, scope, f"{UNIT_MODEL}.{found[0].name}")
 
     transistors = [sizes(devices, name, ("w", "l", "ng"), scope) for name in ("xm1", "xm2")]
     if transistors[0] != transistors[1]:
@@ -261,9 +164,11 @@ def unit_size(library, params, model, passed, where):
         mims[name] = mim_side(values["w"] * 1e6, f"{where}, {name}")
 
     resistors = {name: sizes(devices, name, ("w", "l", "b"), scope) for name in ("xrg1", "xrg2")}
-    _, bias_model, bias_passed = element(devices, "xbias")
-    bias = library[bias_model]
-    bias_scope = instance_scope(bias, bias_passed, scope, f"{devices.path}, xbias")
+    bias_instance = element(devices, "xbias")
+    if bias_instance.model not in library.subckts:
+        raise LayoutError(f"{DEVICES_MODEL}.xbias is a {bias_instance.model}, which no netlist read here defines")
+    bias = library.subckts[bias_instance.model]
+    bias_scope = instance_scope(bias, bias_instance.parameters, scope, f"{DEVICES_MODEL}.xbias")
     resistors |= {name: sizes(bias, name, ("w", "l", "b"), bias_scope) for name in ("xrt", "xrm", "xrb")}
     for name, values in resistors.items():
         if values["b"] != 0:
@@ -283,72 +188,87 @@ def mim_side(side, where):
     return drawn
 
 
-def read_bank(params):
-    library = {}
-    for path in (UNIT_NETLIST, BIAS_NETLIST, BANK_NETLIST):
-        library |= read_subcircuits(path)
-    bank = subcircuit(library, TOP, BANK_NETLIST)
-    core = subcircuit(library, UNIT_MODEL, UNIT_NETLIST)
-    subcircuit(library, DEVICES_MODEL, UNIT_NETLIST)
-    if core.ports[:4] != ["tap", "gate", "bias", "vss"] or len(core.ports) != 4:
-        raise LayoutError(f"{UNIT_NETLIST}: {UNIT_MODEL} has ports {' '.join(core.ports)}, not tap gate bias vss")
+def read_bank():
+    library = read_library(BANK_NETLIST)
+    for name in (TOP, UNIT_MODEL, DEVICES_MODEL):
+        if name not in library.subckts:
+            raise LayoutError(f"{BANK_NETLIST} and its includes hold no complete .subckt {name}")
+    bank, core = library.subckts[TOP], library.subckts[UNIT_MODEL]
+    if core.ports != ["tap", "gate", "bias", "vss"]:
+        raise LayoutError(f"{UNIT_MODEL} has ports {' '.join(core.ports)}, not tap gate bias vss")
 
     units, centre = [], None
-    for name, (nodes, model, passed) in bank.elements.items():
+    for name, instance in bank.elements.items():
         where = f"{BANK_NETLIST}, {name}"
-        if model == UNIT_MODEL:
-            if len(nodes) != 4:
-                raise LayoutError(f"{where} has {len(nodes)} nodes, not 4")
-            tap, gate, bias, ground = nodes
-            units.append({"name": name, "tap": tap, "gate": gate, "bias": bias, "vss": ground,
-                          "size": unit_size(library, params, model, passed, where)})
-        elif model == "cap_cmim":
+        if instance.model == UNIT_MODEL:
+            if len(instance.nodes) != 4:
+                raise LayoutError(f"{where} has {len(instance.nodes)} nodes, not 4")
+            tap, gate, bias, ground = instance.nodes
+            group = re.fullmatch(r"gate_(\w+)", gate)
+            if not group or group[1] not in PLACEMENT[TOP]:
+                raise LayoutError(f"{where} is driven from {gate}, a group that {TOP} does not place")
+            side, landing = PLACEMENT[TOP][group[1]]
+            units.append({"name": name, "tap": tap, "gate": gate, "bias": bias, "vss": ground, "group": group[1],
+                          "side": side, "landing": landing, "size": unit_size(library, instance.parameters, where)})
+        elif instance.model == "cap_cmim":
             if centre is not None:
                 raise LayoutError(f"{where}: a second MIM in {TOP}, which holds one centre capacitor")
-            values = {key: evaluate(passed.get(key, "0"), params, f"{where}.{key}") for key in ("w", "l")}
+            values = {key: evaluate(instance.parameters.get(key, "0"), library.params) for key in ("w", "l")}
             if abs(values["w"] - values["l"]) > 1e-12:
                 raise LayoutError(f"{where} is not square, and the bank draws square MIMs only")
-            centre = {"name": name, "tap": nodes[0], "vss": nodes[1], "side": mim_side(values["w"] * 1e6, where)}
+            centre = {"name": name, "tap": instance.nodes[0], "vss": instance.nodes[1],
+                      "side": mim_side(values["w"] * 1e6, where)}
         else:
-            raise LayoutError(f"{where} is a {model}; the bank draws {UNIT_MODEL} units and one cap_cmim")
+            raise LayoutError(f"{where} is a {instance.model}; the bank draws {UNIT_MODEL} units and one cap_cmim")
     if not units or centre is None:
         raise LayoutError(f"{BANK_NETLIST}: {TOP} needs tuning units and a centre capacitor")
     grounds = {unit["vss"] for unit in units} | {centre["vss"]}
     if len(grounds) != 1:
         raise LayoutError(f"{BANK_NETLIST}: the bank has grounds {sorted(grounds)}, and it draws one")
-    return bank.ports, units, centre
+    straps = {}
+    for unit in units:
+        straps.setdefault(unit["tap"], []).append(unit["name"])
+    shared = {tap: names for tap, names in straps.items() if len(names) > 1}
+    if shared:
+        raise LayoutError(f"{BANK_NETLIST}: units {', '.join(' and '.join(n) for n in shared.values())} share a tap "
+                          "pin, and every unit hangs from a strap and a pin of its own")
+    return library.params, bank.ports, units, centre
 
 
 def read_layout_targets(path):
     try:
-        table = tomllib.loads(path.read_text()).get("layout")
+        table = tomllib.loads(path.read_text())
     except OSError as error:
         raise LayoutError(f"cannot read {path} ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise LayoutError(f"{path}: {error}") from None
-    if not isinstance(table, dict):
-        raise LayoutError(f"{path} has no table [layout]")
     found = {}
-    for key in ("tap_run_um", "tap_run_width_um"):
-        if key not in table:
-            raise LayoutError(f"{path}: [layout] has no key {key}")
-        value = table[key]
+    arm = TOP.rsplit("_", 1)[-1]
+    for group, key in (("layout", "tap_run_um"), ("layout", "tap_run_width_um"), ("layout", "um_per_degree"),
+                       ("start", f"theta_{arm}_deg")):
+        value = table.get(group, {}).get(key) if isinstance(table.get(group), dict) else None
+        if value is None:
+            raise LayoutError(f"{path}: [{group}] has no key {key}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise LayoutError(f"{path}: [layout] {key} must be a positive number, not {value!r}")
+            raise LayoutError(f"{path}: [{group}] {key} must be a positive number, not {value!r}")
         found[key] = float(value)
+    found["half_arm_um"] = found.pop(f"theta_{arm}_deg") * found["um_per_degree"]
     return found
 
 
 def tap_position(params, tap):
-    match = re.fullmatch(r"tap_([nw])([12])", tap)
+    """Signed offset of a tap from the arm centre, um; tap_n1b is group B's strap at tap_n1."""
+    arm = TOP.rsplit("_", 1)[-1]
+    match = re.fullmatch(r"tap_([nw])([12])b?", tap)
     if not match:
-        raise LayoutError(f"{BANK_NETLIST}: a unit hangs from {tap}, and the bank knows taps tap_n1, tap_n2, tap_w1 and tap_w2")
-    name = TAP_OFFSETS[match[1]]
+        raise LayoutError(f"{BANK_NETLIST}: a unit hangs from {tap}, and the bank knows taps tap_n1, tap_n2, "
+                          "tap_w1 and tap_w2 and their second straps tap_n1b and the like")
+    name = {"n": f"{arm}_tap_offset", "w": f"{arm}_wide_tap_offset"}[match[1]]
     if name not in params:
-        raise LayoutError(f"{PARAMS} has no .param {name}")
+        raise LayoutError(f"{BANK_NETLIST} and its includes set no .param {name}")
     offset = on_grid(params[name] * 1e6)
     if offset <= 0:
-        raise LayoutError(f"{PARAMS}: {name} must be positive")
+        raise LayoutError(f".param {name} must be positive")
     return -offset if match[2] == "1" else offset
 
 
@@ -588,10 +508,11 @@ def draw_stack(layout, name, geometry, fingers, finger):
 
 
 # TUNING UNIT
-# Drawn with its tap at the origin and the unit on +y, away from the line axis. Ct is under the
-# strap, the stack array above it, the island and Cb beside Ct, and the five resistors above the array.
+# Drawn with its tap at the origin and the unit on +y, away from the line axis, with the arm
+# centre towards +x. Ct is under the strap, the stack array above it, the island and Cb beside
+# Ct on the inner side, and the five resistors above the array.
 
-def draw_unit(layout, name, size, run, strap_width):
+def draw_unit(layout, name, size, run, strap_width, landing, pin_start):
     cell = layout.create_cell(name)
     fingers, finger, ct, cb = size["ng"], size["finger"], size["ct_side"], size["cb_side"]
     resistors = size["resistors"]
@@ -599,19 +520,33 @@ def draw_unit(layout, name, size, run, strap_width):
     # STRAP AND Ct
     # The strap lands on Ct's own TopMetal1 plate, no wider than itself, to keep the tap's
     # capacitance down. Every fF at a narrow tap moves the rest state.
+    strap = tuple(on_grid(value) for value in strap_span(strap_width, landing))
     pin_edge = on_grid(strap_width / 2)
+    pin = (strap[0], on_grid(pin_start), strap[1], pin_edge)
     near = pin_edge + math.floor(run / GRID + 1e-6) * GRID
     part, plate, metal5 = mim(cell, ct)
-    ct_mim = (on_grid(-ct / 2), near - plate[1])
+    if landing == "centre":
+        ct_left = on_grid(-ct / 2)
+    else:
+        ct_left = strap[0] - metal5[0]
+    ct_mim = (ct_left, near - plate[1])
     ct_top = place_mim(cell, part, plate, *ct_mim)
     ct_bottom = (ct_mim[0] + metal5[0], ct_mim[1] + metal5[1], ct_mim[0] + metal5[2], ct_mim[1] + metal5[3])
-    box(cell, TOPMETAL2, -strap_width / 2, pin_edge, strap_width / 2, ct_top[3])
-    cuts(cell, TOPVIA2, max(-strap_width / 2, ct_top[0]), near, min(strap_width / 2, ct_top[2]), ct_top[3])
+    box(cell, TOPMETAL2, strap[0], pin_edge, strap[1], ct_top[3])
+    cuts(cell, TOPVIA2, max(strap[0], ct_top[0]), near, min(strap[1], ct_top[2]), ct_top[3])
 
     # ARRAY
     # Placed so that the bottom collector comes down onto an island clear of Ct's plates.
     reach = CUTS[TOPVIA1][3] - 0.1
-    island_left = on_grid(max(ct_bottom[2] + METAL5_SPACE, ct_top[2] + TOPMETAL1_SPACE + reach))
+    island_left = max(ct_bottom[2] + METAL5_SPACE, ct_top[2] + TOPMETAL1_SPACE + reach)
+    if landing != "centre":
+        # nothing outward of Ct's Metal5, where the open ring has no bar
+        widest = max(value["w"] for value in resistors.values())
+        to_finger_end = ISLAND / 2 - COLLECTOR_OFFSET - COLLECTOR / 2
+        island_left = max(island_left, ct_bottom[0] - to_finger_end + max(
+            finger + COLLECTOR_OFFSET + COLLECTOR,
+            finger / 2 + (len(RESISTOR_ORDER) // 2) * RESISTOR_PITCH + widest / 2 + RPPD_MARGIN))
+    island_left = on_grid(island_left)
     geometry = nmos_geometry(finger, size["length"])
     array, found = draw_stack(layout, f"{name}_stack", geometry, fingers, finger)
     x_b = on_grid(island_left + ISLAND / 2 - COLLECTOR_OFFSET - COLLECTOR / 2)
@@ -707,22 +642,27 @@ def draw_unit(layout, name, size, run, strap_width):
     stack(cell, METAL2, METAL3, gate_pad)
 
     body = [ct_bottom, cb_plate, island, parts["top"], parts["bottom"], bias_pad] + bodies
-    return cell, {"near": near, "body": bounds(body), "plate": ct_top, "cb_plate": cb_plate, "cb_left": cb_left,
+    return cell, {"near": near, "body": bounds(body), "plate": ct_top, "pin": pin, "strap": strap,
+                  "open": landing != "centre", "cb_plate": cb_plate, "cb_left": cb_left,
                   "cb_side": cb, "lowest": min(item[1] for item in (ct_bottom, cb_plate, island)),
                   "gate_pad": gate_pad, "bias_pad": bias_pad}
 
 
 def finish_unit(layout, cell, notes, floor):
     """Substrate ring, ground rail, Cb's ground and the drive riser stubs."""
+    # A ring open on the outer side stops its bars at the body's outer edge, since the
+    # inner bar and the near and far bars hold every N+ of the unit well within LU.b.
     body = notes["body"]
     inner = tuple(on_grid(value) for value in (body[0] - RING_CLEAR, floor, body[2] + RING_CLEAR, body[3] + RING_CLEAR))
-    ring = [(inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[1]),
-            (inner[0] - RING_WIDTH, inner[3], inner[2] + RING_WIDTH, inner[3] + RING_WIDTH),
-            (inner[0] - RING_WIDTH, inner[1] + RING_GAP, inner[0], inner[3] - RING_GAP),
+    start = on_grid(min(body[0], notes["strap"][0]) + TIE_PSD) if notes["open"] else inner[0] - RING_WIDTH
+    ring = [(start, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[1]),
+            (start, inner[3], inner[2] + RING_WIDTH, inner[3] + RING_WIDTH),
             (inner[2], inner[1] + RING_GAP, inner[2] + RING_WIDTH, inner[3] - RING_GAP)]
+    if not notes["open"]:
+        ring.append((inner[0] - RING_WIDTH, inner[1] + RING_GAP, inner[0], inner[3] - RING_GAP))
+        box(cell, METAL1, inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[0], inner[3] + RING_WIDTH)
     for x0, y0, x1, y1 in ring:
         place(cell, pcell(layout, "ptap1", {"w": um(x1 - x0), "l": um(y1 - y0)}), x0, y0)
-    box(cell, METAL1, inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[0], inner[3] + RING_WIDTH)
     box(cell, METAL1, inner[2], inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
     box(cell, METAL1, *ring[0])
     box(cell, METAL1, *ring[1])
@@ -748,9 +688,10 @@ def finish_unit(layout, cell, notes, floor):
 # BANK
 
 def build():
-    params = read_params(PARAMS)
+    if TOP not in PLACEMENT:
+        raise LayoutError(f"the script places the banks {', '.join(PLACEMENT)}, not {TOP}")
     targets = read_layout_targets(TARGETS)
-    ports, units, centre = read_bank(params)
+    params, ports, units, centre = read_bank()
     run, strap_width = targets["tap_run_um"], targets["tap_run_width_um"]
 
     layout = pya.Layout()
@@ -758,37 +699,59 @@ def build():
     layout.technology_name = "sg13g2"
     top = layout.create_cell(TOP)
 
-    # The first unit at a tap goes below the line axis and a second above it; units at a
-    # tap_*2 mirror those at the matching tap_*1.
-    cells, placements, seen = {}, [], {}
-    for unit in units:
-        key = repr(unit["size"])
+    # Every strap is drawn from the line's edge, at half the strap width. Where two straps leave
+    # one tap, one on each side, their pins stop short of the line axis so that they stay TM2.b
+    # apart, and the ring line joins them outside the core.
+    positions = [tap_position(params, unit["tap"]) for unit in units]
+    shared = len(set(positions)) < len(positions)
+    pin_start = TOPMETAL2_SPACE / 2 if shared else -strap_width / 2
+
+    cells, placements = {}, []
+    for unit, x in zip(units, positions):
+        if unit["landing"] not in LANDINGS:
+            raise LayoutError(f"{TOP}: landing {unit['landing']} of group {unit['group']} is none of {LANDINGS}")
+        key = repr((unit["size"], unit["landing"]))
         if key not in cells:
-            cells[key] = draw_unit(layout, f"{TOP}_{unit['name']}", unit["size"], run, strap_width)
-        side = seen.setdefault(unit["tap"], [])
-        if len(side) == 2:
-            raise LayoutError(f"{BANK_NETLIST}: a third unit at {unit['tap']}, and a tap holds one on each side of the line axis")
-        side.append(unit["name"])
-        placements.append((unit, key, tap_position(params, unit["tap"]), -1 if len(side) == 1 else 1))
+            cells[key] = draw_unit(layout, f"{TOP}_{unit['name']}", unit["size"], run, strap_width, unit["landing"],
+                                   pin_start)
+        placements.append((unit, key, x, unit["side"]))
 
     floor = on_grid(min(min(notes["near"] - FLOOR_DROP, notes["lowest"] - METAL5_CLEAR) for _, notes in cells.values()))
     for cell, notes in cells.values():
         finish_unit(layout, cell, notes, floor)
 
-    runs, extents, sides = {}, [], {}
+    # PLACEMENT
+    # Units at a tap_*2 mirror those at the matching tap_*1, so every body lies towards the arm centre.
+    runs, extents, sides, drawn, pins = {}, [], {}, [], {}
     for unit, key, x, sign in placements:
         cell, notes = cells[key]
         flip_x, flip_y = x > 0, sign < 0
         transform = pya.Trans(pya.Trans.R180 if flip_x and flip_y else pya.Trans.M90 if flip_x else
                               pya.Trans.M0 if flip_y else pya.Trans.R0, pya.Vector(nm(x), 0))
         top.insert(pya.CellInstArray(cell.cell_index(), transform))
-        plate = pya.Box(*(nm(value) for value in notes["plate"])).transformed(transform)
-        runs[unit["name"]] = (min(abs(plate.bottom), abs(plate.top)) - nm(on_grid(strap_width / 2))) / 1000
+        runs[unit["name"]] = notes["near"] - notes["pin"][3]
+        pin = pya.Box(*(nm(value) for value in notes["pin"])).transformed(transform)
+        pins[unit["tap"]] = (pin.left / 1000, pin.bottom / 1000, pin.right / 1000, pin.top / 1000)
         extent = cell.bbox().transformed(transform)
-        if any(extent.overlaps(other) for other in extents):
-            raise LayoutError(f"{unit['name']} at {unit['tap']} overlaps another unit")
         extents.append(extent)
         sides.setdefault(sign, []).append((unit, notes, transform))
+
+        outline = cell.bbox()
+        reach = Reach(inner=outline.right / 1000, outer=-outline.left / 1000)
+        size = unit["size"]
+        model = unit_reach(size["ng"], size["finger"], size["ct_side"], size["cb_side"], unit["landing"], strap_width)
+        if reach.inner > model.inner + 1e-6 or reach.outer > model.outer + 1e-6:
+            raise LayoutError(f"{unit['name']} is drawn {reach.inner:.3f} um inward and {reach.outer:.3f} um outward of "
+                              f"its tap, beyond the footprint model's {model.inner:.3f} and {model.outer:.3f} um; "
+                              "ringfilter/footprint.py no longer follows this drawing")
+        drawn.append(Placement(unit["name"], x, sign, reach))
+        print(f"{TOP}: {unit['name']} at {unit['tap']} ({x:+.2f} um), side {sign:+d}, {unit['landing']}, "
+              f"reach {reach.inner:.2f} um inward and {reach.outer:.2f} um outward (model {model.inner:.2f} and "
+              f"{model.outer:.2f})")
+    try:
+        check_bank(drawn, targets["half_arm_um"])
+    except FootprintError as error:
+        raise LayoutError(f"as drawn, {error}") from None
 
     # reach checks
     for cell, _ in cells.values():
@@ -806,17 +769,15 @@ def build():
     part, plate, _ = mim(top, centre["side"])
     cover = place_mim(top, part, plate, corner, corner)
 
-    # RF TAPS on TopMetal2
+    # RF TAPS on TopMetal2, each at its strap's near end
     # The centre tap is no wider than Cm's plate, since the line covers it and carries its own capacitance.
-    taps = {centre["tap"]: 0.0} | {unit["tap"]: tap_position(params, unit["tap"]) for unit in units}
-    pins = set()
-    for label, x in taps.items():
-        half = max((cover[2] - cover[0]) / 2, TOPMETAL2_WIDTH / 2) if label == centre["tap"] else strap_width / 2
-        pin = (x - half, -half, x + half, half)
+    half = max((cover[2] - cover[0]) / 2, TOPMETAL2_WIDTH / 2)
+    pins[centre["tap"]] = (-half, -half, half, half)
+    for label, pin in pins.items():
         box(top, TOPMETAL2, *pin)
         box(top, TOPMETAL2_PIN, *pin)
         top.shapes(layout.layer(*TOPMETAL2_LABEL)).insert(pya.Text(label, nm((pin[0] + pin[2]) / 2), nm((pin[1] + pin[3]) / 2)))
-        pins.add(label)
+    pins = set(pins)
     cuts(top, TOPVIA2, *cover)
 
     # GROUND AND DRIVES on Metal2, all leaving at the left edge
@@ -869,7 +830,7 @@ def build():
 def main():
     try:
         layout, top, runs = build()
-    except LayoutError as error:
+    except (LayoutError, NetlistError) as error:
         sys.stderr.write(f"{TOP}: {error}\n")
         sys.exit(1)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
