@@ -10,7 +10,7 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ringfilter.footprint import (END_REACH, LANDINGS, FootprintError, Placement, Reach, check_bank,  # noqa: E402
+from ringfilter.footprint import (LANDINGS, PLACEMENT, FootprintError, Placement, Reach, check_bank,  # noqa: E402
                                   strap_span, unit_reach)
 from ringfilter.netlist import NetlistError, evaluate, instance_scope, read_library  # noqa: E402
 
@@ -21,14 +21,6 @@ OUTPUT = Path(globals().get("output", f"build/gds/{TOP}.gds"))
 
 UNIT_MODEL = "tuning_unit_core"
 DEVICES_MODEL = "tuning_unit_devices"
-
-# PLACEMENT of each group's units: side of the line axis (+1 above, -1 below) and strap landing,
-# as ringfilter/footprint.py defines them. On z2, group A alone fills one side, and group W sits
-# beside the small group B unit on the other.
-PLACEMENT = {
-    "arm_bank_z1": {"b": (-1, "centre")},
-    "arm_bank_z2": {"a": (1, "centre"), "b": (-1, "edge"), "w": (-1, "end")},
-}
 
 # LAYERS, GDS number and datatype
 ACTIV = (1, 0)

@@ -8,6 +8,13 @@ from typing import NamedTuple
 LANDINGS = ("centre", "edge", "end")
 END_REACH = 0.5
 
+# Side of the line axis (+1 or -1) and landing of each group's units in each bank. On z2, group A
+# alone fills one side, and group W sits beside the small group B unit on the other.
+PLACEMENT = {
+    "arm_bank_z1": {"b": (-1, "centre")},
+    "arm_bank_z2": {"a": (1, "centre"), "b": (-1, "edge"), "w": (-1, "end")},
+}
+
 # DRAWN UNIT, um along the arm, as layout/arm_bank.py draws it
 MIM_METAL5 = 0.6            # Metal5 plate of the cmim PCell beyond its MIM
 VMIM = (0.42, 0.84, 0.36, 0.42)  # the cmim PCell's Vmim size, space, MIM over it and TopMetal1 over it
@@ -89,6 +96,25 @@ def unit_reach(fingers, finger_um, ct_side_um, cb_side_um, landing="centre", str
     if landing == "centre":
         outer -= RING_REACH
     return Reach(max(inner, strap_inner) + MARGIN, max(-outer, -strap_outer) + MARGIN)
+
+
+def place(bank, units, strap_width_um=3.0):
+    """Placements of a bank's units, each a dict of name, group, tap_um, fingers, finger_um,
+    ct_side_um and cb_side_um, on the sides and with the landings that the bank draws."""
+    if bank not in PLACEMENT:
+        raise FootprintError(f"no placement is known for {bank}")
+    found = []
+    for unit in units:
+        try:
+            name, group, tap = unit["name"], unit["group"], unit["tap_um"]
+            sizes = [unit[key] for key in ("fingers", "finger_um", "ct_side_um", "cb_side_um")]
+        except KeyError as error:
+            raise FootprintError(f"a unit of {bank} gives no {error.args[0]}") from None
+        if group not in PLACEMENT[bank]:
+            raise FootprintError(f"{name} is in group {group}, which {bank} does not place")
+        side, landing = PLACEMENT[bank][group]
+        found.append(Placement(name, tap, side, unit_reach(*sizes, landing=landing, strap_width_um=strap_width_um)))
+    return found
 
 
 def span(placement):

@@ -1,6 +1,6 @@
 import pytest
 
-from ringfilter.footprint import FootprintError, Placement, Reach, check_bank, span, strap_span, unit_reach
+from ringfilter.footprint import FootprintError, Placement, Reach, check_bank, place, span, strap_span, unit_reach
 
 HALF_ARM = 32.73   # um, theta_z2 of 12.17 degrees at 2.69 um a degree
 
@@ -98,3 +98,34 @@ def test_landings_set_the_outer_reach():
 def test_garbled_sizes(sizes, landing):
     with pytest.raises(FootprintError):
         unit_reach(*sizes, landing=landing)
+
+
+# BANKS AS DRAWN
+
+def z2_units(wide_tap):
+    sizes = {"a": (11, 3.83, 6.04, 1.50), "b": (2, 4.63, 2.83, 1.15), "w": (9, 4.04, 5.62, 1.39)}
+    taps = {"a": 16.37, "b": 16.37, "w": wide_tap}
+    return [{"name": f"x{group}{index}", "group": group, "tap_um": sign * taps[group],
+             **dict(zip(("fingers", "finger_um", "ct_side_um", "cb_side_um"), sizes[group]))}
+            for group in sizes for index, sign in ((1, -1), (2, 1))]
+
+
+def test_z2_bank_at_the_landed_sizes_fits():
+    placements = place("arm_bank_z2", z2_units(32.08))
+    assert {unit.name: unit.side for unit in placements} == {"xa1": 1, "xa2": 1, "xb1": -1, "xb2": -1,
+                                                             "xw1": -1, "xw2": -1}
+    check_bank(placements, HALF_ARM)
+
+
+def test_z2_bank_with_the_wide_tap_too_far_in():
+    with pytest.raises(FootprintError, match="xb2 .* and xw2 .* overlap"):
+        check_bank(place("arm_bank_z2", z2_units(31.5)), HALF_ARM)
+
+
+def test_place_refuses_unknown_groups():
+    with pytest.raises(FootprintError, match="group w, which arm_bank_z1 does not place"):
+        place("arm_bank_z1", z2_units(32.08)[4:])
+    with pytest.raises(FootprintError, match="no placement is known"):
+        place("arm_bank_z3", [])
+    with pytest.raises(FootprintError, match="gives no tap_um"):
+        place("arm_bank_z1", [{"name": "xb1", "group": "b"}])
