@@ -80,7 +80,7 @@ The project needs the `signoff` command on the machine, with ngspice (with its d
 | `rtl/` | `band_control.sv` and its self-checking Icarus testbench |
 | `model/` | the Verilog-A arm bank for OpenVAF |
 | `flow/` | the OpenROAD flow configuration, constraints and script of band_control |
-| `layout/` | the klayout.db script that draws arm_bank_z1 and the script of its picture |
+| `layout/` | the klayout.db script that draws arm_bank_z1 and arm_bank_z2 and the script of their pictures |
 | `benches/` | ngspice decks run by signoff, with their Python post scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet and its plots, model sweep results, design notes and the design review |
