@@ -772,9 +772,9 @@ def build():
     pins = set(pins)
     cuts(top, TOPVIA2, *cover)
 
-    # GROUND AND DRIVES on Metal2, all leaving at the left edge
+    # GROUND AND DRIVES on Metal2, all leaving at the left edge, no farther out than the arm's end
     # Cm's grounded plate joins the ground rails, which run along the units' near ring sides.
-    left = min(extent.left for extent in extents) / 1000 - 1.0
+    left = max(min(extent.left for extent in extents) / 1000 - 1.0, -math.floor(targets["half_arm_um"] / GRID) * GRID)
     right = -left
     ground_name = centre["vss"]
     rails = []
