@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import measure, network
+from . import footprint, measure, network
 
 ARMS = ("z1", "z2")
 TAPS = ("narrow", "wide")
@@ -410,8 +410,63 @@ def _design(targets, vector):
             design[key] = max(design[key], targets.goals["scale_min"])
     design["p_narrow"] = min(max(design["p_narrow"], 0.05), targets.goals["narrow_max_position"])
     design["zc2_ohm"] = min(max(design["zc2_ohm"], targets.goals["zc2_min_ohm"]), targets.goals["zc2_max_ohm"])
-    design["p_wide"] = min(max(design["p_wide"], design["p_narrow"] + 0.05), 0.98)
+    design["p_wide"] = min(max(design["p_wide"], design["p_narrow"] + 0.05), wide_limit(targets, design))
     return design
+
+
+BANKS = {"z1": "arm_bank_z1", "z2": "arm_bank_z2"}
+
+
+def strap_shift(targets, arm, tap):
+    """How far inward of the drawn tap offset a tap's straps are centred, um. The ring joins a unit at
+    its strap's centre, so the synthesis places that point, and the drawing gets the offset."""
+    shifts = set()
+    for group in tap_groups(targets, arm, tap + "1"):
+        _, landing = footprint.PLACEMENT[BANKS[arm]][group]
+        outer, inner = footprint.strap_span(targets.layout["tap_run_width_um"], landing)
+        shifts.add(round((outer + inner) / 2, 6))
+    if len(shifts) > 1:
+        raise SynthesisError(f"the {tap} taps of the {arm} arms hold straps on different landings")
+    return shifts.pop() if shifts else 0.0
+
+
+def wide_limit(targets, design):
+    """Largest P of the wide taps at which every strap there ends inside the arm."""
+    limit = 0.98
+    for arm in ARMS:
+        if not any(tap_groups(targets, arm, "wide1")):
+            continue
+        half = design[f"theta_{arm}_deg"] * targets.layout["um_per_degree"]
+        for group in tap_groups(targets, arm, "wide1"):
+            _, landing = footprint.PLACEMENT[BANKS[arm]][group]
+            outer, _ = footprint.strap_span(targets.layout["tap_run_width_um"], landing)
+            # 10 nm more for the netlist's rounding of the offset
+            limit = min(limit, 1 - (strap_shift(targets, arm, "wide") - outer + footprint.MARGIN + 0.01) / half)
+    return limit
+
+
+def tap_offset(targets, design, arm, tap):
+    """Drawn offset of a tap from its arm's centre, um."""
+    position = design[f"theta_{arm}_deg"] * design[f"p_{tap}"] * targets.layout["um_per_degree"]
+    return position + strap_shift(targets, arm, tap)
+
+
+def check_footprints(targets, design, held=None):
+    """Every bank placed as it will be drawn, before anything is drawn."""
+    for arm, bank in BANKS.items():
+        units = []
+        for group in (name for name, entry in targets.groups.items() if arm in entry.arms):
+            size = unit_size(targets, design[f"scale_{group}_{arm}"], (held or {}).get((group, arm)))
+            offset = tap_offset(targets, design, arm, targets.groups[group].tap)
+            for number, sign in ((1, -1), (2, 1)):
+                units.append({"name": f"{group}{number}", "group": group, "tap_um": sign * offset, "fingers": size["ng"],
+                              "finger_um": size["wn"] / size["ng"], "ct_side_um": size["ct_side"],
+                              "cb_side_um": size["cb_side"]})
+        half = design[f"theta_{arm}_deg"] * targets.layout["um_per_degree"]
+        try:
+            footprint.check_bank(footprint.place(bank, units, targets.layout["tap_run_width_um"]), half)
+        except footprint.FootprintError as error:
+            raise SynthesisError(f"{bank} cannot be drawn: {error}") from None
 
 
 def _scale(key):
@@ -541,8 +596,7 @@ def netlist_text(targets, design, command, held=None):
     lines += ["", "* TAP POSITIONS, from the arm centre along the line"]
     for arm in ARMS:
         for tap, name in (("narrow", "tap"), ("wide", "wide_tap")):
-            offset = design[f"theta_{arm}_deg"] * design[f"p_{tap}"] * layout["um_per_degree"]
-            lines.append(f".param {arm}_{name}_offset={offset:.2f}u")
+            lines.append(f".param {arm}_{name}_offset={tap_offset(targets, design, arm, tap):.2f}u")
     lines += ["", "* LINE SEGMENTS"]
     impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
     segments = [(f"line_{arm}_{name}", impedance[arm], theta)
@@ -625,7 +679,9 @@ def main(argv=None):
         solution = optimise(targets, corners, targets.evaluations)
         design = solution.design
         report = report_text(targets, design, corners) + solver_text(solution, targets)
-        netlist = netlist_text(targets, design, command, held_sizes(arguments.netlist))
+        held = held_sizes(arguments.netlist)
+        check_footprints(targets, design, held)
+        netlist = netlist_text(targets, design, command, held)
     except (SynthesisError, measure.MeasurementError) as error:
         print(f"synthesis: {error}", file=sys.stderr)
         return 1

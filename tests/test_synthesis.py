@@ -297,3 +297,29 @@ def test_bad_fits_fail(tmp_path, edit, message):
     path = _with_fits(tmp_path, edit(_fits_text(plain, plain.start)))
     with pytest.raises(synthesis.SynthesisError, match=message):
         synthesis.load_targets(path)
+
+
+# FOOTPRINTS
+
+def test_wide_taps_are_held_inside_the_arm():
+    targets = synthesis.load_targets(TARGETS)
+    design = synthesis._design(targets, synthesis._vector(targets, dict(targets.start, p_wide=0.99)))
+    half = design["theta_z2_deg"] * targets.layout["um_per_degree"]
+    assert synthesis.tap_offset(targets, design, "z2", "wide") + 0.52 <= half
+    synthesis.check_footprints(targets, design)
+
+
+def test_a_grown_wide_unit_fails_before_drawing():
+    targets = synthesis.load_targets(TARGETS)
+    design = synthesis._design(targets, synthesis._vector(targets, dict(targets.start, scale_w_z2=0.9)))
+    with pytest.raises(synthesis.SynthesisError, match="arm_bank_z2 cannot be drawn.*overlap"):
+        synthesis.check_footprints(targets, design)
+
+
+def test_drawn_offset_of_the_wide_tap_is_its_strap_centre_plus_the_landing():
+    targets = synthesis.load_targets(TARGETS)
+    design = synthesis._design(targets, synthesis._vector(targets, targets.start))
+    electrical = design["theta_z2_deg"] * design["p_wide"] * targets.layout["um_per_degree"]
+    assert synthesis.tap_offset(targets, design, "z2", "wide") == pytest.approx(electrical + 1.0)
+    assert synthesis.tap_offset(targets, design, "z2", "narrow") == pytest.approx(
+        design["theta_z2_deg"] * design["p_narrow"] * targets.layout["um_per_degree"])
