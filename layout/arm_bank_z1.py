@@ -577,15 +577,12 @@ def draw_stack(layout, name, geometry, fingers, finger):
     last = (spans["middle"][-1][0] + spans["middle"][-1][1]) / 2
     band = box(cell, METAL2, first - half - VIA_ENDCAP, y - WIRE_METAL2 / 2, last + half + VIA_ENDCAP, y + WIRE_METAL2 / 2)
 
-    # COLLECTORS
-    # Metal1 and Metal2 along the row, and the rest of the stack only where the lead leaves at
-    # the low end, because every stacked layer adds its own fringe to ground and to the other collector.
+    # COLLECTORS, Metal1 to Metal5
     found = {"gate1": pads["gate1"], "gate2": pads["gate2"], "middle": band}
     for role, (low, high) in collectors.items():
         right = spans[role][-1][1]
         area = (min(spans[role][0][0], right - COLLECTOR_LENGTH), low, right, high)
-        stack(cell, METAL1, METAL2, area, margins=(VIA_ENDCAP, 0.01))
-        stack(cell, METAL2, METAL5, (area[0], low, area[0] + COLLECTOR_LENGTH, high), margins=(VIA_ENDCAP, 0.01))
+        stack(cell, METAL1, METAL5, area, margins=(VIA_ENDCAP, 0.01))
         found[role] = area
     return cell, found
 
