@@ -31,7 +31,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Top and bottom see each other across the bare middle.** The folded array couples top to bottom by about 0.05 fF per um of width, across the whole off stack. It cannot be removed within that strip order, and the schematic's wire loads carry it.
 - **The schematic's wire loads were guesses.** The tuning unit's loads are now a fit to the extraction of the folded array over 3 to 11 fingers of 4 um, a fixed part and a part per um of width for each node and each coupling.
 - **The capacitance-only extraction hides the unit's series wiring.** Extracted with resistance (`parasitics = "rc"` on arm_bank_z1 in a scratch copy of signoff/ring_filter.toml, model_banks at tt), the z1 unit's fitted on-state R at 135 GHz is 18.3 ohm against 10.0 ohm from the capacitance-only netlist that sign-off simulates, so Q_on falls from 6.34 to 3.52 and M from 2.10 to 1.16. Magic's kit file puts 9 ohm on every Via1 to Via4 cut and 17 ohm on every contact, and each 0.21 um collector climbed to Metal5 through a single row of vias. The collectors are now 1.11 um wide with three rows of vias, which gives 14.2 ohm and M = 1.46 at tt (1.20 at ss, 1.08 V, 85 C) with resistance, at a cost of 2.10 to 2.08 in M on the capacitance-only netlist. Sign-off still simulates capacitance only, so every drawn figure is optimistic by this much.
-- **Thinner collectors looked better only without resistance.** Collectors on Metal1 and Metal2 along the row, with the full stack only where the lead leaves, cut the wiring from top to ground by 0.57 fF and from top to bottom by 0.19 fF and raised M from 2.10 to 2.15 at tt on the capacitance-only netlist. With resistance the same drawing gave 28.5 ohm and M = 0.78, because the lead's current climbed through two vias a level. It was reverted. A Metal1-only collector (M = 2.16 without resistance) and a single TopVia1 landing for Cb (M = 2.16) were rejected for the same reason without being committed.
+- **Thinner collectors looked better only without resistance.** Collectors on Metal1 and Metal2 along the row, with the full stack only where the lead leaves, cut the wiring from top to ground by 0.57 fF and from top to bottom by 0.19 fF and raised M from 2.10 to 2.15 at tt on the capacitance-only netlist. With resistance the same drawing gave 28.5 ohm and M = 0.78, because the lead's current climbed through two vias a level. It was reverted. A Metal1-only collector and a single TopVia1 landing for Cb (M = 2.16 each without resistance) were not kept either, since each puts the current through fewer cuts or a longer Metal1 run. Neither was run with resistance.
 - **Wiring cannot bring the z1 unit to r = 1.8 and M = 2.5.** With every wiring capacitor of top, middle and bottom removed from the extraction of one z1 unit (25.5 um in 6 fingers, Ct side 4.7 um), a scratch unit deck gives r = 1.67 and M = 2.31 at tt, and 1.77 and 2.33 with the tap's wiring removed as well. Per fF, top to bottom and middle to top cost about 0.05 in M, bottom to ground 0.045 and top to ground 0.015 (the last costs r, 0.04 per fF). The strips' own coupling is 0.99 fF of the 1.40 fF from top to bottom. The rest of the gap is junctions and MIM sizing.
 - **The ring deck did not name the control blocks.** Under the drawn bank's own configuration the sparam bench stopped on an unknown band_decoder, since only the models configuration supplies listed cells. ring_filter.sp now includes every block it instantiates, and signoff drops those copies where it supplies the cells.
 
