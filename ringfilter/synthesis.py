@@ -94,13 +94,13 @@ class UnitCorner:
 
 
 class TapFits:
-    """Series R and C of every bank pin as fitted by the model bench on the drawn banks, at each end of
-    the box and in each state, with the design they were drawn from. The synthesis adds, at each pin,
-    the difference between the fit and its own unit model of that design, so that its ring carries
-    what extraction and the real drivers add to the units."""
+    """Impedance of every bank pin as the model bench sweeps the drawn banks with their drivers, at each
+    end of the box and in each state, with the design they were drawn from. The synthesis adds, at each
+    pin, the difference between that admittance and its own unit model of that design, so that its
+    ring carries what extraction and the real drivers add to the units."""
 
-    def __init__(self, path, design, fits):
-        self.path, self.design, self.fits = path, design, fits
+    def __init__(self, path, design, sweeps):
+        self.path, self.design, self.sweeps = path, design, sweeps
 
     @classmethod
     def load(cls, path, corners, states, groups):
@@ -112,39 +112,43 @@ class TapFits:
             raise SynthesisError(f"{path}: garbled TOML ({error})") from None
         table = _need(raw, "design", str(path), dict)
         design = {key: float(_need(table, key, f"{path}: design")) for key in design_keys(groups)}
-        fits = {}
+        sweeps = {}
         corner_table = _need(raw, "corner", str(path), dict)
         for corner in corners:
             entry = _need(corner_table, corner, f"{path}: corner", dict)
             for state in states:
                 pins = _need(entry, state.name, f"{path}: corner.{corner}", dict)
-                for pin, pair in pins.items():
+                for pin, points in pins.items():
                     where = f"{path}: corner.{corner}.{state.name}.{pin}"
-                    if (not isinstance(pair, list) or len(pair) != 2 or
-                            any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in pair)):
-                        raise SynthesisError(f"{where} must be [r_ohm, c_ff], not {pair!r}")
-                    if not (pair[0] >= 0 and pair[1] > 0 and all(map(math.isfinite, pair))):
-                        raise SynthesisError(f"{where}: a fit of {pair[0]} ohm and {pair[1]} fF")
-                    fits[corner, state.name, pin] = (float(pair[0]), float(pair[1]) * 1e-15)
-        return cls(Path(path), design, fits)
+                    if (not isinstance(points, list) or len(points) < 2 or
+                            any(not isinstance(point, list) or len(point) != 3 or
+                                any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                                    for value in point) for point in points)):
+                        raise SynthesisError(f"{where} must be a list of [GHz, real ohm, imaginary ohm], not {points!r}")
+                    frequency = np.array([point[0] for point in points]) * 1e9
+                    impedance = np.array([complex(point[1], point[2]) for point in points])
+                    if np.any(np.diff(frequency) <= 0) or np.any(impedance.real < 0) or np.any(impedance.imag >= 0):
+                        raise SynthesisError(f"{where}: frequencies must rise and every point must be a lossy capacitance")
+                    sweeps[corner, state.name, pin] = (frequency, impedance)
+        return cls(Path(path), design, sweeps)
 
     def correction(self, targets, corner, state):
         unit = targets.corners[corner]
 
         def difference(arm, pin, frequency):
             key = (corner, state.name, f"{arm}_{pin}")
-            if key not in self.fits:
-                raise SynthesisError(f"{self.path}: no fit of pin {arm}_{pin} in state {state.name} at {corner}")
-            resistance, capacitance = self.fits[key]
-            omega = 2 * np.pi * frequency
-            fitted = 1 / (resistance + 1 / (1j * omega * capacitance))
+            if key not in self.sweeps:
+                raise SynthesisError(f"{self.path}: no sweep of pin {arm}_{pin} in state {state.name} at {corner}")
+            points, impedance = self.sweeps[key]
             if pin == "c":
-                modelled = 1j * omega * self.design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor
+                modelled = 2j * np.pi * points * self.design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor
             else:
                 tap = {"n": "narrow", "w": "wide"}[pin[0]] + pin[1]
                 group = next(group for group in tap_groups(targets, arm, tap) if pin_name(targets, arm, tap, group) == pin)
-                modelled = unit.admittance(frequency, self.design[f"scale_{group}_{arm}"], group in state.groups)
-            return fitted - modelled
+                modelled = unit.admittance(points, self.design[f"scale_{group}_{arm}"], group in state.groups)
+            # Held flat beyond the swept points, where no band edge of a working state lies.
+            change = 1 / impedance - modelled
+            return np.interp(frequency, points, change.real) + 1j * np.interp(frequency, points, change.imag)
 
         return difference
 

@@ -239,24 +239,26 @@ def test_held_sizes_read_from_the_netlist(tmp_path):
 
 
 def _fits_text(targets, design, extra_ff=0.0, pin="z2_n1b"):
-    """Pin fits equal to the synthesis's own model of design, with extra_ff more at one pin."""
+    """Pin sweeps equal to the synthesis's own model of design, with extra_ff more at one pin."""
     lines = ["[design]"] + [f"{key} = {value!r}" for key, value in design.items()]
-    frequency = np.array([145e9])
-    omega = 2 * np.pi * frequency[0]
+    frequency = np.arange(110e9, 181e9, 10e9)
+    omega = 2 * np.pi * frequency
     for corner, unit in targets.corners.items():
         for state in targets.states:
             lines.append(f'[corner.{corner}."{state.name}"]')
             for arm in synthesis.ARMS:
-                pins = {"c": (0.0, design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor)}
+                pins = {"c": 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * unit.mim_factor}
                 for tap in ("narrow1", "wide1"):
                     for group in synthesis.tap_groups(targets, arm, tap):
-                        impedance = 1 / unit.admittance(frequency, design[f"scale_{group}_{arm}"], group in state.groups)[0]
-                        pins[synthesis.pin_name(targets, arm, tap, group)] = (float(impedance.real), float(-1 / (omega * impedance.imag)))
-                for name, (resistance, capacitance) in pins.items():
+                        pins[synthesis.pin_name(targets, arm, tap, group)] = unit.admittance(
+                            frequency, design[f"scale_{group}_{arm}"], group in state.groups)
+                for name, admittance in pins.items():
                     if f"{arm}_{name}" == pin:
-                        capacitance += extra_ff * 1e-15
+                        admittance = admittance + 1j * omega * extra_ff * 1e-15
+                    impedance = 1 / admittance
+                    points = ", ".join(f"[{f / 1e9:g}, {z.real:.9g}, {z.imag:.9g}]" for f, z in zip(frequency, impedance))
                     names = [name] if name == "c" else [name, name[0] + "2" + name[2:]]
-                    lines += [f"{arm}_{each} = [{resistance!r}, {capacitance * 1e15!r}]" for each in names]
+                    lines += [f"{arm}_{each} = [{points}]" for each in names]
     return "\n".join(lines) + "\n"
 
 
@@ -288,8 +290,8 @@ def test_a_larger_fitted_pin_lowers_the_centre(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace('[corner.tt."155"]', '[corner.tt."156"]'), "missing key '155'"),
     (lambda text: text.replace("[design]", "[drawn]"), "missing key 'design'"),
-    (lambda text: text.replace("z1_c = [", "z1_c = [1, ", 1), re.escape("must be [r_ohm, c_ff]")),
-    (lambda text: text.replace("z1_c = [0.0, ", "z1_c = [0.0, -", 1), "a fit of"),
+    (lambda text: text.replace("z1_c = [[110, ", "z1_c = [[110, 1, ", 1), re.escape("must be a list of [GHz")),
+    (lambda text: text.replace("z1_c = [[110, 0, -", "z1_c = [[110, 0, ", 1), "lossy capacitance"),
     (lambda text: text + "garbled = [", "garbled TOML"),
 ])
 def test_bad_fits_fail(tmp_path, edit, message):
