@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ringfilter.netlist import (  # noqa: E402
-    KIT_CLASSES, NetlistError, device_voltages, flatten, read_netlist, read_raw, voltage)
+    KIT_CLASSES, NetlistError, checked_stack_units, device_voltages, flatten, read_netlist, read_raw, voltage)
 
 BAND = 0.05                  # settling band, V
 CHANGES = 12                 # every ordered pair of distinct codes
@@ -21,7 +21,7 @@ TAIL_DRIFT = 0.01            # V, largest drift allowed in that tail
 RAW_NAME = "switching.raw"
 LEVEL = 0.1                  # V, a clean unit is this close to its rails
 DUT_CELL = "ring_filter"
-UNIT_CELL = "tuning_unit"
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "ring_filter.sp"
 CODE_SOURCES = ("code0_src", "code1_src")   # band_control through the DAC bridges
 REST_CODE = 0b00
 
@@ -49,9 +49,9 @@ def code_changes(raw):
     return [change for change in changes if change[1] != change[2]]
 
 
-def settling(raw, unit_mos, changes):
+def settling(raw, units, changes):
     time = raw["time"]
-    nodes = sorted({node for _, actual in unit_mos for node in (actual[0], actual[1], actual[2])} - {"0"})
+    nodes = sorted({node for unit in units for device in unit.stack() for node in device} - {"0"})
     waves = np.array([voltage(raw, node) for node in nodes])
     results = []
     ends = [change[0] for change in changes[1:]] + [time[-1]]
@@ -78,19 +78,17 @@ def settling(raw, unit_mos, changes):
     return results
 
 
-def unit_states(raw, unit_mos, changes):
+def unit_states(raw, units, changes):
     """Units on after each change, keyed by the final code, and the units caught between states."""
     time = raw["time"]
     supply = float(voltage(raw, "vdd")[0])
     ends = [change[0] for change in changes[1:]] + [time[-1]]
-    units = {}
-    for where, (drain, gate, source, _) in unit_mos:
-        units.setdefault(where.rsplit(".", 1)[0], []).append((drain, gate, source))
     on, unclean = {}, 0
     for (_, _, after), end in zip(changes, ends):
         index = int(np.searchsorted(time, end)) - 1
         count = 0
-        for devices in units.values():
+        for unit in units:
+            devices = unit.stack()
             gates = [voltage(raw, node)[index] for _, node, _ in devices]
             channel = [voltage(raw, node)[index] for drain, _, source in devices for node in (drain, source)]
             if min(gates) > supply - LEVEL and max(channel) < LEVEL:
@@ -107,9 +105,7 @@ def main():
     raw_path = folder / RAW_NAME
     subckts, top = read_netlist(deck)
     devices = flatten(subckts, top, DUT_CELL)
-    unit_mos = [(device.path, device.nodes) for device in devices if device.kind == "mos" and UNIT_CELL in device.cells]
-    if not unit_mos:
-        raise Failure(f"no MOS found inside any {UNIT_CELL}")
+    units = checked_stack_units(devices, SCHEMATIC, DUT_CELL)
     if raw_path.is_file() and raw_path.stat().st_mtime < deck.stat().st_mtime:
         raise Failure(f"{raw_path} is older than the deck, so it is not this run's")
     raw = read_raw(raw_path)
@@ -120,7 +116,7 @@ def main():
         raise Failure(f"expected the {CHANGES} ordered code changes once each, found {len(changes)} changes")
     if changes[0][1] != REST_CODE:
         raise Failure(f"the code pins start at {changes[0][1]:02b}, not at the rest code {REST_CODE:02b} after reset")
-    results = settling(raw, unit_mos, changes)
+    results = settling(raw, units, changes)
     for before, after, seconds, node in results:
         print(f"settling_{before:02b}_to_{after:02b}_us = {seconds * 1e6:.4f}")
     before, after, seconds, node = max(results, key=lambda result: result[2])
@@ -128,7 +124,7 @@ def main():
     if node:
         print(f"slowest change {before:02b} to {after:02b}, last at {node}", file=sys.stderr)
 
-    on, unclean, total = unit_states(raw, unit_mos, changes)
+    on, unclean, total = unit_states(raw, units, changes)
     for code in sorted(on):
         print(f"units_on_{code:02b} = {on[code]}")
     print(f"units_unclean = {unclean}")

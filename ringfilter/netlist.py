@@ -207,3 +207,101 @@ def device_voltages(raw, devices):
         if spread > worst.get(device.kind, (-1.0, ""))[0]:
             worst[device.kind] = (spread, device.path)
     return worst
+
+
+# TUNING UNITS
+
+ARM_BANKS = ("arm_bank_z1", "arm_bank_z2")
+UNIT_CELLS = ("tuning_unit", "tuning_unit_core")
+STACK_MODEL = "sg13_lv_nmos"
+
+# A stack node keeps its schematic name in both views: xb1.top in the schematic, xb1_top
+# once the extraction has flattened the bank.
+STACK_NODE = re.compile(r"(?P<unit>.+)[._](?P<role>top|middle|bottom|gate1|gate2)")
+STACK_ROLES = {"upper": ("gate1", {"top", "middle"}), "lower": ("gate2", {"middle", "bottom"})}
+
+
+class StackUnit(NamedTuple):
+    name: str          # bank instance path and the unit's name inside it
+    nodes: dict        # top, middle, bottom, gate1 and gate2, as hierarchical node names
+    fingers: dict      # upper and lower: the devices of each, one per drawn finger after extraction
+
+    def stack(self):
+        """(drain, gate, source) of the upper and the lower device."""
+        nodes = self.nodes
+        return [(nodes["top"], nodes["gate1"], nodes["middle"]), (nodes["middle"], nodes["gate2"], nodes["bottom"])]
+
+
+def bank_path(device, banks=ARM_BANKS):
+    """Instance path of the arm bank that holds the device, or None."""
+    parts = device.path.split(".")
+    for index, cell in enumerate(device.cells):
+        if cell in banks:
+            return ".".join(parts[:index + 1])
+    return None
+
+
+def stack_units(devices, banks=ARM_BANKS):
+    """Every tuning unit below an arm bank, schematic or flat extracted, found from its stack's node names."""
+    units = {}
+    for device in devices:
+        if device.model != STACK_MODEL:
+            continue
+        bank = bank_path(device, banks)
+        if bank is None:
+            continue
+        named = {}
+        for node in device.nodes[:3]:
+            local = node[len(bank) + 1:] if node.startswith(bank + ".") else None
+            match = STACK_NODE.fullmatch(local) if local else None
+            if not match:
+                raise NetlistError(f"{device.path} in {bank} has node {node}, which is no unit's "
+                                   "top, middle, bottom, gate1 or gate2")
+            named[match["role"]] = (match["unit"], node)
+        owners = {unit for unit, _ in named.values()}
+        if len(owners) != 1 or len(named) != 3:
+            raise NetlistError(f"{device.path} joins nodes of {sorted(owners)} in a way no stack device does")
+        channel = {role for role in named if role not in ("gate1", "gate2")}
+        for position, (gate, pair) in STACK_ROLES.items():
+            if gate in named and channel == pair:
+                break
+        else:
+            raise NetlistError(f"{device.path} sits between {sorted(named)}, not across one half of a stack")
+        name = f"{bank}.{owners.pop()}"
+        unit = units.setdefault(name, StackUnit(name, {}, {"upper": [], "lower": []}))
+        for role, (_, node) in named.items():
+            unit.nodes[role] = node
+        unit.fingers[position].append(device)
+
+    for unit in units.values():
+        missing = [position for position, found in unit.fingers.items() if not found]
+        if missing:
+            raise NetlistError(f"unit {unit.name} has no {' or '.join(missing)} stack device")
+    return sorted(units.values(), key=lambda unit: unit.name)
+
+
+def schematic_unit_count(path, top_cell, banks=ARM_BANKS, unit_cells=UNIT_CELLS):
+    """Tuning units that the schematic netlist places in the arm banks of top_cell."""
+    subckts, _ = read_netlist(path)
+    if top_cell not in subckts:
+        raise NetlistError(f"no subcircuit {top_cell} in {path}")
+    count = 0
+    for _, _, model in subckts[top_cell][1]:
+        if model in banks:
+            if model not in subckts:
+                raise NetlistError(f"no definition of {model} in {path}")
+            count += sum(inner in unit_cells for _, _, inner in subckts[model][1])
+    if count == 0:
+        raise NetlistError(f"{top_cell} in {path} places no tuning unit in any of {', '.join(banks)}")
+    return count
+
+
+def checked_stack_units(devices, schematic, top_cell, banks=ARM_BANKS):
+    """stack_units, failing unless they hold exactly two stack devices for each unit of the schematic."""
+    units = stack_units(devices, banks)
+    expected = schematic_unit_count(schematic, top_cell, banks)
+    found = 2 * len(units)
+    if found != 2 * expected:
+        raise NetlistError(f"found {found} stack devices in {len(units)} units below the arm banks, "
+                           f"where the schematic {schematic} has {expected} units ({2 * expected} devices)")
+    return units

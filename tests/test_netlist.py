@@ -6,10 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ringfilter.netlist import (NetlistError, device_class, device_voltages, flatten, logical_lines, parse_element,
-                                read_netlist, read_raw)
+from ringfilter.netlist import (NetlistError, checked_stack_units, device_class, device_voltages, flatten,
+                                logical_lines, parse_element, read_netlist, read_raw, schematic_unit_count,
+                                stack_units)
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 CELLS = """\
 * cells of the test deck
@@ -271,3 +273,99 @@ def test_compression_stress_needs_each_named_class(tmp_path, capsys):
     (tmp_path / "run.sp").write_text(MACRO.replace("xrg top vdd vss rppd w=0.5u l=20u b=0\n", ""))
     assert compression_post().main(["--dir", str(tmp_path)]) == 1
     assert "no resistor device" in capsys.readouterr().err
+
+
+# TUNING UNITS BY STRUCTURE
+
+def unit_case(folder, change=None):
+    """The two-arm case with its extracted bank, copied into folder and edited by change."""
+    for name in ("stack_units_schematic.sp", "stack_units_run.sp"):
+        shutil.copy(CASES / name, folder / name)
+    deck = folder / "stack_units_run.sp"
+    if change:
+        deck.write_text(change(deck.read_text()))
+    subckts, top = read_netlist(deck)
+    return flatten(subckts, top, "ring_filter"), folder / "stack_units_schematic.sp"
+
+
+def test_units_in_both_views(tmp_path):
+    devices, schematic = unit_case(tmp_path)
+    units = {unit.name: unit for unit in checked_stack_units(devices, schematic, "ring_filter")}
+    assert sorted(units) == ["xdut.xbank1.xa1", "xdut.xbank1.xw1", "xdut.xbank2.xb1", "xdut.xbank2.xb2"]
+
+    drawn = units["xdut.xbank2.xb1"]
+    assert drawn.stack() == [("xdut.xbank2.xb1_top", "xdut.xbank2.xb1_gate1", "xdut.xbank2.xb1_middle"),
+                             ("xdut.xbank2.xb1_middle", "xdut.xbank2.xb1_gate2", "xdut.xbank2.xb1_bottom")]
+    assert sorted(device.path for device in drawn.fingers["upper"]) == ["xdut.xbank2.x0", "xdut.xbank2.x2"]
+    assert sorted(device.path for device in drawn.fingers["lower"]) == ["xdut.xbank2.x4", "xdut.xbank2.x6"]
+
+    schematic_unit = units["xdut.xbank1.xw1"]
+    assert schematic_unit.stack() == [("xdut.xbank1.xw1.top", "xdut.xbank1.xw1.gate1", "xdut.xbank1.xw1.middle"),
+                                      ("xdut.xbank1.xw1.middle", "xdut.xbank1.xw1.gate2", "xdut.xbank1.xw1.bottom")]
+    assert [device.path for device in schematic_unit.fingers["lower"]] == ["xdut.xbank1.xw1.xdevices.xm2"]
+
+
+def test_schematic_unit_count(tmp_path):
+    assert schematic_unit_count(CASES / "stack_units_schematic.sp", "ring_filter") == 4
+    assert schematic_unit_count(ROOT / "spice" / "ring_filter.sp", "ring_filter") == 16
+
+
+def test_lost_unit_fails_the_count(tmp_path):
+    def drop_second_unit(text):
+        return "\n".join(line for line in text.split("\n") if not (line.startswith("X") and "xb2_" in line and
+                                                                   "sg13_lv_nmos" in line))
+    devices, schematic = unit_case(tmp_path, drop_second_unit)
+    assert len(stack_units(devices)) == 3
+    with pytest.raises(NetlistError, match="found 6 stack devices in 3 units .* has 4 units"):
+        checked_stack_units(devices, schematic, "ring_filter")
+
+
+def test_unit_without_lower_device(tmp_path):
+    def drop_lower(text):
+        return "\n".join(line for line in text.split("\n") if not line.startswith(("X4 ", "X6 ")))
+    devices, schematic = unit_case(tmp_path, drop_lower)
+    with pytest.raises(NetlistError, match="unit xdut.xbank2.xb1 has no lower stack device"):
+        checked_stack_units(devices, schematic, "ring_filter")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X2 xb1_middle", "X2 net_12_4_n3_1", "xdut.xbank2.x2 in xdut.xbank2 has node xdut.xbank2.net_12_4_n3_1"),
+    ("X3 xb2_top xb2_gate1", "X3 xb2_top xb1_gate1", r"joins nodes of \['xb1', 'xb2'\]"),
+    ("X5 xb2_bottom xb2_gate2", "X5 xb2_bottom xb2_gate1", "not across one half of a stack"),
+    ("X7 xb2_middle xb2_gate1 xb2_top", "X7 tap_n2 xb2_gate1 xb2_top", "has node rf_out,")])
+def test_renamed_nets_fail(tmp_path, old, new, message):
+    devices, schematic = unit_case(tmp_path, lambda text: text.replace(old, new))
+    with pytest.raises(NetlistError, match=message):
+        checked_stack_units(devices, schematic, "ring_filter")
+
+
+def test_missing_schematic(tmp_path):
+    devices, schematic = unit_case(tmp_path)
+    schematic.unlink()
+    with pytest.raises(NetlistError, match="missing netlist file"):
+        checked_stack_units(devices, schematic, "ring_filter")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt ring_filter", ".subckt ring_filter_old", "no subcircuit ring_filter"),
+    ("tuning_unit_core\n.ends arm_bank_z1", "tuning_unit_spare\n.ends arm_bank_z1", None),
+    ("arm_bank_z2\nxbank2", "bank_z2\nxbank2", None)])
+def test_schematic_count_garbled(tmp_path, old, new, message):
+    path = tmp_path / "schematic.sp"
+    text = (CASES / "stack_units_schematic.sp").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    if message:
+        with pytest.raises(NetlistError, match=message):
+            schematic_unit_count(path, "ring_filter")
+    else:
+        assert schematic_unit_count(path, "ring_filter") < 4
+
+
+def test_no_bank_holds_no_unit(tmp_path):
+    path = tmp_path / "schematic.sp"
+    text = (CASES / "stack_units_schematic.sp").read_text()
+    path.write_text(text.replace("arm_bank_z2\nxbank2", "bank_z2\nxbank2").replace(
+        "arm_bank_z1\nxwmiddle", "bank_z1\nxwmiddle"))
+    with pytest.raises(NetlistError, match="places no tuning unit"):
+        schematic_unit_count(path, "ring_filter")
