@@ -5,12 +5,13 @@ PYTHON := python3
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all synthesis gds rules unit-figures test
+.PHONY: all synthesis gds pex rules unit-figures test
 
 # The drawn bank reads its sizes from spice/ring_params.sp, so it is redrawn after the synthesis.
 all:
 	$(MAKE) synthesis
 	$(MAKE) gds
+	$(MAKE) pex
 	$(MAKE) cosim
 	$(MAKE) model
 
@@ -20,6 +21,13 @@ synthesis:
 # LAYOUT
 gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/arm_bank_z1.py
+
+# Both configurations sign off on build/pex, which is Magic's extraction with the wiring scaled
+# by the cap corner. Magic's own is made with that key emptied (-D pex=), because signoff
+# refuses to start while the file it names is missing.
+pex:
+	signoff extract -D pex= signoff/arm_bank_z1.toml arm_bank_z1
+	$(PYTHON) -m ringfilter.parasitics build/extracted/arm_bank_z1.spice -o build/pex/arm_bank_z1.spice
 
 rules:
 	$(PYTHON) -m ringfilter.layout_rules build/gds/arm_bank_z1.gds --cell arm_bank_z1
