@@ -5,12 +5,13 @@ PYTHON := python3
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all synthesis gds rules unit-figures test
+.PHONY: all synthesis gds pex rules unit-figures test
 
 # The drawn banks read their sizes from spice/ring_params.sp, so they are redrawn after the synthesis.
 all:
 	$(MAKE) synthesis
 	$(MAKE) gds
+	$(MAKE) pex
 	$(MAKE) cosim
 	$(MAKE) model
 
@@ -23,6 +24,15 @@ BANKS := arm_bank_z1 arm_bank_z2
 gds:
 	for bank in $(BANKS); do \
 		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$bank -r layout/arm_bank.py || exit 1; \
+	done
+
+# Both configurations sign off on build/pex, which is Magic's extraction with the wiring scaled
+# by the cap corner. Magic's own is made with that key emptied (-D pex=), because signoff
+# refuses to start while the file it names is missing.
+pex:
+	signoff extract -D pex= signoff/arm_bank_z1.toml arm_bank_z1 arm_bank_z2
+	for cell in arm_bank_z1 arm_bank_z2; do \
+		$(PYTHON) -m ringfilter.parasitics build/extracted/$$cell.spice -o build/pex/$$cell.spice || exit 1; \
 	done
 
 rules:
