@@ -22,8 +22,10 @@ xdut rf_in rf_out code0 code1 vdd 0 ring_filter
 set num_threads=1
 set filetype=binary
 * Each level is a short single-tone transient from the operating point: 40 periods, of which
-* the last 10 give the fundamental. The -3 dBm level also writes its whole transient as a raw
-* file for the stress figure of the post script. A level's open-circuit amplitude is sqrt(0.4 * 10^(dBm/10)).
+* the last 10 give the fundamental. The -3 dBm level writes its whole transient as a raw file
+* for the stress figure of the post script, and every other level writes those last 10 periods
+* alone, for the level at which a unit's junction first goes forward. A level's open-circuit
+* amplitude is sqrt(0.4 * 10^(dBm/10)).
 
 * STATE 155
 alterparam select_155=1
@@ -42,7 +44,8 @@ set stop = "$&stop"
 let amplitude = sqrt(0.4*10^(-20/10))
 set amplitude = "$&amplitude"
 alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-tran $step $stop 0 $step
+tran $step $stop $start $step
+write level_155_-20.raw
 linearize v(rf_out)
 let window = time ge $start
 let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
@@ -56,9 +59,12 @@ repeat 6
   let amplitude = sqrt(0.4*10^($level/10))
   set amplitude = "$&amplitude"
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-  tran $step $stop 0 $step
   if $level eq -3
+    tran $step $stop 0 $step
     write stress_155.raw
+  else
+    tran $step $stop $start $step
+    write level_155_{$level}.raw
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -93,7 +99,8 @@ set stop = "$&stop"
 let amplitude = sqrt(0.4*10^(-20/10))
 set amplitude = "$&amplitude"
 alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-tran $step $stop 0 $step
+tran $step $stop $start $step
+write level_145_-20.raw
 linearize v(rf_out)
 let window = time ge $start
 let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
@@ -107,9 +114,12 @@ repeat 6
   let amplitude = sqrt(0.4*10^($level/10))
   set amplitude = "$&amplitude"
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-  tran $step $stop 0 $step
   if $level eq -3
+    tran $step $stop 0 $step
     write stress_145.raw
+  else
+    tran $step $stop $start $step
+    write level_145_{$level}.raw
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -144,7 +154,8 @@ set stop = "$&stop"
 let amplitude = sqrt(0.4*10^(-20/10))
 set amplitude = "$&amplitude"
 alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-tran $step $stop 0 $step
+tran $step $stop $start $step
+write level_135narrow_-20.raw
 linearize v(rf_out)
 let window = time ge $start
 let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
@@ -158,9 +169,12 @@ repeat 6
   let amplitude = sqrt(0.4*10^($level/10))
   set amplitude = "$&amplitude"
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-  tran $step $stop 0 $step
   if $level eq -3
+    tran $step $stop 0 $step
     write stress_135narrow.raw
+  else
+    tran $step $stop $start $step
+    write level_135narrow_{$level}.raw
   end
   linearize v(rf_out)
   let window = time ge $start
@@ -195,7 +209,8 @@ set stop = "$&stop"
 let amplitude = sqrt(0.4*10^(-20/10))
 set amplitude = "$&amplitude"
 alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-tran $step $stop 0 $step
+tran $step $stop $start $step
+write level_135wide_-20.raw
 linearize v(rf_out)
 let window = time ge $start
 let inphase = 2*mean(v(rf_out)*cos(2*pi*$frequency_hz*time)*window)/mean(window)
@@ -209,9 +224,12 @@ repeat 6
   let amplitude = sqrt(0.4*10^($level/10))
   set amplitude = "$&amplitude"
   alter @vport[sin] = [ 0 $amplitude $frequency_hz ]
-  tran $step $stop 0 $step
   if $level eq -3
+    tran $step $stop 0 $step
     write stress_135wide.raw
+  else
+    tran $step $stop $start $step
+    write level_135wide_{$level}.raw
   end
   linearize v(rf_out)
   let window = time ge $start

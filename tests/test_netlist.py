@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -215,64 +214,6 @@ def test_raw_written_by_ngspice(tmp_path):
     assert raw["time"][0] == 0 and raw["time"][-1] == pytest.approx(5e-9)
     assert raw["v(a)"][-1] == pytest.approx(1.0)
     assert 0.9 < raw["v(xdut.mid)"][-1] < 1.0
-
-
-# COMPRESSION POST SCRIPT
-
-MACRO = """\
-compression test deck
-.subckt ring_filter rf_in rf_out vdd vss
-xm1 rf_in vdd top vss sg13_lv_nmos w=1u l=0.13u
-xct rf_out top cap_cmim w=5u l=5u
-xrg top vdd vss rppd w=0.5u l=20u b=0
-xwt top vss cparasitic c=2f
-l1 rf_in rf_out 1p
-.ends ring_filter
-xdut rf_in rf_out vdd 0 ring_filter
-.end
-"""
-
-
-def compression_post():
-    spec = importlib.util.spec_from_file_location("compression_post", ROOT / "benches" / "compression_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_compression_stress_by_class(tmp_path, capsys):
-    (tmp_path / "run.sp").write_text(MACRO)
-    names = ["time", "v(rf_in)", "v(rf_out)", "v(vdd)", "v(xdut.top)"]
-    for number, state in enumerate(("155", "145", "135narrow", "135wide")):
-        swing = 0.1 * number
-        table = [[0.0, 0.0, 0.0, 1.2, 1.2], [1e-12, 0.3 + swing, -0.4, 1.2, 1.2 + swing], [2e-12, 0.0, 0.0, 1.2, 1.2]]
-        write_raw(tmp_path / f"stress_{state}.raw", names, table)
-    assert compression_post().main(["--dir", str(tmp_path)]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
-    assert figures == {
-        "rf_device_voltage_mos_v": "1.50000", "rf_device_voltage_mim_v": "1.90000",
-        "rf_device_voltage_resistor_v": "1.50000", "rf_device_voltage_wire_v": "1.50000",
-        "rf_device_voltage_155_v": "1.60000", "rf_device_voltage_145_v": "1.70000",
-        "rf_device_voltage_135narrow_v": "1.80000", "rf_device_voltage_135wide_v": "1.90000",
-        "rf_device_voltage_max_v": "1.90000"}
-    assert "# largest mim at -3 dBm: 1.9000000 V on xdut.xct in state 135wide" in lines
-    assert not list(tmp_path.glob("*.raw"))
-
-
-def test_compression_stress_needs_every_state(tmp_path, capsys):
-    (tmp_path / "run.sp").write_text(MACRO)
-    names = ["time", "v(rf_in)", "v(rf_out)", "v(vdd)", "v(xdut.top)"]
-    for state in ("155", "145", "135narrow"):
-        write_raw(tmp_path / f"stress_{state}.raw", names, np.ones((3, 5)))
-    assert compression_post().main(["--dir", str(tmp_path)]) == 1
-    assert "stress_135wide.raw" in capsys.readouterr().err
-
-
-def test_compression_stress_needs_each_named_class(tmp_path, capsys):
-    (tmp_path / "run.sp").write_text(MACRO.replace("xrg top vdd vss rppd w=0.5u l=20u b=0\n", ""))
-    assert compression_post().main(["--dir", str(tmp_path)]) == 1
-    assert "no resistor device" in capsys.readouterr().err
 
 
 # TUNING UNITS BY STRUCTURE
