@@ -59,6 +59,7 @@ The missed rows stand in `signoff/pending`, with three recorded attempts each in
 
 ```
 make                # synthesis (spice/ring_params.sp, Touchstone files and a report in build/synthesis), then build/gds/arm_bank_z1.gds
+make pex            # Magic's extraction of arm_bank_z1 with its wiring scaled by the cap corner, build/pex (part of make)
 make test           # Python tests, the build, the own layout rules, then signoff run on both configurations
 make unit-figures   # unit bench at the ends of the supply and temperature box, for the synthesis
 make model-sweep    # model ring from 90 to 220 GHz at every corner, Touchstone files in build/model/sweep
