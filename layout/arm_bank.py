@@ -235,16 +235,13 @@ def read_layout_targets(path):
     except tomllib.TOMLDecodeError as error:
         raise LayoutError(f"{path}: {error}") from None
     found = {}
-    arm = TOP.rsplit("_", 1)[-1]
-    for group, key in (("layout", "tap_run_um"), ("layout", "tap_run_width_um"), ("layout", "um_per_degree"),
-                       ("start", f"theta_{arm}_deg")):
+    for group, key in (("layout", "tap_run_um"), ("layout", "tap_run_width_um")):
         value = table.get(group, {}).get(key) if isinstance(table.get(group), dict) else None
         if value is None:
             raise LayoutError(f"{path}: [{group}] has no key {key}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise LayoutError(f"{path}: [{group}] {key} must be a positive number, not {value!r}")
         found[key] = float(value)
-    found["half_arm_um"] = found.pop(f"theta_{arm}_deg") * found["um_per_degree"]
     return found
 
 
@@ -685,6 +682,11 @@ def build():
     targets = read_layout_targets(TARGETS)
     params, ports, units, centre = read_bank()
     run, strap_width = targets["tap_run_um"], targets["tap_run_width_um"]
+    # the half arm of the same solve as the sizes
+    half_arm = f"{TOP.rsplit('_', 1)[-1]}_half_arm"
+    if not params.get(half_arm, 0) > 0:
+        raise LayoutError(f"the netlists of {TOP} hold no positive .param {half_arm}")
+    targets["half_arm_um"] = params[half_arm] * 1e6
 
     layout = pya.Layout()
     layout.dbu = 0.001

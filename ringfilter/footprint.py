@@ -23,12 +23,13 @@ METAL5_SPACE = 0.6
 TOPMETAL1_SPACE = 1.64
 TOPVIA1_REACH = 0.32        # island's TopMetal1 beyond the island
 ISLAND = 1.46
-COLLECTOR_REACH = 0.81      # collectors beyond the finger ends
-ISLAND_TO_ARRAY = 0.025     # finger end of the array beyond the island's left edge
+COLLECTOR_REACH = 1.71      # collectors beyond the finger ends (0.6 um gap, 1.11 um collector)
+ISLAND_TO_ARRAY = -0.425    # finger end of the array beyond the island's left edge
 RESISTOR_PITCH = 1.4
 RESISTOR_REACH = 0.45       # half the kit's rppd outline at w = 0.5 um
 RING_REACH = 1.83           # tie ring beyond the body: clearance, bar and its pSD
 MARGIN = 0.02               # drawing-grid rounding
+TIE_SPACE = 0.31            # pSD.b, between the tie rings of neighbouring units
 
 
 class FootprintError(Exception):
@@ -140,9 +141,9 @@ def check_bank(placements, half_arm_um):
             if first.side != second.side:
                 continue
             (low_a, high_a), (low_b, high_b) = span(first), span(second)
-            overlap = min(high_a, high_b) - max(low_a, low_b)
+            overlap = min(high_a, high_b) - max(low_a, low_b) + TIE_SPACE
             if overlap > 0:
                 faults.append(f"{first.name} ({low_a:.2f} to {high_a:.2f} um) and {second.name} "
-                              f"({low_b:.2f} to {high_b:.2f} um) overlap by {overlap:.2f} um")
+                              f"({low_b:.2f} to {high_b:.2f} um) come {overlap:.2f} um closer than the {TIE_SPACE} um between tie rings")
     if faults:
         raise FootprintError("; ".join(faults))

@@ -601,6 +601,7 @@ def netlist_text(targets, design, command, held=None):
     for arm in ARMS:
         for tap, name in (("narrow", "tap"), ("wide", "wide_tap")):
             lines.append(f".param {arm}_{name}_offset={tap_offset(targets, design, arm, tap):.2f}u")
+        lines.append(f".param {arm}_half_arm={design[f'theta_{arm}_deg'] * layout['um_per_degree']:.2f}u")
     lines += ["", "* LINE SEGMENTS"]
     impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
     segments = [(f"line_{arm}_{name}", impedance[arm], theta)

@@ -23,8 +23,8 @@ def test_group_a_and_w_on_one_side_overlap():
     with pytest.raises(FootprintError) as error:
         check_bank(bank, HALF_ARM)
     message = str(error.value)
-    assert "xa2 (5.33 to 21.79 um) and xw2 (21.15 to 37.29 um) overlap by 0.64 um" in message
-    assert "xa1 (-21.79 to -5.33 um) and xw1 (-37.29 to -21.15 um) overlap by 0.64 um" in message
+    assert "xa2 (5.33 to 21.79 um) and xw2 (21.15 to 37.29 um) come 0.95 um closer than the 0.31 um between tie rings" in message
+    assert "xa1 (-21.79 to -5.33 um) and xw1 (-37.29 to -21.15 um) come 0.95 um closer than the 0.31 um between tie rings" in message
     assert "xw2 runs 4.56 um past the arm end" in message
 
 
@@ -47,7 +47,7 @@ def test_unit_across_the_centre():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_overlap_found_in_either_order(order):
     units = [Placement("xn", 10.0, 1, Reach(2.0, 3.0)), Placement("xm", 16.0, 1, Reach(3.5, 1.0))]
-    with pytest.raises(FootprintError, match="overlap by 0.50 um"):
+    with pytest.raises(FootprintError, match="come 0.81 um closer than the 0.31 um"):
         check_bank([units[index] for index in order], HALF_ARM)
 
 
@@ -68,7 +68,7 @@ def test_span_mirrors_about_the_centre():
 @pytest.mark.parametrize("sizes, landing, drawn", [
     ((6, 4.25, 4.70, 1.17), "centre", (10.11, 4.78)),
     ((11, 3.83, 6.04, 1.50), "centre", (11.07, 5.45)),
-    ((2, 4.63, 2.83, 1.15), "edge", (10.28, 1.50)),
+    ((2, 5.48, 3.08, 1.15), "edge", (12.36, 1.50)),
     ((9, 4.04, 5.62, 1.39), "end", (13.87, 0.50)),
 ])
 def test_reach_covers_the_drawing(sizes, landing, drawn):
@@ -110,15 +110,17 @@ def z2_units(wide_tap):
             for group in sizes for index, sign in ((1, -1), (2, 1))]
 
 
-def test_z2_bank_at_the_landed_sizes_fits():
+def test_z2_bank_at_the_first_drawn_sizes_breaks_the_tie_space():
+    # The wider collectors and the tie rings' pSD space leave no room between B and W at these sizes.
     placements = place("arm_bank_z2", z2_units(32.08))
     assert {unit.name: unit.side for unit in placements} == {"xa1": 1, "xa2": 1, "xb1": -1, "xb2": -1,
                                                              "xw1": -1, "xw2": -1}
-    check_bank(placements, HALF_ARM)
+    with pytest.raises(FootprintError, match="xb2 .* and xw2 .* closer than"):
+        check_bank(placements, HALF_ARM)
 
 
 def test_z2_bank_with_the_wide_tap_too_far_in():
-    with pytest.raises(FootprintError, match="xb2 .* and xw2 .* overlap"):
+    with pytest.raises(FootprintError, match="xb2 .* and xw2 .* closer than"):
         check_bank(place("arm_bank_z2", z2_units(31.5)), HALF_ARM)
 
 

@@ -263,14 +263,18 @@ def _fits_text(targets, design, extra_ff=0.0, pin="z2_n1b"):
 
 
 def _with_fits(tmp_path, text):
-    fits = tmp_path / "tap_fits.toml"
-    fits.write_text(text)
-    return _copy(tmp_path, lambda targets: targets.replace('figures = "unit_figures.toml"',
-                                                         'figures = "unit_figures.toml"\ntap_fits = "tap_fits.toml"'))
+    (tmp_path / "tap_fits.toml").write_text(text)
+    return _copy(tmp_path, lambda targets: targets)
+
+
+def _plain():
+    targets = synthesis.load_targets(TARGETS)
+    targets.fits = None
+    return targets
 
 
 def test_fits_equal_to_the_model_change_nothing(tmp_path):
-    plain = synthesis.load_targets(TARGETS)
+    plain = _plain()
     fitted = synthesis.load_targets(_with_fits(tmp_path, _fits_text(plain, plain.start)))
     state = plain.states[0]
     before = synthesis.solve_state(plain, plain.start, state, "tt").passband.centre_hz
@@ -279,7 +283,7 @@ def test_fits_equal_to_the_model_change_nothing(tmp_path):
 
 
 def test_a_larger_fitted_pin_lowers_the_centre(tmp_path):
-    plain = synthesis.load_targets(TARGETS)
+    plain = _plain()
     fitted = synthesis.load_targets(_with_fits(tmp_path, _fits_text(plain, plain.start, extra_ff=2.0)))
     state = plain.states[0]
     before = synthesis.solve_state(plain, plain.start, state, "tt").passband.centre_hz
@@ -295,7 +299,7 @@ def test_a_larger_fitted_pin_lowers_the_centre(tmp_path):
     (lambda text: text + "garbled = [", "garbled TOML"),
 ])
 def test_bad_fits_fail(tmp_path, edit, message):
-    plain = synthesis.load_targets(TARGETS)
+    plain = _plain()
     path = _with_fits(tmp_path, edit(_fits_text(plain, plain.start)))
     with pytest.raises(synthesis.SynthesisError, match=message):
         synthesis.load_targets(path)
@@ -314,7 +318,7 @@ def test_wide_taps_are_held_inside_the_arm():
 def test_a_grown_wide_unit_fails_before_drawing():
     targets = synthesis.load_targets(TARGETS)
     design = synthesis._design(targets, synthesis._vector(targets, dict(targets.start, scale_w_z2=0.9)))
-    with pytest.raises(synthesis.SynthesisError, match="arm_bank_z2 cannot be drawn.*overlap"):
+    with pytest.raises(synthesis.SynthesisError, match="arm_bank_z2 cannot be drawn.*closer than"):
         synthesis.check_footprints(targets, design)
 
 
