@@ -8,7 +8,9 @@ transistor level and ran its benches at the ends of the supply and temperature r
 run that made them; rows 1 to 13 and A1 to A3 give the figures of the schematic when they were
 closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted. Rows 8,
 12 and 18 were closed with the model, the band-control logic and the datasheet, and give the
-figures of the whole sign-off run that the datasheet names.
+figures of the whole sign-off run that the datasheet names. Rows 21 to 34 come from the review of
+the model and logic landing and of the plan to draw every bank, and give the figures of the
+runs named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +189,73 @@ figures of the whole sign-off run that the datasheet names.
      - One reader (ringfilter.netlist) serves the compression and switching post scripts.
      - test_netlist; compression and switching at tt printed the same figures before and
        after the change (scratch copies of the sources).
+   * - 21
+     - The synthesis and the transistor ring disagree on the rest state's loss and return loss and on the bandwidth difference.
+     - high
+     - The synthesis adds, at every bank pin, the drawn banks' swept impedance less its own unit model (make tap-fits, nine ends of the box); one pass of the loop was run.
+     - Synthesis against the pass 1 box runs (design notes): centre within 0.35 %, loss 0.11 dB, return loss 0.4 dB, bandwidth 0.12 GHz; goal of 0.1 dB, 0.2 %, 0.1 GHz not fully met, second pass not run.
+   * - 22
+     - The two kinds of bank follow different corners.
+     - medium
+     - arm_bank_z2 is drawn by the same script, extracted in both z2 arms, with its own configuration of kind analog.
+     - signoff run of signoff/arm_bank_z2.toml: DRC and LVS pass (pass 1 drawing); its function row stands in pending.
+   * - 23
+     - The drawing took a quarter of the unit's merit.
+     - high
+     - Five lead arrangements tried; three-row collectors kept for their lower series resistance. The goal r 1.8, M 2.5 is out of reach by arrangement (r 1.67, M 2.31 with all stack wiring removed).
+     - model bench fits of the drawn z1 unit: r 1.50, M 2.10 at tt, 1.68 at ss, 1.08 V, 85 C (design notes).
+   * - 24
+     - A gate drive that does not follow vdd closes no row alone.
+     - analysis
+     - None; the rail is not built.
+     - none in the project.
+   * - 25
+     - The rest state's spread is process, not supply.
+     - high
+     - Levers of 21 to 23 taken; the row stays listed with its bound.
+     - pass 1 box runs: rest state from -5.32 to +2.10 %; bounds study in the design notes.
+   * - 26
+     - An operating point that only a transient settles.
+     - medium
+     - Floating rppd bodies of the extraction folded into vss by make pex.
+     - sparam at tt with 20 samples and at the other corners: no transient fallback.
+   * - 27
+     - The published cell's Zc2 is mis-cited.
+     - low
+     - design/targets.toml gives 29.6 ohm.
+     - test_synthesis passes.
+   * - 28
+     - P1dB is a simulator bound.
+     - low
+     - The compression bench prints forward_onset_dbm, the level at which a stack node goes 0.3 V below the substrate.
+     - compression at tt: 7.23 dBm (helper run before the redraw).
+   * - 29
+     - The fifth state does not fit this unit.
+     - analysis
+     - make fifth-state runs the study; the pending row says why.
+     - study at tt: no design meets centre and loss in five states (design notes).
+   * - 30
+     - The bank script cannot place arm_bank_z2.
+     - high
+     - Sides set per group, a strap and pin per unit, footprint check in the synthesis with the pSD.b space between tie rings.
+     - test_footprint, test_synthesis; LVS of arm_bank_z2 matches.
+   * - 31
+     - The switching post script finds no unit inside a drawn bank.
+     - high
+     - Units found by their stack's node names, count checked against the schematic.
+     - test_netlist on a flat renamed netlist; switching at tt finds 16 units.
+   * - 32
+     - Each bank's own configuration judged a ring whose other bank had no wiring.
+     - high
+     - Both drawn banks, with layout and extraction, in every configuration and in the model bench's cells.
+     - signoff validate of all three configurations; whole runs in CI.
+   * - 33
+     - Extracted wiring does not follow the cap corner.
+     - high
+     - make pex writes each wiring capacitor with m={cap_cpara}; signoff takes it as the project's extraction.
+     - sparam at ss_hot and ff_hot: centres move about 0.3 % against fixed wiring.
+   * - 34
+     - The loop's stop test sits on a step the model does not have.
+     - medium
+     - Drawn steps held within one step, parity kept, solver status and cost reported; the loop stops on figures.
+     - test_synthesis (held sizes); synthesis report: status 3, cost 480.

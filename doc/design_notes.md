@@ -107,7 +107,9 @@ Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`
 - **A false spike from the timestep control.** Default ngspice timestep control showed a 318 uV spike where the excursion was 40 uV. The switching and idle benches use gear integration with `trtol=1`.
 - **A `run` inside the idle deck's control block simulated twice,** and the second set of measures read as failed. The deck has no `run`.
 
-- **An operating point of the sparam bench fell back to a transient.** The whole sign-off run notes that at least one of its operating points converged only through ngspice's transient fallback; the group gate voltages that the bench prints sat at their rails in every state of the runs read here. The run that fell back was not singled out yet.
+- **An operating point of the sparam bench fell back to a transient.** It was two of the mismatch samples at tt (samples 2 and 17, states 155 and 145). Magic leaves each rppd body of a drawn bank as a floating net, which signoff holds with only a 1e15 ohm resistor, and the body's capacitance repeats what the kit's rppd model already holds. Fix: the project's extraction (`make pex`) folds every floating net into vss. No run.log of sparam at the four corners and the 20 samples carries the note since (sparam at tt with its samples, then ss_cold, ss_hot and ff_hot).
+- **Switching missed the drawn units.** The post script took only MOS under a subcircuit named `tuning_unit`, so the extracted z1 units were left out of settling. Units are now found by their stack's node names, which the extraction keeps, and the count must be twice the schematic's units.
+- **Extracted wiring did not follow the cap corner.** Magic writes wiring as fixed capacitors, while the schematic's estimates scaled with the MIM. `make pex` writes each wiring capacitor with `m={cap_cpara}`, the kit's own factor, because signoff refuses `cparasitic` instances in an extracted netlist. The centres move by about 0.3 % at ss_hot and ff_hot with it.
 - **ngspice loses vectors between plots.** Loop state kept in `let` vectors vanished after each transient of the compression bisection. Loop state is now kept in control variables.
 
 ## Band control and its flow
@@ -128,3 +130,104 @@ Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`
 - **One R for both frequencies.** The on unit's series R falls by about 6 % from 135 to 155 GHz, and one R fitted over both leaves the model slightly less lossy at 135 GHz. The worst error is 0.139 dB in 135 narrow at tt, inside the 0.2 dB target (model bench, tt).
 - **The bias-from-gate fault first read as a crash.** With the bias network fed from the gates, 135 narrow has no 3-dB band in the sweep, and the sparam post script stopped at the first state it could not measure, so every row read as not measured and the fault was no catch. Each state is now measured on its own, and a state without a band prints none of its figures, so its rows still fail. The fault then fails centre_error_145 at ff_hot (7.26 % at 1.32 V, -40 C, `signoff sim` of the sparam bench on a patched copy).
 - **The model check could not import the synthesis.** The bias_from_gate_model fault ran `python3 -m ringfilter.model_check` in its copy with the caller's PATH, and a sign-off run started outside the project's environment had no scipy there. The fault's command is now `make -s model-check`, and the Makefile puts the project's environment first.
+
+## Every bank drawn and the synthesis closed on them
+
+- **The synthesis and the transistor ring disagreed on the rest state.** On the landed sources the synthesis gave 155 GHz at tt as 153.37 GHz, 4.95 dB and 12.9 dB of return loss, where the ring gave 152.97 GHz, 5.71 dB and 11.5 dB. Putting the model bench's fitted pins of the banks into the synthesis's own ring one group at a time (scratch script, tt) showed the causes: the drawn Cm with its wiring (2.95 fF on z1 against the 2.0 fF modelled) cost 0.31 dB, the off units of the extracted z1 bank (Q of 94 against 106 in the unit model) 0.24 dB, and the z2 units with their real drivers 0.20 dB. The rest state is the narrowest band, so it feels every femtofarad and every loss at a centre tap. The same fits also moved the bandwidth difference from 2.52 to 2.09 GHz at tt. Fix: `make tap-fits` runs the bank bench at the nine ends of the box and writes each pin's own impedance from 110 to 180 GHz (design/tap_fits.toml), and the synthesis adds the difference between that and its unit model at every pin.
+- **A series R and C a pin was not enough.** The off unit's series resistance falls from 1.39 to 0.85 ohm between 110 and 160 GHz (z1 narrow pin, tt), so the correction takes the swept impedance and not the bench's two-point fit.
+- **Group B hung on group A's strap.** Each drawn unit has its own strap, so the z2 bank has a pin for each (tap_n1b and tap_n2b for group B), and the ring and the synthesis carry one tap run for each.
+- **The wide strap does not sit on its tap.** A strap centred on a tap 0.65 um from the arm end cannot stay inside the arm, so the W strap ends 0.5 um beyond its tap and its centre lies 1.0 um inward. The synthesis now places the electrical tap at the strap's centre, writes the drawn offset 1.0 um further out, and holds P of the wide taps so that the strap ends inside the arm (0.953 on z2).
+- **The footprint model missed the wider collectors.** After the collectors were widened for three rows of vias, the layout refused a group B unit that the model had passed (12.36 against 11.03 um inward). The model now takes 1.71 um of collector beyond the finger ends.
+- **Two tie rings 0.23 um apart broke pSD.b.** The footprint check only refused overlaps, and B and W came to 0.23 um, under the 0.31 um pSD space (DRC of arm_bank_z2). The check now keeps every pair on one side 0.31 um apart, and the narrow taps are held at P of 0.49 so that the solved bank fits.
+- **The layout read the half arm from the wrong solve.** It took the line length from the optimiser's start in design/targets.toml, so a new solve drew against an old arm and refused W. The synthesis now writes each arm's half length with the sizes in spice/ring_params.sp.
+- **Drawn sizes step.** A finger count is held while the optimum lies within one finger of it, and a move keeps the parity, because the parity moves the junction areas by about 7 %. MIM sides are held within one 10 nm step. The solver's status and cost are printed in the synthesis report.
+
+### Passes of the loop
+
+| pass | pins taken from | sizes (A z2 / B z1 / B z2 / W z2 scale) | solver | rows missed over the box (box runs of `signoff sim` at each corner) |
+|---|---|---|---|---|
+| 0 | none (landed sizes, both banks drawn, wiring on the cap corner) | 0.421 / 0.255 / 0.093 / 0.364 | | 135 narrow loss 9.55 dB, centres 155 -5.43 %, 145 -4.06 %, 135 narrow +5.03 %, 135 wide +4.62 % |
+| 1 | pass 0's drawing | 0.464 / 0.267 / 0.108 / 0.382 | status 3 (xtol), cost 495 to 480 in 21 evaluations | 135 narrow loss 9.47 dB, 135 wide return loss 9.93 dB, centres 155 -5.32 %, 145 -4.27 %, 135 narrow +4.84 %, 135 wide +4.59 % |
+
+Only one pass was run in this session. Pass 1 left the sizes more than one step from pass 0 (group B on z2 from 9.26 to 10.8 um), so by the stop rule a second pass is still due; it was not run.
+
+Synthesis model (with the pass 0 pins) against the box runs of pass 1, every state at the nine ends of the box:
+
+| state | box end | f0 model (GHz) | f0 run (GHz) | difference (%) | loss model (dB) | loss run (dB) | difference (dB) | return loss model (dB) | return loss run (dB) | bandwidth model (GHz) | bandwidth run (GHz) | difference (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 155 | tt | 152.71 | 152.21 | +0.33 | 5.25 | 5.15 | +0.11 | 12.7 | 13.0 | 19.18 | 19.29 | -0.12 |
+| 145 | tt | 144.02 | 143.74 | +0.19 | 5.53 | 5.51 | +0.03 | 13.1 | 13.1 | 29.38 | 29.31 | +0.07 |
+| 135narrow | tt | 135.51 | 135.36 | +0.11 | 8.81 | 8.76 | +0.05 | 11.5 | 11.6 | 25.96 | 25.93 | +0.03 |
+| 135wide | tt | 135.17 | 135.05 | +0.09 | 7.90 | 7.86 | +0.04 | 11.0 | 11.0 | 28.29 | 28.29 | -0.00 |
+| difference | tt | | | | | | | | | 2.33 | 2.36 | -0.03 |
+| 155 | ss_1v08_m40 | 147.67 | 147.17 | +0.34 | 5.16 | 5.05 | +0.10 | 13.9 | 14.3 | 18.65 | 18.77 | -0.12 |
+| 145 | ss_1v08_m40 | 139.95 | 139.64 | +0.22 | 5.89 | 5.86 | +0.04 | 12.5 | 12.5 | 28.29 | 28.22 | +0.06 |
+| 135narrow | ss_1v08_m40 | 132.08 | 131.87 | +0.15 | 9.29 | 9.23 | +0.06 | 10.7 | 10.7 | 26.09 | 26.05 | +0.03 |
+| 135wide | ss_1v08_m40 | 131.75 | 131.58 | +0.13 | 8.41 | 8.37 | +0.05 | 10.2 | 10.2 | 28.27 | 28.25 | +0.01 |
+| difference | ss_1v08_m40 | | | | | | | | | 2.18 | 2.20 | -0.02 |
+| 155 | ss_1v32_m40 | 148.32 | 147.80 | +0.35 | 5.20 | 5.09 | +0.11 | 13.7 | 14.1 | 18.68 | 18.80 | -0.12 |
+| 145 | ss_1v32_m40 | 139.11 | 138.81 | +0.22 | 5.41 | 5.38 | +0.03 | 11.7 | 11.7 | 29.07 | 28.99 | +0.08 |
+| 135narrow | ss_1v32_m40 | 130.28 | 130.10 | +0.13 | 8.56 | 8.50 | +0.06 | 10.9 | 10.9 | 24.56 | 24.52 | +0.04 |
+| 135wide | ss_1v32_m40 | 129.96 | 129.81 | +0.12 | 7.64 | 7.61 | +0.03 | 10.3 | 10.3 | 26.93 | 26.91 | +0.02 |
+| difference | ss_1v32_m40 | | | | | | | | | 2.37 | 2.39 | -0.02 |
+| 155 | ss_1v08_85 | 147.25 | 146.75 | +0.34 | 5.11 | 5.01 | +0.10 | 14.0 | 14.4 | 18.62 | 18.74 | -0.11 |
+| 145 | ss_1v08_85 | 140.03 | 139.73 | +0.21 | 6.06 | 6.02 | +0.04 | 12.7 | 12.8 | 28.06 | 27.99 | +0.07 |
+| 135narrow | ss_1v08_85 | 132.49 | 132.29 | +0.15 | 9.53 | 9.47 | +0.06 | 10.5 | 10.6 | 26.66 | 26.65 | +0.02 |
+| 135wide | ss_1v08_85 | 132.14 | 131.98 | +0.12 | 8.69 | 8.65 | +0.05 | 10.1 | 10.1 | 28.87 | 28.87 | +0.00 |
+| difference | ss_1v08_85 | | | | | | | | | 2.21 | 2.22 | -0.01 |
+| 155 | ss_1v32_85 | 147.94 | 147.42 | +0.35 | 5.15 | 5.05 | +0.11 | 13.8 | 14.2 | 18.64 | 18.77 | -0.12 |
+| 145 | ss_1v32_85 | 139.27 | 138.97 | +0.21 | 5.73 | 5.70 | +0.03 | 11.8 | 11.8 | 29.00 | 28.92 | +0.07 |
+| 135narrow | ss_1v32_85 | 130.66 | 130.48 | +0.14 | 9.10 | 9.04 | +0.06 | 10.4 | 10.5 | 25.68 | 25.64 | +0.04 |
+| 135wide | ss_1v32_85 | 130.32 | 130.18 | +0.11 | 8.20 | 8.16 | +0.04 | 9.9 | 9.9 | 28.04 | 28.03 | +0.02 |
+| difference | ss_1v32_85 | | | | | | | | | 2.36 | 2.39 | -0.03 |
+| 155 | ff_1v08_m40 | 158.04 | 157.57 | +0.30 | 5.40 | 5.30 | +0.11 | 11.7 | 11.9 | 19.76 | 19.87 | -0.11 |
+| 145 | ff_1v08_m40 | 149.54 | 149.28 | +0.17 | 5.44 | 5.41 | +0.03 | 14.9 | 15.0 | 29.74 | 29.65 | +0.09 |
+| 135narrow | ff_1v08_m40 | 141.28 | 141.14 | +0.09 | 8.67 | 8.61 | +0.06 | 12.9 | 13.0 | 26.59 | 26.54 | +0.05 |
+| 135wide | ff_1v08_m40 | 140.94 | 140.83 | +0.08 | 7.75 | 7.70 | +0.04 | 12.2 | 12.3 | 28.87 | 28.84 | +0.04 |
+| difference | ff_1v08_m40 | | | | | | | | | 2.28 | 2.30 | -0.01 |
+| 155 | ff_1v32_m40 | 158.74 | 158.25 | +0.31 | 5.46 | 5.35 | +0.11 | 11.5 | 11.7 | 19.79 | 19.90 | -0.11 |
+| 145 | ff_1v32_m40 | 149.17 | 148.92 | +0.17 | 5.07 | 5.04 | +0.02 | 14.2 | 14.3 | 30.29 | 30.20 | +0.09 |
+| 135narrow | ff_1v32_m40 | 140.24 | 140.12 | +0.09 | 8.12 | 8.07 | +0.05 | 13.3 | 13.3 | 25.54 | 25.49 | +0.05 |
+| 135wide | ff_1v32_m40 | 139.91 | 139.80 | +0.08 | 7.17 | 7.14 | +0.03 | 12.5 | 12.5 | 27.99 | 27.96 | +0.03 |
+| difference | ff_1v32_m40 | | | | | | | | | 2.45 | 2.47 | -0.02 |
+| 155 | ff_1v08_85 | 157.61 | 157.15 | +0.30 | 5.35 | 5.25 | +0.10 | 11.7 | 12.0 | 19.72 | 19.83 | -0.11 |
+| 145 | ff_1v08_85 | 149.61 | 149.36 | +0.17 | 5.67 | 5.63 | +0.04 | 15.1 | 15.2 | 29.60 | 29.51 | +0.09 |
+| 135narrow | ff_1v08_85 | 141.65 | 141.53 | +0.09 | 9.01 | 8.95 | +0.06 | 12.5 | 12.6 | 27.39 | 27.34 | +0.05 |
+| 135wide | ff_1v08_85 | 141.29 | 141.20 | +0.06 | 8.12 | 8.07 | +0.05 | 11.9 | 12.0 | 29.68 | 29.65 | +0.03 |
+| difference | ff_1v08_85 | | | | | | | | | 2.29 | 2.31 | -0.02 |
+| 155 | ff_1v32_85 | 158.35 | 157.86 | +0.31 | 5.41 | 5.30 | +0.11 | 11.5 | 11.8 | 19.76 | 19.87 | -0.11 |
+| 145 | ff_1v32_85 | 149.27 | 149.02 | +0.17 | 5.39 | 5.36 | +0.03 | 14.3 | 14.3 | 30.27 | 30.17 | +0.10 |
+| 135narrow | ff_1v32_85 | 140.54 | 140.42 | +0.09 | 8.64 | 8.59 | +0.05 | 12.6 | 12.7 | 26.63 | 26.57 | +0.05 |
+| 135wide | ff_1v32_85 | 140.18 | 140.09 | +0.07 | 7.71 | 7.67 | +0.04 | 11.9 | 11.9 | 29.06 | 29.03 | +0.02 |
+| difference | ff_1v32_85 | | | | | | | | | 2.43 | 2.46 | -0.03 |
+
+Worst differences: centre 0.35 %, loss 0.11 dB, return loss 0.4 dB, bandwidth 0.12 GHz. The goal was 0.1 dB, 0.2 % and 0.1 GHz. Loss and bandwidth are at it; the rest state still reads 0.3 % high in the model, because its pins were fitted on the pass 0 sizes.
+
+### Bounds of the missed rows
+
+With both banks extracted and the wiring on the cap corner, every state's centre spreads further over the box than before: 135 narrow spans 8.5 % and 135 wide 8.4 % (pass 1 box runs), more than the 8 % window of the centre rows, so no centring of this unit meets them. The rest state spans 7.4 % and sits 1.3 % low in the middle of its window, since raising it asks more tuning range of the tuned states, which already overfill theirs.
+
+The trade-off was measured with `python3 -m ringfilter.bounds` (synthesis model before the pin sweeps, worst over the nine ends): raising the rest state's aim by 1 % and 2 % brought its worst centre from -4.49 to -4.20 and -3.84 %, and took 135 narrow from 9.20 to 9.27 and 9.36 dB and from +4.42 to +4.54 and +4.68 %. Pushing loss first (goal 8.6 dB, weight 40) brought 135 narrow to 8.67 dB and moved the rest state to -4.63 %. Pushing the bandwidth difference or the return loss first left every centre row missed. No variant met every row, so the loss, return-loss and centre rows stand in the pending list with these figures.
+
+### The unit in the drawing
+
+The drawn z1 unit reads r 1.50, Q_on 6.34 and M 2.10 at tt and M 1.68 at ss, 1.08 V, 85 C (model bench fits of the z1 narrow pin). Five arrangements of the stack's leads were tried (collectors on Metal1 and Metal2 only, a smaller island, Metal1 collectors, and collectors with two and three rows of vias). None reached the goal of r 1.8 and M 2.5: with every wiring capacitor at top, middle and bottom removed from the extraction the unit still only reaches r 1.67 and M 2.31 (scratch AC deck), because 0.99 of the 1.40 fF of top-to-bottom coupling is the folded array's own Metal1 strips. The three-row collectors were kept. They lower M by 1 % on a capacitance-only extraction, but with the wiring's resistance extracted (a scratch configuration with `parasitics = "rc"`) the unit's series resistance falls from 18.3 to 14.2 ohm and M rises from 1.16 to 1.46 at tt.
+
+Note that every drawn figure in this project comes from a capacitance-only extraction, which leaves out the vias' and contacts' resistance. On the drawn unit that resistance nearly doubles the series resistance at tt, so the signed-off loss figures are optimistic, and the loss row would miss by more with it.
+
+### Large signal
+
+The compression bench now prints the input level at which any unit's stack node first goes 0.3 V below the substrate: 7.23 dBm at tt, set by an on unit's top node in the 145 GHz state (compression at tt, helper run before the banks were redrawn). That level, not the P1dB search, is the large-signal limit of the macro.
+
+### The fifth state
+
+`make fifth-state` adds a group at the narrow taps of every arm, solves the four states again at tt with it off, and measures a 125 GHz state with every group on. The run on the landed sizes (before the pin sweeps) gave:
+
+| group f scale | 155 at tt | 135 narrow at tt | 125 state at tt, every group on |
+|---|---|---|---|
+| 0.05 | -0.76 %, 6.97 dB | +0.49 %, 9.33 dB | +1.70 %, 12.26 dB |
+| 0.1 | -0.96 %, 5.62 dB | +0.74 %, 9.77 dB | +0.95 %, 11.70 dB |
+| 0.2 | -1.03 %, 6.96 dB | +0.65 %, 9.54 dB | no passband |
+| 0.3 and more | no passband, or no design with positive lines | | |
+
+A 125 GHz state near its centre appears only when the extra group is small, because the other groups already reach about 127 GHz together, and then it loses 11.7 to 12.3 dB and pulls 135 narrow over 9 dB. Larger groups leave no rest state. No design of this unit meets the centre and loss rows in five states, which is why the fifth state is not built.
