@@ -47,13 +47,17 @@ unit-figures:
 
 # Bank pin fits of the drawn banks at the ends of the box, which the synthesis adds to its unit
 # model. Run after the banks are redrawn from a new synthesis, and commit the result.
-.PHONY: tap-fits fifth-state agreement
+.PHONY: tap-fits fifth-state agreement bounds
 tap-fits:
 	$(PYTHON) -m ringfilter.tap_fits
 
 # The 125 GHz fifth state on the present unit, a study that is not built.
 fifth-state:
 	$(PYTHON) -m ringfilter.fifth_state design/targets.toml
+
+# The missed rows' trade-off in the synthesis model, one row pushed at a time.
+bounds:
+	$(PYTHON) -m ringfilter.bounds design/targets.toml
 
 # Synthesis model against the sparam runs of the last whole sign-off run.
 agreement:

@@ -53,7 +53,7 @@ The datasheet (doc/datasheet.md) gives every row of the specification with its t
 | IIP3, model (stretch) | at least +10 dBm | +24.6 dBm | met |
 | band-control bench failures, slack slow / fast, routing violations | 0, 0 ns, 0 | 0, 0.118 / 0.051 ns, 0 | met |
 
-The missed rows stand in `signoff/pending`, with three recorded attempts each in the design notes. The RF stress at -3 dBm is 1.408 V at tt and 1.536 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. The drawn bank is clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml`).
+Both banks are now drawn and extracted in all four arms; the datasheet's section on this revision gives the figures with them, which miss the 135 narrow loss, the 135 wide return loss and every centre row over the box. The missed rows stand in `signoff/pending`, with three recorded attempts each in the design notes. The RF stress at -3 dBm is 1.408 V at tt and 1.536 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. The drawn bank is clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml`).
 
 ## Use
 
@@ -66,6 +66,10 @@ make model-sweep    # model ring from 90 to 220 GHz at every corner, Touchstone 
 make model-two-tone # IIP3 of the model ring against tone spacing and centre offset, at tt
 make flow           # band_control through the OpenROAD flow, slack and routing violations
 make plots          # the datasheet's plots from the last whole signoff run
+make tap-fits       # the drawn banks' pin sweeps at the ends of the box, for the synthesis
+make agreement      # synthesis model against the sparam runs of the last whole signoff run
+make bounds         # trade-off of the missed rows in the synthesis model
+make fifth-state    # study of a 125 GHz fifth state on the present unit
 ```
 
 The project needs the `signoff` command on the machine, with ngspice (with its d_cosim code model), KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part not met or not built, with its reason.

@@ -4,6 +4,19 @@ The macro is a tunable bandpass filter for a D-band backhaul transceiver on IHP 
 
 The macro draws no current from its supply beyond leakage and gate tunnelling, and it needs no clock, bias current or calibration. The code pins are static levels; the optional `band_control` register drives them from a synchronous interface.
 
+## This revision
+
+Both arm banks are now drawn and extracted, with their wiring following the cap corner, and the unit sizes come from one pass of the synthesis on the drawn banks' pin sweeps. The electrical table below still gives the figures of the earlier landing, with only arm_bank_z1 drawn. With both banks drawn, the sparam bench at every corner and end of the box (`signoff sim signoff/ring_filter.toml sparam` at tt, ss_cold, ss_hot and ff_hot on the sources of commit dcf5e44) gives:
+
+| row | limit | worst over the box | where |
+|---|---|---|---|
+| insertion loss, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 5.35 / 6.02 / 9.47 / 8.65 dB | 135 narrow at ss, 1.08 V, 85 C |
+| return loss, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 11.7 / 11.7 / 10.5 / 9.93 dB | 135 wide at ss, 1.32 V, 85 C |
+| centre error, 155 / 145 / 135 narrow / 135 wide | within 4 % | -5.32 / -4.27 / +4.84 / +4.59 % | ss, 85 C for 155; ff, 1.08 V, 85 C for 135 |
+| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.20 GHz | ss, -40 C |
+
+Every figure is tagged extracted. The missed rows stand in the pending list with their bounds in the design notes. The loss figures leave out the resistance of the drawn vias and contacts, because the extraction is capacitance only; with it the drawn unit's series resistance nearly doubles at tt, so the loss rows would miss by more.
+
 ## Pins
 
 | pin | direction | description |
@@ -111,7 +124,7 @@ The specification asks for small P in the 135 narrow state. We keep P = 0.5, bec
 
 ## Large signal
 
-No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress.
+No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress. The compression bench also prints the input level at which any unit's stack node first goes 0.3 V below the substrate, where its junction conducts: 7.23 dBm at tt, on an on unit's top node in the 145 GHz state (compression at tt, before the banks were redrawn). That level, not the P1dB bound, is the macro's large-signal limit.
 
 At -3 dBm input the RF swing adds to the static bias. The largest voltage across two terminals of any device during a -3 dBm tone, by device class, in the rest state where it is largest (compression bench, same run):
 
@@ -156,7 +169,7 @@ The flow script (`flow/run_flow.sh`) takes the block through the stock OpenROAD 
 
 ## Layout
 
-arm_bank_z1, the bank of one 50 ohm arm, is drawn: 64 x 47 um, two group B units with their centre MIM, the stacks drawn as folded finger arrays, RF taps on TopMetal2 and drives on Metal2. It is clean in the PDK's DRC, matches its schematic in LVS, and is extracted for capacitance (`signoff run signoff/arm_bank_z1.toml`, run right after the run above, SIGNOFF OPEN with only its function row open). The layout fault, an rppd drawn without its EXTBlock marker, fails its LVS in the same run. The other three banks, the decoder and the drivers are schematics.
+arm_bank_z1, the bank of one 50 ohm arm, is drawn: 64 x 47 um, two group B units with their centre MIM, the stacks drawn as folded finger arrays, RF taps on TopMetal2 and drives on Metal2. It is clean in the PDK's DRC, matches its schematic in LVS, and is extracted for capacitance (`signoff run signoff/arm_bank_z1.toml`, run right after the run above, SIGNOFF OPEN with only its function row open). The layout fault, an rppd drawn without its EXTBlock marker, fails its LVS in the same run. The other three banks, the decoder and the drivers are schematics. In this revision arm_bank_z2 is drawn by the same script (65 x 104 um, group A on one side of the line, groups B and W on the other, a strap and a pin for every unit), clean in DRC and matched in LVS, and both banks are extracted in all four arms.
 
 ## Plots
 
