@@ -3,10 +3,9 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from . import measure, synthesis
+from . import measure, synthesis, tap_fits
 
 # box end: run folder of the sparam bench, by signoff corner and the ends that the row's grid sets
 FOLDERS = {
@@ -38,14 +37,9 @@ def run_figures(folder):
 
 def read_design(path):
     try:
-        table = tomllib.loads(Path(path).read_text()).get("design")
-    except OSError as error:
-        raise AgreementError(f"cannot read {path} ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise AgreementError(f"{path}: garbled TOML ({error})") from None
-    if not isinstance(table, dict):
-        raise AgreementError(f"{path} has no table [design]")
-    return {key: float(value) for key, value in table.items()}
+        return {key: float(value) for key, value in tap_fits.read_design(path).items()}
+    except tap_fits.FitsError as error:
+        raise AgreementError(str(error)) from None
 
 
 def rows(targets, design, runs):

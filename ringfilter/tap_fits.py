@@ -1,7 +1,6 @@
 """Bank pin fits of the model bench at the ends of the supply and temperature box, for the synthesis."""
 
 import argparse
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -10,9 +9,8 @@ import numpy as np
 
 from .model_bench import BenchError, read_columns
 from .states import StateTableError, read_states
-from .unit_figures import BOX
+from .unit_figures import BOX, FiguresError, run_bench
 
-CONFIG = "signoff/ring_filter.toml"
 RUNS = Path("build/signoff/ring_filter.sim.model_banks/spec/model_banks")
 TARGETS = Path("design/targets.toml")
 DESIGN = Path("build/synthesis/design.toml")
@@ -25,18 +23,14 @@ class FitsError(RuntimeError):
 
 def run_corner(corner, vdd, temp):
     """The run folder of the bank bench at one end of the box."""
-    command = ["signoff", "sim", CONFIG, "model_banks", "--corner", corner, "--samples", "0"]
-    if vdd is not None:
-        command += ["--at", f"vdd={vdd}"]
-    if temp is not None:
-        command += ["--at", f"temp={temp}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise FitsError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    try:
+        command = run_bench("model_banks", corner, vdd, temp)
+    except FiguresError as error:
+        raise FitsError(str(error)) from None
     folders = [path.parent for path in RUNS.glob("*/command.log")]
     if len(folders) != 1:
         raise FitsError(f"expected one run folder under {RUNS}, found {len(folders)}")
-    return folders[0], " ".join(command)
+    return folders[0], command
 
 
 def pin_impedances(folder, states):

@@ -31,8 +31,9 @@ class FiguresError(RuntimeError):
     pass
 
 
-def run_corner(corner, vdd, temp):
-    command = ["signoff", "sim", CONFIG, "unit", "--corner", corner, "--samples", "0"]
+def run_bench(bench, corner, vdd, temp):
+    """One signoff sim of a bench at a corner, moved to an end of the box; the command as a string."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if vdd is not None:
         command += ["--at", f"vdd={vdd}"]
     if temp is not None:
@@ -40,13 +41,18 @@ def run_corner(corner, vdd, temp):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise FiguresError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return " ".join(command)
+
+
+def run_corner(corner, vdd, temp):
+    run_bench("unit", corner, vdd, temp)
     logs = list(RUNS.glob("*/run.log"))
     if len(logs) != 1:
         raise FiguresError(f"expected one run.log under {RUNS}, found {len(logs)}")
     values = dict((name, float(value)) for name, value in FIGURE_LINE.findall(logs[0].read_text()))
     missing = [name for name in FIGURES if name not in values]
     if missing:
-        raise FiguresError(f"{' '.join(command)}: the run printed no {', '.join(missing)}")
+        raise FiguresError(f"unit bench at {corner}: the run printed no {', '.join(missing)}")
     return values
 
 
