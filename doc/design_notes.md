@@ -107,7 +107,7 @@ Chosen unit, from the unit figures that the synthesis reads (`make unit-figures`
 - **A false spike from the timestep control.** Default ngspice timestep control showed a 318 uV spike where the excursion was 40 uV. The switching and idle benches use gear integration with `trtol=1`.
 - **A `run` inside the idle deck's control block simulated twice,** and the second set of measures read as failed. The deck has no `run`.
 
-- **An operating point of the sparam bench fell back to a transient.** It was two of the mismatch samples at tt (samples 2 and 17, states 155 and 145). Magic leaves each rppd body of a drawn bank as a floating net, which signoff holds with only a 1e15 ohm resistor, and the body's capacitance repeats what the kit's rppd model already holds. Fix: the project's extraction (`make pex`) folds every floating net into vss. No run.log of sparam at the four corners and the 20 samples carries the note since (sparam at tt with its samples, then ss_cold, ss_hot and ff_hot).
+- **An operating point of the sparam bench fell back to a transient.** It was two of the mismatch samples at tt (samples 2 and 17, states 155 and 145). Magic leaves each rppd body of a drawn bank as a floating net, which signoff holds with only a 1e15 ohm resistor, and the body's capacitance repeats what the kit's rppd model already holds. Fix: the project's extraction (`make pex`) folds every floating net into vss. No run.log of sparam at the four corners and the 20 samples carried the note with arm_bank_z1 drawn (sparam at tt with its samples, then ss_cold, ss_hot and ff_hot). The whole run with both banks drawn notes it again for the sparam bench; that run was not traced in this revision.
 - **Switching missed the drawn units.** The post script took only MOS under a subcircuit named `tuning_unit`, so the extracted z1 units were left out of settling. Units are now found by their stack's node names, which the extraction keeps, and the count must be twice the schematic's units.
 - **Extracted wiring did not follow the cap corner.** Magic writes wiring as fixed capacitors, while the schematic's estimates scaled with the MIM. `make pex` writes each wiring capacitor with `m={cap_cpara}`, the kit's own factor, because signoff refuses `cparasitic` instances in an extracted netlist. The centres move by about 0.3 % at ss_hot and ff_hot with it.
 - **ngspice loses vectors between plots.** Loop state kept in `let` vectors vanished after each transient of the compression bisection. Loop state is now kept in control variables.
@@ -231,3 +231,7 @@ The compression bench now prints the input level at which any unit's stack node 
 | 0.3 and more | no passband, or no design with positive lines | | |
 
 A 125 GHz state near its centre appears only when the extra group is small, because the other groups already reach about 127 GHz together, and then it loses 11.7 to 12.3 dB and pulls 135 narrow over 9 dB. Larger groups leave no rest state. No design of this unit meets the centre and loss rows in five states, which is why the fifth state is not built.
+
+### Device voltage with both banks drawn
+
+The whole sign-off run with both banks extracted (`.ci/run` in a clean clone of dcf5e44) gives 1.32208 V across a device at ss, 1.32 V, 85 C, against 1.32 V. The landed design met the row by 8 uV with z2 as a schematic, and finding 31 of the design review expected the extracted gate and bias wiring of the z2 bank to couple into the taps. The node was not traced in this revision, so the row stands in the pending list.
