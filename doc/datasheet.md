@@ -14,6 +14,7 @@ Both arm banks are now drawn and extracted, with their wiring following the cap 
 | return loss, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 11.7 / 11.7 / 10.5 / 9.93 dB | 135 wide at ss, 1.32 V, 85 C |
 | centre error, 155 / 145 / 135 narrow / 135 wide | within 4 % | -5.32 / -4.27 / +4.84 / +4.59 % | ss, 85 C for 155; ff, 1.08 V, 85 C for 135 |
 | 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.20 GHz | ss, -40 C |
+| voltage across any two terminals at 1.32 V | at most 1.32 V | 1.32208 V | ss, 85 C (whole `.ci/run` of dcf5e44) |
 
 Every figure is tagged extracted. The missed rows stand in the pending list with their bounds in the design notes. The loss figures leave out the resistance of the drawn vias and contacts, because the extraction is capacitance only; with it the drawn unit's series resistance nearly doubles at tt, so the loss rows would miss by more.
 
