@@ -2,6 +2,7 @@
 """Settling and device voltage of the switching bench, from the run's netlist and raw file."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ringfilter.netlist import (  # noqa: E402
-    KIT_CLASSES, NetlistError, checked_stack_units, device_voltages, flatten, read_netlist, read_raw, voltage)
+    ARM_BANKS, KIT_CLASSES, NetlistError, checked_stack_units, device_voltages, flatten, read_netlist, read_raw,
+    top_instance, voltage)
 
 BAND = 0.05                  # settling band, V
 CHANGES = 12                 # every ordered pair of distinct codes
@@ -24,6 +26,8 @@ DUT_CELL = "ring_filter"
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "ring_filter.sp"
 CODE_SOURCES = ("code0_src", "code1_src")   # band_control through the DAC bridges
 REST_CODE = 0b00
+DRIVER_CELL = "switch_driver"
+DRIVER_PORTS = ("gate", "bias", "vdd", "vss")
 
 
 class Failure(Exception):
@@ -78,6 +82,52 @@ def settling(raw, units, changes):
     return results
 
 
+def drive_lines(subckts, top):
+    """Gate and bias line of every group's driver and the rails they swing between, as top-level nodes."""
+    name, mapping, elements = top_instance(subckts, top, DUT_CELL)
+    if DRIVER_CELL not in subckts:
+        raise Failure(f"the deck defines no {DRIVER_CELL}")
+    driver_ports = subckts[DRIVER_CELL][0]
+    missing = [port for port in DRIVER_PORTS if port not in driver_ports]
+    if missing:
+        raise Failure(f"{DRIVER_CELL} has no port {' '.join(missing)}")
+
+    lines, rails = {}, set()
+    for instance, local, model in elements:
+        if model != DRIVER_CELL:
+            continue
+        if len(local) != len(driver_ports):
+            raise Failure(f"{name}.{instance} connects {len(local)} nodes to {DRIVER_CELL}, which has {len(driver_ports)} ports")
+        connected = dict(zip(driver_ports, local))
+        group = re.fullmatch(r"gate_(\w+)", connected["gate"])
+        label = group[1] if group else instance
+        for port in ("gate", "bias"):
+            node = connected[port]
+            lines[f"{port}_{label}"] = mapping.get(node, f"{name}.{node}")
+        rails.add(tuple(mapping.get(connected[port], f"{name}.{port}") for port in ("vdd", "vss")))
+    if not lines:
+        raise Failure(f"{DUT_CELL} holds no {DRIVER_CELL}")
+    if len(rails) != 1:
+        raise Failure(f"the drivers of {DUT_CELL} run from different rails {sorted(rails)}")
+    return lines, rails.pop()
+
+
+def excursions(raw, lines, rails):
+    """{line: (largest excursion past vdd or below vss in V, its time and rail, then the largest past each rail)}.
+
+    A negative excursion is the margin by which the line stays inside its rails."""
+    high, low = (voltage(raw, node) for node in rails)
+    found = {}
+    for name, node in lines.items():
+        wave = voltage(raw, node)
+        above, below = wave - high, low - wave
+        past = np.maximum(above, below)
+        index = int(np.argmax(past))
+        found[name] = (float(past[index]), float(raw["time"][index]), "vdd" if above[index] >= below[index] else "vss",
+                       float(np.max(above)), float(np.max(below)))
+    return found
+
+
 def unit_states(raw, units, changes):
     """Units on after each change, keyed by the final code, and the units caught between states."""
     time = raw["time"]
@@ -104,6 +154,7 @@ def main():
     deck = folder / (sys.argv[1] if len(sys.argv) > 1 else "run.sp")
     raw_path = folder / RAW_NAME
     subckts, top = read_netlist(deck)
+    lines, rails = drive_lines(subckts, top)
     devices = flatten(subckts, top, DUT_CELL)
     units = checked_stack_units(devices, SCHEMATIC, DUT_CELL)
     if raw_path.is_file() and raw_path.stat().st_mtime < deck.stat().st_mtime:
@@ -129,6 +180,13 @@ def main():
         print(f"units_on_{code:02b} = {on[code]}")
     print(f"units_unclean = {unclean}")
 
+    # Drive lines held at a rail are kicked by their neighbours, so each line's closest approach
+    # to or worst excursion past its rail is printed as its margin.
+    for name, (volts, when, side, above, below) in sorted(excursions(raw, lines, rails).items()):
+        print(f"drive_excursion_{name}_mv = {volts * 1e3:.3f}")
+        print(f"{name} at {volts * 1e3:+.3f} mV past {side} at {when * 1e6:.3f} us "
+              f"({above * 1e3:+.3f} mV past vdd, {below * 1e3:+.3f} mV past vss)", file=sys.stderr)
+
     worst = device_voltages(raw, devices)
     for kind, (volts, where) in sorted(worst.items()):
         print(f"device_voltage_{kind}_v = {volts:.5f}")
@@ -137,6 +195,15 @@ def main():
         raise Failure("no kit device found below the DUT")
     kind, (volts, where) = max(limited.items(), key=lambda item: item[1][0])
     print(f"device_voltage_max_v = {volts:.5f}")
+
+    # Every CMOS gate with its input low holds exactly vdd from gate to body, so the margin of
+    # the switches themselves is read on the banks' devices alone.
+    banked = [device for device in devices if set(device.cells) & set(ARM_BANKS)]
+    if not banked:
+        raise Failure("no device found inside an arm bank")
+    bank_volts, bank_where = max(device_voltages(raw, banked).values())
+    print(f"device_voltage_banks_v = {bank_volts:.5f}")
+    print(f"largest bank device voltage {bank_volts:.7f} V on {bank_where}", file=sys.stderr)
     print(f"largest device voltage {volts:.7f} V on {where}, {len(devices)} devices, {total} units", file=sys.stderr)
 
     # The raw file runs to some 300 MB a corner, so it is kept only when a check fails.

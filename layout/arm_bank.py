@@ -787,17 +787,26 @@ def build():
         rails.append(rail)
         labels.setdefault(ground_name, rail)
         level = max(notes["risers"]["gate"][3] for _, notes, _ in members)
-        nets = []
+        nets = {}
         for unit, _, _ in members:
-            nets += [net for net in (unit["gate"], unit["bias"]) if net not in nets]
-        buses = {}
-        for net in nets:
+            for net in (unit["gate"], unit["bias"]):
+                nets.setdefault(net, unit["group"])
+
+        # A held drive line beside another group's moving one is kicked past its rail, so a
+        # ground shield runs between the buses of two groups.
+        buses, previous = {}, None
+        for net, group in nets.items():
             if net in labels:
                 raise LayoutError(f"{net} drives units on both sides of the line axis, and each side has its own buses")
+            if previous not in (None, group):
+                low = level + BUS_SPACE
+                level = low + BUS_WIDTH
+                rails.append(box(top, METAL2, left, sign * low, right, sign * level))
             low = level + BUS_SPACE
             level = low + BUS_WIDTH
             buses[net] = box(top, METAL2, left, sign * low, right, sign * level)
             labels[net] = buses[net]
+            previous = group
         for unit, notes, transform in members:
             for drive in ("gate", "bias"):
                 riser = pya.Box(*(nm(value) for value in notes["risers"][drive])).transformed(transform)
@@ -805,6 +814,8 @@ def build():
                 x0, x1 = riser.left / 1000, riser.right / 1000
                 box(top, METAL3, x0, riser.top / 1000 if sign > 0 else riser.bottom / 1000, x1, bus[3] if sign > 0 else bus[1])
                 cuts(top, VIA2, x0, bus[1], x1, bus[3])
+
+    # rails and shields tied at the arm centre through Cm's ground drop
     reach = max(abs(value) for rail in rails for value in (rail[1], rail[3]))
     drop = box(top, METAL5, -1.0, -reach if -1 in sides else 0.0, 1.0, reach if 1 in sides else 0.0)
     for rail in rails:

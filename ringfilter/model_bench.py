@@ -254,10 +254,10 @@ def code_drive():
 
 
 def band_control():
-    return code_drive() + ["xdecoder code0 code1 enable_a enable_b enable_w vdd 0 band_decoder",
-                           "xdrive_a enable_a gate_a bias_a vdd 0 switch_driver",
-                           "xdrive_b enable_b gate_b bias_b vdd 0 switch_driver",
-                           "xdrive_w enable_w gate_w bias_w vdd 0 switch_driver", ""]
+    return code_drive() + ["xdecoder code0 code1 enable_a enable_b enable_w vbp vbn vdd 0 band_decoder",
+                           "xdrive_a enable_a gate_a bias_a vbp vbn vdd 0 switch_driver",
+                           "xdrive_b enable_b gate_b bias_b vbp vbn vdd 0 switch_driver",
+                           "xdrive_w enable_w gate_w bias_w vbp vbn vdd 0 switch_driver", ""]
 
 
 def select(state):

@@ -119,11 +119,24 @@ def parse_element(words):
     return name, plain[:count], "primitive_" + name[0]
 
 
-def flatten(subckts, top, dut):
-    """Every leaf device below the single top-level instance of the subcircuit dut."""
+def top_instance(subckts, top, dut):
+    """The single top-level instance of the subcircuit dut: its name, its ports mapped to the top's
+    nodes, and the definition's elements."""
     duts = [element for element in top if element[2] == dut]
     if len(duts) != 1:
         raise NetlistError(f"expected exactly one instance of {dut} at the top, found {len(duts)}")
+    name, nodes, model = duts[0]
+    if model not in subckts:
+        raise NetlistError(f"no definition of subcircuit {model} used by {name}")
+    ports, elements = subckts[model]
+    if len(ports) != len(nodes):
+        raise NetlistError(f"{name} connects {len(nodes)} nodes to {model}, which has {len(ports)} ports")
+    return name, dict(zip(ports, nodes)), elements
+
+
+def flatten(subckts, top, dut):
+    """Every leaf device below the single top-level instance of the subcircuit dut."""
+    name, mapping, _ = top_instance(subckts, top, dut)
     devices = []
 
     def walk(path, model, nodes, cells):
@@ -149,8 +162,7 @@ def flatten(subckts, top, dut):
             elif not inner.startswith("primitive_"):
                 walk(where, inner, actual, cells)
 
-    name, nodes, model = duts[0]
-    walk(name, model, ["0" if node in GROUND else node for node in nodes], ())
+    walk(name, dut, ["0" if node in GROUND else node for node in mapping.values()], ())
     return devices
 
 

@@ -1,5 +1,5 @@
 * band_decoder: code filters and two-bit band decode
-.subckt band_decoder code0 code1 enable_a enable_b enable_w vdd vss
+.subckt band_decoder code0 code1 enable_a enable_b enable_w vbp vbn vdd vss
 
 * DECODE
 * enable_a = c1 | c0, enable_b = c1 & !c0, enable_w = c1 & c0 (code1 is the MSB).
@@ -109,21 +109,17 @@ xhbo pbo y enable_b vss sg13_lv_nmos w=0.15u l=0.13u
 
 * BLEED REFERENCE
 * A node held at a rail is still kicked past it by the charge that its neighbours return,
-* and off devices leak too little at -40 C to hold it back. The bleeds below therefore run
-* on purpose, each mirrored from this string at 9 to 32 nA over the corners and both
-* temperature ends.
-xrefp vbp vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
-xref1 ref1 vss vbp vdd sg13_lv_pmos w=0.15u l=10u
-xref2 ref2 vss ref1 vdd sg13_lv_pmos w=0.15u l=10u
-xref3 ref3 vss ref2 vdd sg13_lv_pmos w=0.15u l=10u
-xref4 ref4 vss ref3 vdd sg13_lv_pmos w=0.15u l=10u
-xref5 ref5 vss ref4 vdd sg13_lv_pmos w=0.15u l=10u
-xref6 ref6 vss ref5 vdd sg13_lv_pmos w=0.15u l=10u
-xref7 ref7 vss ref6 vdd sg13_lv_pmos w=0.15u l=10u
-xref8 ref8 vss ref7 vdd sg13_lv_pmos w=0.15u l=10u
-xref9 ref9 vss ref8 vdd sg13_lv_pmos w=0.15u l=10u
-xref10 vbn vss ref9 vdd sg13_lv_pmos w=0.15u l=10u
-xrefn vbn vbn vss vss sg13_lv_nmos w=0.15u l=10u
+* and off devices leak too little at -40 C to hold it back. The bleeds of the decoder and of
+* the three drivers therefore run on purpose, each mirrored from this string at 2 to 31 nA
+* (a minimum sink) over the corners and the ends of the supply and temperature ranges.
+* The string is one 10 um device between two diodes of ten fingers, so it has no inner node
+* and draws 19 to 290 nA. A chain of ten 10 um devices at a tenth of that current gives the
+* same bleeds within 1%, but its nine inner nodes are held only by devices that are off where
+* ngspice starts its operating point, and one such chain in each of four blocks made the
+* operating point retry its gmin steps and once fall back to a transient.
+xrefp vbp vbp vdd vdd sg13_lv_pmos w=1.5u l=10u ng=10 $ 10 times a bleed
+xref vbn vss vbp vdd sg13_lv_pmos w=0.15u l=10u $ 10 um is the longest the model covers
+xrefn vbn vbn vss vss sg13_lv_nmos w=1.5u l=10u ng=10
 
 * BLEEDS
 * A sink for each node's high state and a source for its low state, on the pin filters, the

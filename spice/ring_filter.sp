@@ -10,10 +10,10 @@
 .subckt ring_filter rf_in rf_out code0 code1 vdd vss
 
 * BAND CONTROL
-xdecoder code0 code1 enable_a enable_b enable_w vdd vss band_decoder
-xdrive_a enable_a gate_a bias_a vdd vss switch_driver
-xdrive_b enable_b gate_b bias_b vdd vss switch_driver
-xdrive_w enable_w gate_w bias_w vdd vss switch_driver
+xdecoder code0 code1 enable_a enable_b enable_w vbp vbn vdd vss band_decoder
+xdrive_a enable_a gate_a bias_a vbp vbn vdd vss switch_driver
+xdrive_b enable_b gate_b bias_b vbp vbn vdd vss switch_driver
+xdrive_w enable_w gate_w bias_w vbp vbn vdd vss switch_driver
 
 * ARMS
 * Each unit hangs from its ring tap on a drawn strap of its own, carried here as tap_run. At a

@@ -1,5 +1,5 @@
 * switch_driver: break-before-make drive of one group of tuning units
-.subckt switch_driver enable gate bias vdd vss
+.subckt switch_driver enable gate bias vbp vbn vdd vss
 
 * INPUT SHAPING
 xre1 enable en_mid vss rppd w=0.5u l=116u b=0 $ 60 kohm
@@ -54,32 +54,22 @@ xcs4 bias_sense vss cap_cmim w=11.5u l=11.5u
 * BLEED REFERENCE
 * A node held at a rail is still kicked past it by the charge that its neighbours return,
 * and off devices leak too little at -40 C to hold it back. The bleeds below therefore run
-* on purpose, each mirrored from this string at 9 to 32 nA over the corners and both
-* temperature ends.
-xrefp vbp vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
-xref1 ref1 vss vbp vdd sg13_lv_pmos w=0.15u l=10u
-xref2 ref2 vss ref1 vdd sg13_lv_pmos w=0.15u l=10u
-xref3 ref3 vss ref2 vdd sg13_lv_pmos w=0.15u l=10u
-xref4 ref4 vss ref3 vdd sg13_lv_pmos w=0.15u l=10u
-xref5 ref5 vss ref4 vdd sg13_lv_pmos w=0.15u l=10u
-xref6 ref6 vss ref5 vdd sg13_lv_pmos w=0.15u l=10u
-xref7 ref7 vss ref6 vdd sg13_lv_pmos w=0.15u l=10u
-xref8 ref8 vss ref7 vdd sg13_lv_pmos w=0.15u l=10u
-xref9 ref9 vss ref8 vdd sg13_lv_pmos w=0.15u l=10u
-xref10 vbn vss ref9 vdd sg13_lv_pmos w=0.15u l=10u
-xrefn vbn vbn vss vss sg13_lv_nmos w=0.15u l=10u
+* on purpose, each mirrored from the reference string in band_decoder, whose vbp and vbn
+* arrive here as ports.
 
 * BLEEDS
 * Every node gets a sink for its high state and a source for its low state, so one of each
-* pair conducts in any code state. Four sinks hold an on gate and an off bias at least
-* 0.3 mV below vdd at ss and -40 C, which is what an off unit's Ct needs while the ring taps
-* dip as other groups turn on.
+* pair conducts in any code state. Four sinks hold an on gate and an off bias 0.25 mV or
+* more below vdd at ss and -40 C, which is what an off unit's Ct needs while the ring taps
+* dip as other groups turn on. A falling line of another group still reaches an off gate or
+* an on bias through the bank's riser crossings, and one source left it 16 uV below vss at
+* ss and -40 C. Four sources, like the sinks, hold those lines above vss.
 xsink_en_n en_n vbn vss vss sg13_lv_nmos w=0.15u l=10u
 xsource_en_n en_n vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
 xsink_gate gate vbn vss vss sg13_lv_nmos w=0.6u l=10u ng=4
-xsource_gate gate vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsource_gate gate vbp vdd vdd sg13_lv_pmos w=0.6u l=10u ng=4
 xsink_bias bias vbn vss vss sg13_lv_nmos w=0.6u l=10u ng=4
-xsource_bias bias vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xsource_bias bias vbp vdd vdd sg13_lv_pmos w=0.6u l=10u ng=4
 xsink_pb pb vbn vss vss sg13_lv_nmos w=0.15u l=10u
 xsource_pb pb vbp vdd vdd sg13_lv_pmos w=0.15u l=10u
 xsink_pg pg vbn vss vss sg13_lv_nmos w=0.15u l=10u

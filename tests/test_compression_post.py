@@ -1,11 +1,10 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from helpers import bench_script, write_raw
+
 STATES = ("155", "145", "135narrow", "135wide")
 FREQUENCIES = {"155": 155e9, "145": 145e9, "135narrow": 135e9, "135wide": 135e9}
 LEVELS = (-20.0, -3.0, 9.0, 15.0, 18.0, 19.5, 20.25)
@@ -37,18 +36,7 @@ NAMES = ["time", "v(rf_in)", "v(rf_out)", "v(vdd)"] + [f"v({UNIT}.{node})" for n
 
 
 def compression_post():
-    spec = importlib.util.spec_from_file_location("compression_post", ROOT / "benches" / "compression_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def write_raw(path, names, table):
-    table = np.asarray(table, dtype="<f8")
-    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+    return bench_script("compression_post")
 
 
 def level_table(frequency, dbm, gain, whole):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import write_raw
 from ringfilter.netlist import (NetlistError, checked_stack_units, device_class, device_voltages, evaluate, flatten,
                                 instance_scope, logical_lines, parse_element, read_library, read_netlist, read_raw,
                                 schematic_unit_count, stack_units)
@@ -46,16 +47,6 @@ def write_deck(folder, deck=DECK, cells=CELLS):
     (folder / "cells.sp").write_text(cells)
     path = folder / "run.sp"
     path.write_text(deck)
-    return path
-
-
-def write_raw(path, names, table, flags="real", points=None):
-    table = np.asarray(table, dtype="<f8")
-    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
-             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0] if points is None else points}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
     return path
 
 
