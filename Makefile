@@ -59,6 +59,12 @@ fifth-state:
 bounds:
 	$(PYTHON) -m ringfilter.bounds design/targets.toml
 
+# The sparam bench at tt with both banks extracted by Magic with wire resistance, a datasheet
+# figure beside the signed-off capacitance-only one. Its run is build/signoff/ring_filter_rc.sim.sparam.
+.PHONY: rc-loss
+rc-loss:
+	signoff sim design/ring_filter_rc.toml sparam --corner tt --samples 0
+
 # Synthesis model against the sparam runs of the last whole sign-off run.
 agreement:
 	$(PYTHON) -m ringfilter.agreement build/signoff/ring_filter/spec/sparam
@@ -78,7 +84,7 @@ model-sweep:
 		signoff sim signoff/ring_filter.toml model_sweep --corner $$corner --samples 0 || exit 1; \
 	done
 
-# The bias_from_gate_model fault runs this in a patched copy: the model's fitted group A
+# The decoder_wrong_bit_model fault runs this in a patched copy: the model's fitted group A
 # capacitance at tt against the synthesis's.
 model-check:
 	$(PYTHON) -m ringfilter.model_check

@@ -11,7 +11,7 @@ CONFIG = "signoff/ring_filter.toml"
 RUNS = Path("build/signoff/ring_filter.sim.model_banks/spec/model_banks")
 PARAMS = Path("spice/ring_params.sp")
 TARGETS = Path("design/targets.toml")
-SAYS = "group A capacitance"
+SAYS = "group A capacitance moved"
 TOLERANCE_PCT = 15.0
 FIGURE = re.compile(r"^group_a_cap_ff = (-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.MULTILINE)
 
@@ -44,6 +44,18 @@ def design_capacitance(targets_path=TARGETS, params_path=PARAMS, corner="tt"):
     return series[0] - series[1]
 
 
+def read_figure(path):
+    """The group A capacitance, in farads, from the command.log of one model_banks run."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+    values = FIGURE.findall(text)
+    if len(values) != 1:
+        raise CheckError(f"{path} holds {len(values)} lines of group_a_cap_ff, not one")
+    return float(values[0]) * 1e-15
+
+
 def fitted_capacitance():
     """The fitted group A capacitance at tt, from a run of the model's bank fit in this tree."""
     command = ["signoff", "sim", CONFIG, "model_banks", "--corner", "tt", "--samples", "0"]
@@ -56,10 +68,7 @@ def fitted_capacitance():
     logs = sorted(RUNS.glob("*/command.log"))
     if len(logs) != 1:
         raise CheckError(f"expected one command.log under {RUNS}, found {len(logs)}")
-    values = FIGURE.findall(logs[0].read_text())
-    if len(values) != 1:
-        raise CheckError(f"{logs[0]} holds {len(values)} lines of group_a_cap_ff, not one")
-    return float(values[0]) * 1e-15
+    return read_figure(logs[0])
 
 
 def compare(fitted, design, tolerance_pct=TOLERANCE_PCT):
@@ -78,14 +87,19 @@ def main(argv=None):
         fitted = fitted_capacitance()
         agree = compare(fitted, design)
     except CheckError as error:
-        print(f"model check: {error}", file=sys.stderr)
+        print(f"model check could not run: {error}", file=sys.stderr)
         return 2
+
+    # FIGURES
+    # Both are printed on every run, so that a failing copy can be read against a passing one.
+    print(f"group_a_cap_ff = {fitted * 1e15:.4g}")
+    print(f"design_group_a_cap_ff = {design * 1e15:.4g}")
     values = (f"fitted {fitted * 1e15:.3f} fF at tt, design {design * 1e15:.3f} fF from the synthesis's unit figures, "
               f"tolerance {TOLERANCE_PCT:g} %")
     if agree:
         print(f"model check passed: {values}")
         return 0
-    print(f"{SAYS} moved: {values}")
+    print(f"{SAYS}: {values}")
     return 1
 
 
