@@ -9,8 +9,9 @@ run that made them; rows 1 to 13 and A1 to A3 give the figures of the schematic 
 closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted. Rows 8,
 12 and 18 were closed with the model, the band-control logic and the datasheet, and give the
 figures of the whole sign-off run that the datasheet names. Rows 21 to 34 come from the review of
-the model and logic landing and of the plan to draw every bank, and give the figures of the
-runs named in each row.
+the model and logic landing and of the plan to draw every bank, and rows 35 to 43 from the
+review of the landing with every bank drawn. They give the figures of the runs named in each
+row.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +260,48 @@ runs named in each row.
      - medium
      - Drawn steps held within one step, parity kept, solver status and cost reported; the loop stops on figures.
      - test_synthesis (held sizes); synthesis report: status 3, cost 480.
+   * - 35
+     - The held group B bias line is kicked past vdd through the drawn z2 bank's drive buses (1.32208 V at ss, 1.32 V, 85 C).
+     - high
+     - A vss shield between the buses of different groups, and four source bleeds on each gate and bias line.
+     - switching at 1.32 V, -40 and 85 C, every corner: 1.32000 V, bank devices 1.31922 to 1.31988 V; the bench prints each drive line's excursion past its rail. Whole run: see the datasheet.
+   * - 36
+     - The circuit fault edits a block that no RF bench simulates, and its model twin exits with 2.
+     - high
+     - The slip is planted in the band decoder (decoder_wrong_bit), a schematic in every configuration.
+     - sparam at tt: function_typical 3 against 4; make model-check: group A capacitance 0 against 11.6 fF.
+   * - 37
+     - Rows met on 4b76b65 are pending again.
+     - high
+     - device_voltage is met again (row 35). centre_error_145, centre_error_135wide and return_loss_135wide say in their pending rows that they were met on 4b76b65 and what lost them; their search belongs to row 39.
+     - signoff/pending; whole run.
+   * - 38
+     - An operating point of the sparam bench falls back to a transient, and every one needs gmin stepping.
+     - medium
+     - No node floats. The ten-device bleed reference strings had inner nodes held only by off devices at the zero start. One reference of a single device between two diodes, in the decoder, feeds the drivers.
+     - sparam at tt with 20 samples: no fallback, 22 of 200 operating points solve directly; unit, idle, switching, compression and model at tt: no fallback.
+   * - 39
+     - The synthesis polishes, it does not search.
+     - high
+     - Not built in this revision. The solver's bounds, graded penalty, feasibility solve and multistart are the next work.
+     - none yet.
+   * - 40
+     - The 135 groups carry each other's off load.
+     - analysis
+     - Not built in this revision. The bound study over the design's freedoms is the next work.
+     - none yet.
+   * - 41
+     - The loss rows leave out the drawn unit's contact and via resistance.
+     - medium
+     - make rc-loss runs sparam at tt with both banks extracted with resistance. The banks' ground return to their one vss pin is the largest part. Doubling the ground rails on Metal3 added top-node capacitance and was not kept.
+     - make rc-loss at tt on a118a81: 135 narrow 11.68 dB against 8.76 dB capacitance-only; the datasheet gives both.
+   * - 42
+     - The datasheet carries two landings.
+     - low
+     - One electrical table from the final whole run.
+     - doc/datasheet.md.
+   * - 43
+     - CI time nearly doubled.
+     - medium
+     - The decoder fault is aimed at function_typical, one sparam run at tt, in place of sixteen. Run counts stand beside every bench and fault in the configuration.
+     - the whole .ci/run, time in the datasheet's run note.

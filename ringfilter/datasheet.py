@@ -11,6 +11,7 @@ import numpy as np
 from ringfilter.measure import MeasurementError, level_db, magnitude_db, measure_state
 from ringfilter.states import StateTableError, read_states
 
+BANKS = ("arm_bank_z1", "arm_bank_z2")
 PALETTE = ("tab:blue", "tab:orange", "tab:green", "tab:red")
 SWEEP_HEADER = ["frequency", "s21", "s21", "s11", "s11"]
 CORNER_FOLDER = re.compile(r"(?P<corner>[a-z]+(?:_[a-z]+)?)(?:_temp_(?P<temp>-?\d+))?(?:_vdd_(?P<vdd>[\d.]+))?$")
@@ -176,7 +177,7 @@ def plot_sparam(runs, run_name, image):
     for axes in panels[:, 0]:
         axes.set_ylabel("dB")
         axes.set_ylim(-35, 0)
-    figure.suptitle("S21 and S11 at tt and at the lowest and highest centre over the box, arm_bank_z1 extracted",
+    figure.suptitle("S21 and S11 at tt and at the lowest and highest centre over the box, both arm banks extracted",
                     fontsize=9)
     figure.text(0.01, 0.005, run_name, fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
@@ -206,7 +207,7 @@ def plot_model(folder, names, run_name, image):
     for axes in (top, bottom):
         axes.grid(True, linewidth=0.3)
     top.legend(fontsize=6, ncol=4, loc="lower center")
-    figure.suptitle("Model ring against the transistor ring at tt, arm_bank_z1 extracted", fontsize=9)
+    figure.suptitle("Model ring against the transistor ring at tt, both arm banks extracted", fontsize=9)
     figure.text(0.01, 0.005, run_name, fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(image, dpi=100)
@@ -293,7 +294,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Make the datasheet's plots and tables from a whole signoff run.")
     parser.add_argument("run", nargs="?", default="build/signoff/ring_filter", help="the run's folder")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
-    parser.add_argument("--gds", default="build/gds/arm_bank_z1.gds", help="the drawn bank")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds", help="the drawn banks, {cell} standing for each name")
     parser.add_argument("--targets", default="design/targets.toml", help="the band states")
     arguments = parser.parse_args(argv)
 
@@ -308,14 +309,15 @@ def main(argv=None):
         plot_sparam(runs, run_name, out / "sparam.png")
         plot_model(model, names, run_name, out / "model.png")
         plot_two_tone(model / "two_tone.csv", names, run_name, out / "two_tone.png")
-        plot_layout(arguments.gds, out / "arm_bank_z1_layout.png")
+        for bank in BANKS:
+            plot_layout(arguments.gds.format(cell=bank), out / f"{bank}_layout.png")
         table = rejection_table(runs)
     except (DatasheetError, StateTableError) as error:
         print(f"Error: datasheet: {error}", file=sys.stderr)
         return 1
 
     print(f"run: {run_name}")
-    for name in ("sparam", "model", "two_tone", "arm_bank_z1_layout"):
+    for name in ("sparam", "model", "two_tone") + tuple(f"{bank}_layout" for bank in BANKS):
         print(f"wrote {out / name}.png")
     print("rejection in dB at tt (least over the box, where)")
     print(table)

@@ -35,32 +35,32 @@ The truth table is kept once, in `design/targets.toml`.
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row of the specification with its typical and worst figure, its tag (model, schematic or extracted) and the run that made it. In short, from the whole `signoff run signoff/ring_filter.toml` on the sources of commit da8a9c4 (2026-12-24, 06:03 to 06:23 UTC), with arm_bank_z1 extracted in both z1 arms and every other block at transistor level:
+The datasheet (doc/datasheet.md) gives every row of the specification with its typical and worst figure, its tag (model, schematic or extracted) and the run that made it. In short, from the whole `.ci/run` of commit 61bedc3 in a clean clone (2026-12-24, 20:43 to 21:08 UTC), with both arm banks extracted in all four arms and every other block at transistor level:
 
 | row | limit | worst over the box | status |
 |---|---|---|---|
-| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 6.41 / 5.99 / 9.39 / 8.60 dB | 135 narrow missed |
-| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 9.96 / 12.1 / 10.9 / 10.5 dB | 155 missed |
-| centre error, untrimmed, 155 / 145 / 135 narrow / 135 wide | within 4 % | -4.48 / -3.73 / +4.55 / +3.89 % | 155 and 135 narrow missed |
-| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 1.97 GHz | missed |
+| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 5.35 / 6.02 / 9.47 / 8.64 dB | 135 narrow missed |
+| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 11.7 / 11.7 / 10.5 / 9.93 dB | 135 wide missed |
+| centre error, untrimmed, 155 / 145 / 135 narrow / 135 wide | within 4 % | -5.32 / -4.27 / +4.84 / +4.59 % | every state missed |
+| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.20 GHz | met |
 | input P1dB, every state | at least -3 dBm | above +20.25 dBm (top of the search) | met |
-| band-switch settling | at most 1 us | 0.62 us | met |
+| band-switch settling | at most 1 us | 0.63 us | met |
 | voltage across any two terminals at 1.32 V | at most 1.32 V | 1.32000 V | met |
-| supply current at 85 C | at most 2 uA | 1.35 uA | met |
-| codes working, typical / every corner | 4 | 4 / 2 | every corner missed |
-| centre error and return loss, 20 mismatch samples | 4 %, 10 dB | 1.34 %, 11.4 dB | met |
-| model against transistors, centre S21 (tt) | within 0.5 dB | 0.14 dB | met |
-| IIP3, model (stretch) | at least +10 dBm | +24.6 dBm | met |
+| supply current at 85 C | at most 2 uA | 1.72 uA | met |
+| codes working, typical / every corner | 4 | 4 / 0 | every corner missed |
+| centre error and return loss, 20 mismatch samples | 4 %, 10 dB | 1.82 %, 10.95 dB | met |
+| model against transistors, centre S21 (tt) | within 0.5 dB | 0.23 dB | met |
+| IIP3, model (stretch) | at least +10 dBm | +25.2 dBm | met |
 | band-control bench failures, slack slow / fast, routing violations | 0, 0 ns, 0 | 0, 0.118 / 0.051 ns, 0 | met |
 
-Both banks are now drawn and extracted in all four arms; the datasheet's section on this revision gives the figures with them, which miss the 135 narrow loss, the 135 wide return loss and every centre row over the box. The missed rows stand in `signoff/pending`, with three recorded attempts each in the design notes. The RF stress at -3 dBm is 1.408 V at tt and 1.536 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. The drawn bank is clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml`).
+The missed rows stand in `signoff/pending` with their figures and bounds. The signed-off figures come from a capacitance-only extraction; with the banks' wire resistance extracted as well (`make rc-loss`) the 135 narrow loss at tt is 11.67 dB against 8.76 dB, mostly from the banks' ground return. The RF stress at -3 dBm is 1.395 V at tt and 1.524 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. Both drawn banks are clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml`).
 
 ## Use
 
 ```
-make                # synthesis (spice/ring_params.sp, Touchstone files and a report in build/synthesis), then build/gds/arm_bank_z1.gds
-make pex            # Magic's extraction of arm_bank_z1 with its wiring scaled by the cap corner, build/pex (part of make)
-make test           # Python tests, the build, the own layout rules, then signoff run on both configurations
+make                # synthesis (spice/ring_params.sp, Touchstone files and a report in build/synthesis), then both banks in build/gds
+make pex            # Magic's extraction of both banks with their wiring scaled by the cap corner, build/pex (part of make)
+make test           # Python tests, the build, the own layout rules, then signoff run on every configuration
 make unit-figures   # unit bench at the ends of the supply and temperature box, for the synthesis
 make model-sweep    # model ring from 90 to 220 GHz at every corner, Touchstone files in build/model/sweep
 make model-two-tone # IIP3 of the model ring against tone spacing and centre offset, at tt
@@ -69,6 +69,7 @@ make plots          # the datasheet's plots from the last whole signoff run
 make tap-fits       # the drawn banks' pin sweeps at the ends of the box, for the synthesis
 make agreement      # synthesis model against the sparam runs of the last whole signoff run
 make bounds         # trade-off of the missed rows in the synthesis model
+make rc-loss        # sparam at tt with both banks extracted with wire resistance (a datasheet figure)
 make fifth-state    # study of a 125 GHz fifth state on the present unit
 ```
 

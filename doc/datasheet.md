@@ -4,20 +4,6 @@ The macro is a tunable bandpass filter for a D-band backhaul transceiver on IHP 
 
 The macro draws no current from its supply beyond leakage and gate tunnelling, and it needs no clock, bias current or calibration. The code pins are static levels; the optional `band_control` register drives them from a synchronous interface.
 
-## This revision
-
-Both arm banks are now drawn and extracted, with their wiring following the cap corner, and the unit sizes come from one pass of the synthesis on the drawn banks' pin sweeps. The electrical table below still gives the figures of the earlier landing, with only arm_bank_z1 drawn. With both banks drawn, the sparam bench at every corner and end of the box (`signoff sim signoff/ring_filter.toml sparam` at tt, ss_cold, ss_hot and ff_hot on the sources of commit dcf5e44) gives:
-
-| row | limit | worst over the box | where |
-|---|---|---|---|
-| insertion loss, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 5.35 / 6.02 / 9.47 / 8.65 dB | 135 narrow at ss, 1.08 V, 85 C |
-| return loss, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 11.7 / 11.7 / 10.5 / 9.93 dB | 135 wide at ss, 1.32 V, 85 C |
-| centre error, 155 / 145 / 135 narrow / 135 wide | within 4 % | -5.32 / -4.27 / +4.84 / +4.59 % | ss, 85 C for 155; ff, 1.08 V, 85 C for 135 |
-| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.20 GHz | ss, -40 C |
-| voltage across any two terminals at 1.32 V | at most 1.32 V | 1.32208 V | ss, 85 C (whole `.ci/run` of dcf5e44) |
-
-Every figure is tagged extracted. The missed rows stand in the pending list with their bounds in the design notes. The loss figures leave out the resistance of the drawn vias and contacts, because the extraction is capacitance only; with it the drawn unit's series resistance nearly doubles at tt, so the loss rows would miss by more.
-
 ## Pins
 
 | pin | direction | description |
@@ -33,10 +19,10 @@ Every figure is tagged extracted. The missed rows stand in the pending list with
 
 | code1 code0 | state | groups switched on | centre at tt (GHz) | 3-dB bandwidth at tt (GHz) |
 |---|---|---|---|---|
-| 00 | 155 GHz, rest state | none | 152.97 | 18.8 |
-| 01 | 145 GHz | A | 143.96 | 29.4 |
-| 10 | 135 GHz narrow | A, B | 135.46 | 26.1 |
-| 11 | 135 GHz wide | A, W | 134.69 | 28.2 |
+| 00 | 155 GHz, rest state | none | 152.21 | 19.3 |
+| 01 | 145 GHz | A | 143.74 | 29.3 |
+| 10 | 135 GHz narrow | A, B | 135.36 | 25.9 |
+| 11 | 135 GHz wide | A, W | 135.05 | 28.3 |
 
 Centre frequencies are untrimmed, and no trim exists. The truth table is kept once, in `design/targets.toml`, from which the synthesis, the decoder bench and the logic bench read it. Groups A and W sit on the two low-impedance (z2) arms only, group B on all four arms.
 
@@ -54,9 +40,9 @@ The ring's lines are lumped lossy sections (a Q of 20 at 150 GHz) that stand for
 
 ## Electrical characteristics
 
-Every figure in this table comes from one whole sign-off run, `signoff run signoff/ring_filter.toml` on the sources of commit da8a9c4 (with edits to documents only), made on 2026-12-24 from 06:03 to 06:23 UTC with the verdict SIGNOFF OPEN. An earlier run of the specification rows on commit 2cbecb0 gave the same figures. Each figure is tagged by what was simulated:
+Every figure in this section comes from one whole sign-off run: `.ci/run` of commit 61bedc3 in a clean clone, made on 2026-12-24 from 20:43 to 21:08 UTC (exit 0 in 24 min 58 s on 8 cores), whose `signoff run signoff/ring_filter.toml` ended SIGNOFF OPEN with 22 of 29 rows met and every fault caught. Each figure is tagged by what was simulated:
 
-- **extracted**: the whole macro in ngspice with arm_bank_z1 taken from its extracted layout in both 50 ohm arms, and every other block (decoder, drivers, bias networks, the units of the z2 arms, lines) as its transistor-level schematic with junction areas and wire loads. Signoff's own table calls these rows "on the schematic", since only one block is drawn.
+- **extracted**: the whole macro in ngspice with both arm banks (arm_bank_z1 in the two 50 ohm arms, arm_bank_z2 in the two low-impedance arms) taken from their extracted layouts, wiring capacitance only and scaled with the cap corner, and the decoder, drivers and lines as transistor-level schematics with junction areas and wire loads. Signoff's own table calls these rows "on the schematic", because the decoder and drivers are not drawn.
 - **model**: the Verilog-A arm bank, fitted in the same run to the transistor banks at the same corner.
 - **schematic**, for the band-control logic: its RTL in Icarus.
 - **extracted**, for the band-control logic: its routed layout, timed with the flow's extracted parasitics.
@@ -65,52 +51,57 @@ The worst figure is taken over the four process corners, each at both supply end
 
 | parameter | limit | typical (tt, 1.2 V, 27 C) | worst | where | tag | status |
 |---|---|---|---|---|---|---|
-| insertion loss at centre, 155 GHz | at most 9 dB | 5.71 dB | 6.41 dB | ff, 1.32 V, -40 C | extracted | met |
-| insertion loss at centre, 145 GHz | at most 9 dB | 5.54 dB | 5.99 dB | ss, 1.08 V, 85 C | extracted | met |
-| insertion loss at centre, 135 GHz narrow | at most 9 dB | 8.77 dB | 9.39 dB | ss, 1.08 V, 85 C | extracted | missed |
-| insertion loss at centre, 135 GHz wide | at most 9 dB | 7.90 dB | 8.60 dB | ss, 1.08 V, 85 C | extracted | met |
-| return loss at centre, 155 GHz | at least 10 dB | 11.5 dB | 9.96 dB | ff, 1.32 V, -40 C | extracted | missed |
-| return loss at centre, 145 GHz | at least 10 dB | 13.9 dB | 12.1 dB | ss, 1.32 V, -40 C | extracted | met |
-| return loss at centre, 135 GHz narrow | at least 10 dB | 12.3 dB | 10.9 dB | ss, 1.32 V, 85 C | extracted | met |
-| return loss at centre, 135 GHz wide | at least 10 dB | 11.8 dB | 10.5 dB | ss, 1.32 V, 85 C | extracted | met |
-| centre error, untrimmed, 155 GHz | within 4 % | -1.31 % | -4.48 % | ss, 1.08 V, 85 C | extracted | missed |
-| centre error, untrimmed, 145 GHz | within 4 % | -0.72 % | -3.73 % | ss, 1.32 V, -40 C | extracted | met |
-| centre error, untrimmed, 135 GHz narrow | within 4 % | +0.34 % | +4.55 % | ff, 1.08 V, 85 C | extracted | missed |
-| centre error, untrimmed, 135 GHz wide | within 4 % | -0.23 % | +3.89 % | ff, 1.08 V, 85 C | extracted | met |
-| 3-dB bandwidth, 135 wide minus 135 narrow | at least 2 GHz | 2.13 GHz | 1.97 GHz | ff, 1.08 V, -40 C | extracted | missed |
+| insertion loss at centre, 155 GHz | at most 9 dB | 5.15 dB | 5.35 dB | ff, 1.32 V, -40 C | extracted | met |
+| insertion loss at centre, 145 GHz | at most 9 dB | 5.51 dB | 6.02 dB | ss, 1.08 V, 85 C | extracted | met |
+| insertion loss at centre, 135 GHz narrow | at most 9 dB | 8.76 dB | 9.47 dB | ss, 1.08 V, 85 C | extracted | missed |
+| insertion loss at centre, 135 GHz narrow, with wire resistance | (not a row) | 11.67 dB | | tt | extracted with resistance | see below |
+| insertion loss at centre, 135 GHz wide | at most 9 dB | 7.86 dB | 8.64 dB | ss, 1.08 V, 85 C | extracted | met |
+| return loss at centre, 155 GHz | at least 10 dB | 13.0 dB | 11.7 dB | ff, 1.32 V, -40 C | extracted | met |
+| return loss at centre, 145 GHz | at least 10 dB | 13.1 dB | 11.7 dB | ss, 1.32 V, -40 C | extracted | met |
+| return loss at centre, 135 GHz narrow | at least 10 dB | 11.6 dB | 10.5 dB | ss, 1.32 V, 85 C | extracted | met |
+| return loss at centre, 135 GHz wide | at least 10 dB | 11.0 dB | 9.93 dB | ss, 1.32 V, 85 C | extracted | missed |
+| centre error, untrimmed, 155 GHz | within 4 % | -1.80 % | -5.32 % | ss, 1.08 V, 85 C | extracted | missed |
+| centre error, untrimmed, 145 GHz | within 4 % | -0.87 % | -4.27 % | ss, 1.32 V, -40 C | extracted | missed |
+| centre error, untrimmed, 135 GHz narrow | within 4 % | +0.27 % | +4.84 % | ff, 1.08 V, 85 C | extracted | missed |
+| centre error, untrimmed, 135 GHz wide | within 4 % | +0.04 % | +4.59 % | ff, 1.08 V, 85 C | extracted | missed |
+| 3-dB bandwidth, 135 wide minus 135 narrow | at least 2 GHz | 2.36 GHz | 2.20 GHz | ss, 1.08 V, -40 C | extracted | met |
 | input P1dB, every state | at least -3 dBm | above +20.25 dBm | above +20.25 dBm | every corner | extracted | met, lower bound |
-| band-switch settling | at most 1 us | 0.40 us | 0.62 us | ss, 1.08 V, -40 C | extracted | met |
-| supply current, any static state, 85 C | at most 2 uA | 0.52 uA | 1.35 uA | ff, 1.32 V | extracted | met |
+| band-switch settling | at most 1 us | 0.41 us | 0.63 us | ss, 1.08 V, -40 C | extracted | met |
+| supply current, any static state, 85 C | at most 2 uA | 0.68 uA | 1.72 uA | ff, 1.32 V | extracted | met |
 | voltage across any two terminals, static and switching, at 1.32 V | at most 1.32 V | 1.32000 V | 1.32000 V | every corner, -40 and 85 C | extracted | met |
 | codes working, typical corner | 4 | 4 | | tt | extracted | met |
-| codes working, every corner | 4 | 4 | 2 | ss, 1.08 V, -40 and 85 C | extracted | missed |
-| worst centre error, 20 mismatch samples | within 4 % | | 1.34 % | tt | extracted | met |
-| worst return loss, 20 mismatch samples | at least 10 dB | | 11.4 dB | tt | extracted | met |
-| model against transistors, centre S21, worst state | within 0.5 dB | 0.14 dB | | tt | model | met |
-| two-tone IIP3, worst state (stretch) | at least +10 dBm | +30.4 dBm | +24.6 dBm | ss, 1.08 V, 85 C | model | met |
+| codes working, every corner | 4 | 4 | 0 | ss, 1.32 V, 85 C | extracted | missed |
+| worst centre error, 20 mismatch samples | within 4 % | | 1.82 % | tt | extracted | met |
+| worst return loss, 20 mismatch samples | at least 10 dB | | 10.95 dB | tt | extracted | met |
+| model against transistors, centre S21, worst state | within 0.5 dB | 0.23 dB | | tt | model | met |
+| two-tone IIP3, worst state (stretch) | at least +10 dBm | +30.9 dBm | +25.2 dBm | ss, 1.08 V, 85 C | model | met |
 | band-control bench, failed checks | 0 | 0 | | | schematic (RTL) | met |
 | band-control slack, slow corner | at least 0 ns | | 0.118 ns | slow Liberty, 5 % derate | extracted (routed) | met |
 | band-control slack, fast corner | at least 0 ns | | 0.051 ns | fast Liberty, 5 % derate | extracted (routed) | met |
 | band-control routing violations | 0 | | 0 | | extracted (routed) | met |
 
-Six rows are missed over the box by small amounts, and they stand in `signoff/pending` with three recorded attempts each in the design notes. The tuned states spread over about 8 % of their centre between the ends of the box, because the unit's on capacitance follows the MIM and junction corners together and the gate drive follows vdd. About 1.3 % of that spread is the gate drive; a gate rail that stops following vdd above about 1.1 V would remove it and is not built. Which codes work at each end of the box (sparam bench, same run):
+The missed rows stand in `signoff/pending` with their figures and bounds. Each tuned state spreads over about 8 % of its centre between the ends of the box, because the unit's on capacitance follows the MIM and junction corners together and the gate drive follows vdd, and 135 narrow and 135 wide spread over more than the 8 % window. Which codes work at each end of the box (sparam bench, same run):
 
 | corner | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, -40 C | 1.32 V, 85 C |
 |---|---|---|---|---|
-| tt | 4 | 3 (135 narrow loss 9.21 dB) | 4 | 4 |
-| ss | 2 (155 centre -4.21 %, 135 narrow loss 9.14 dB) | 2 (155 centre -4.48 %, 135 narrow loss 9.39 dB) | 4 | 4 |
-| ff | 3 (135 narrow centre +4.26 %) | 3 (135 narrow centre +4.55 %) | 3 (155 return loss 9.96 dB) | 3 (155 return loss 9.99 dB) |
+| tt | 4 | 3 (135 narrow loss 9.19 dB) | 4 | 4 |
+| ss | 2 (155 centre -5.06 %, 135 narrow loss 9.23 dB) | 2 (155 centre -5.32 %, 135 narrow loss 9.47 dB) | 2 (155 centre -4.65 %, 145 centre -4.27 %) | 0 (155 centre -4.89 %, 145 centre -4.16 %, 135 narrow loss 9.04 dB, 135 wide return loss 9.93 dB) |
+| ff | 2 (135 narrow centre +4.55 %, 135 wide centre +4.32 %) | 2 (135 narrow centre +4.84 %, 135 wide centre +4.59 %) | 4 | 3 (135 narrow centre +4.02 %) |
+
+### Wire resistance
+
+The signed-off figures come from a capacitance-only extraction of the banks. With Magic's extraction of wire resistance as well (`make rc-loss`, sparam at tt on the same commit), the loss at centre is 8.56, 8.35, 11.67 and 10.81 dB in the 155, 145, 135 narrow and 135 wide states, against 5.15, 5.51, 8.76 and 7.86 dB. Most of the difference is the banks' ground return to their single vss pin (design notes, Wire resistance of the drawn banks). These figures are not signed off, and they show the loss rows would miss in the 135 GHz states, and that every state would carry about 3 dB more, until the bank's ground meets the ring's return plane at every unit.
 
 ## Selectivity
 
-Attenuation of each state at the other states' centres (|S21| in dB, as the sparam bench prints it), at tt and, in parentheses, the least over the box with its corner. The two 135 GHz states share a centre, so their entries against each other measure the difference of their skirts only.
+Attenuation of each state at the other states' centres (|S21| in dB, as the sparam bench prints it, same run), at tt and, in parentheses, the least over the box with its corner. The two 135 GHz states share a centre, so their entries against each other measure the difference of their skirts only.
 
 | state | at the 155 centre | at the 145 centre | at the 135 narrow centre | at the 135 wide centre |
 |---|---|---|---|---|
-| 155 | | 8.4 (7.0, ss, 1.08 V, 85 C) | 17.3 (13.9, ss, 1.08 V, 85 C) | 18.3 (14.8, ss, 1.08 V, 85 C) |
-| 145 | 6.5 (6.3, tt, 1.32 V, -40 C) | | 6.6 (6.2, ff, 1.32 V, -40 C) | 6.7 (6.4, ff, 1.32 V, -40 C) |
-| 135 narrow | 13.9 (13.1, ss, 1.08 V, 85 C) | 10.1 (9.7, ff, 1.32 V, -40 C) | | 8.8 (8.2, ff, 1.32 V, -40 C) |
-| 135 wide | 12.8 (12.1, ss, 1.08 V, 85 C) | 9.2 (8.8, ff, 1.32 V, -40 C) | 7.9 (7.3, ff, 1.32 V, -40 C) | |
+| 155 | | 7.4 (6.5, ss, 1.08 V, 85 C) | 15.9 (13.2, ss, 1.08 V, 85 C) | 16.4 (13.6, ss, 1.08 V, 85 C) |
+| 145 | 6.3 (6.0, ff, 1.32 V, -40 C) | | 6.5 (6.0, ff, 1.32 V, -40 C) | 6.6 (6.1, ff, 1.32 V, -40 C) |
+| 135 narrow | 13.6 (12.8, ff, 1.08 V, 85 C) | 10.1 (9.6, ff, 1.32 V, -40 C) | | 8.8 (8.1, ff, 1.32 V, -40 C) |
+| 135 wide | 12.2 (11.5, ff, 1.08 V, 85 C) | 9.0 (8.5, ff, 1.32 V, -40 C) | 7.9 (7.1, ff, 1.32 V, -40 C) | |
 
 Selectivity falls as the bandwidth grows. The 145 GHz state, the widest, rejects its neighbours by only 1 dB more than its own passband loss.
 
@@ -118,29 +109,29 @@ Selectivity falls as the bandwidth grows. The 145 GHz state, the widest, rejects
 
 | group | arms | position P along the arm | reason |
 |---|---|---|---|
-| A, B | A on z2, B on all | 0.50 | at P = 0.3 the 135 narrow loss rose by 0.8 dB at ss_hot, and that row has no margin left |
-| W | z2 | 0.98 | the widest band that can be drawn, with the tap at the arm's end |
+| A, B | A on z2, B on all | 0.49 | at P = 0.3 the 135 narrow loss rose by 0.8 dB at ss_hot, and that row has no margin left; 0.49 keeps the drawn tie rings of B and W apart |
+| W | z2 | 0.953 | the widest band that can be drawn, with the strap ending inside the arm |
 
-The specification asks for small P in the 135 narrow state. We keep P = 0.5, because the narrow state's loss row would otherwise be missed by more. The synthesis report (`make synthesis`, `build/synthesis/report.md`) gives P with the other solved values.
+The specification asks for small P in the 135 narrow state. We keep P near 0.5, because the narrow state's loss row would otherwise be missed by more. The synthesis report (`make synthesis`, `build/synthesis/report.md`) gives P with the other solved values.
 
 ## Large signal
 
-No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress. The compression bench also prints the input level at which any unit's stack node first goes 0.3 V below the substrate, where its junction conducts: 7.23 dBm at tt, on an on unit's top node in the 145 GHz state (compression at tt, before the banks were redrawn). That level, not the P1dB bound, is the macro's large-signal limit.
+No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress. The compression bench also prints the input level at which any unit's stack node first goes 0.3 V below the substrate, where its junction conducts: 7.48 dBm at tt and 6.86 dBm at ss, 1.08 V, 85 C, in the 145 GHz state (compression bench, same run). That level, not the P1dB bound, is the macro's large-signal limit.
 
 At -3 dBm input the RF swing adds to the static bias. The largest voltage across two terminals of any device during a -3 dBm tone, by device class, in the rest state where it is largest (compression bench, same run):
 
 | corner | MOS | MIM | resistor |
 |---|---|---|---|
-| tt | 1.408 V | 1.313 V | 1.408 V |
-| ss, 1.08 V, -40 C | 1.273 V | 1.182 V | 1.273 V |
-| ss, 1.08 V, 85 C | 1.271 V | 1.181 V | 1.271 V |
-| ff, 1.32 V, 85 C | 1.536 V | 1.442 V | 1.536 V |
+| tt | 1.395 V | 1.300 V | 1.395 V |
+| ss, 1.08 V, -40 C | 1.257 V | 1.169 V | 1.257 V |
+| ss, 1.08 V, 85 C | 1.255 V | 1.168 V | 1.255 V |
+| ff, 1.32 V, 85 C | 1.524 V | 1.429 V | 1.524 V |
 
-The largest MOS and resistor stress sits on the top node of a group W unit (the first stack transistor from drain to bulk and its top bias resistor), the largest MIM stress on a group B unit's Ct. An off unit already holds the full supply between gate and channel at rest, so any RF swing adds to it. The specification's rail bias and its 1.32 V limit can't both hold with RF present at -3 dBm, and no row is eased for it. The user should treat -3 dBm at ff and 1.32 V as an overstress of about 0.2 V.
+An off unit already holds the full supply between gate and channel at rest, so any RF swing adds to it. The specification's rail bias and its 1.32 V limit can't both hold with RF present at -3 dBm, and no row is eased for it. The user should treat -3 dBm at ff and 1.32 V as an overstress of about 0.2 V.
 
 ## Band switching and supply
 
-A code change settles, with every switch gate, source and drain within 50 mV of its final value, in 0.62 us at ss, 1.08 V, -40 C and 0.29 us at ff (switching bench, all twelve ordered code changes, with the code edges coming from `band_control` through ngspice's `d_cosim`). The drivers break before they make, and no device exceeds 1.32 V through any change at 1.32 V. The supply current in any static state at 85 C is at most 1.35 uA (ff, 1.32 V), 0.52 uA at tt and 0.16 uA at ss (idle bench).
+A code change settles, with every switch gate, source and drain within 50 mV of its final value, in 0.63 us at ss, 1.08 V, -40 C and 0.30 us at ff (switching bench, all twelve ordered code changes, with the code edges coming from `band_control` through ngspice's `d_cosim`). The drivers break before they make, and no device exceeds 1.32 V through any change at 1.32 V. That figure is set by devices that hold the whole supply by design (the decoder's bleed reference has its gate at vss and its body at vdd), so the bench also prints the largest voltage across any device of the four banks and each drive line's largest excursion past its rail. At 1.32 V the bank devices reach 1.31916 V (ff, 85 C) to 1.31987 V (ss, -40 C), and every drive line stays inside its rails, by 13 uV at the least (gate_b at ss, -40 C). Buses of different groups are kept apart by vss lines in the drawn banks for that reason. At 1.08 V and -40 C on ss, where no row holds the device voltage, the held-low gate lines of groups B and W go 15 uV below vss during a change. The supply current in any static state at 85 C is at most 1.72 uA (ff, 1.32 V), 0.68 uA at tt and 0.21 uA at ss (idle bench).
 
 ## Model
 
@@ -148,12 +139,12 @@ A code change settles, with every switch gate, source and drain within 50 mV of 
 
 | state | S21 error at the transistor centre (dB) | model centre shift | IIP3 at tt (dBm) |
 |---|---|---|---|
-| 155 | 0.030 | -0.03 % | +30.4 |
-| 145 | 0.007 | -0.06 % | +33.7 |
-| 135 narrow | 0.139 | +0.06 % | +31.5 |
-| 135 wide | 0.126 | +0.10 % | +32.3 |
+| 155 | 0.128 | -0.24 % | +30.9 |
+| 145 | 0.054 | -0.23 % | +36.1 |
+| 135 narrow | 0.234 | -0.09 % | +32.6 |
+| 135 wide | 0.189 | -0.08 % | +33.6 |
 
-The worst IIP3 over the corners is +24.6 dBm at ss_hot (two tones 1 GHz apart at each state's centre). The full-band sweep from 90 to 220 GHz at every corner, with Touchstone files, and IIP3 against tone spacing and centre offset are make targets, and their results are in the model sweep notes (doc/model_sweeps.md).
+The worst IIP3 over the corners is +25.2 dBm at ss_hot (two tones 1 GHz apart at each state's centre). The full-band sweep from 90 to 220 GHz at every corner, with Touchstone files, and IIP3 against tone spacing and centre offset are make targets, and their results are in the model sweep notes (doc/model_sweeps.md).
 
 ## Band control
 
@@ -170,7 +161,14 @@ The flow script (`flow/run_flow.sh`) takes the block through the stock OpenROAD 
 
 ## Layout
 
-arm_bank_z1, the bank of one 50 ohm arm, is drawn: 64 x 47 um, two group B units with their centre MIM, the stacks drawn as folded finger arrays, RF taps on TopMetal2 and drives on Metal2. It is clean in the PDK's DRC, matches its schematic in LVS, and is extracted for capacitance (`signoff run signoff/arm_bank_z1.toml`, run right after the run above, SIGNOFF OPEN with only its function row open). The layout fault, an rppd drawn without its EXTBlock marker, fails its LVS in the same run. The other three banks, the decoder and the drivers are schematics. In this revision arm_bank_z2 is drawn by the same script (65 x 104 um, group A on one side of the line, groups B and W on the other, a strap and a pin for every unit), clean in DRC and matched in LVS, and both banks are extracted in all four arms.
+Both arm banks are drawn by one klayout.db script (layout/arm_bank.py), with the stacks as folded finger arrays, RF taps on TopMetal2, drives on Metal2 and a strap and a pin for every unit.
+
+| bank | arms | size | content |
+|---|---|---|---|
+| arm_bank_z1 | the two 50 ohm arms | 59.0 x 46.7 um | two group B units and the centre MIM |
+| arm_bank_z2 | the two low-impedance arms | 65.4 x 104.9 um | group A on one side of the line, groups B and W on the other, the centre MIM, and a vss line between the drive buses of different groups |
+
+Both are clean in the PDK's DRC, match their schematics in LVS and are extracted for capacitance, with the wiring scaled by the cap corner, in all four arms of every bench (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml` in the same `.ci/run`, each SIGNOFF OPEN with only its function row open). The layout fault, an rppd drawn without its EXTBlock marker, fails LVS in that run. The decoder and the drivers are schematics.
 
 ## Plots
 
@@ -183,3 +181,5 @@ Made by `python3 -m ringfilter.datasheet` from the sign-off run named above; eac
 ![Two-tone intercept of the model ring](plots/two_tone.png)
 
 ![Layout of arm_bank_z1](plots/arm_bank_z1_layout.png)
+
+![Layout of arm_bank_z2](plots/arm_bank_z2_layout.png)
