@@ -28,7 +28,13 @@ rcode1 code1_src code1 1k
 
 xdut rf_in rf_out code0 code1 vdd vss ring_filter
 
-.tran 1n {tstop}
+* A 4 ns print step caps the solver's step between the code changes, where the circuit is at
+* rest; near each edge the step control of reltol and trtol sets a far finer step. Against a
+* 1 ns step it halves the time points, and at ss and ff it moved no drive line's excursion or
+* bank device voltage by 1 uV and read the settling up to 3 ns longer (scratch runs at ss and
+* ff, extracted). In the whole run the fault no_break_before_make runs this deck at eight
+* corners two at a time, and those runs set the whole run's time.
+.tran 4n {tstop}
 
 .control
 set num_threads=1
