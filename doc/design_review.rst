@@ -264,7 +264,7 @@ row.
      - The held group B bias line is kicked past vdd through the drawn z2 bank's drive buses (1.32208 V at ss, 1.32 V, 85 C).
      - high
      - A vss shield between the buses of different groups, and four source bleeds on each gate and bias line.
-     - switching at 1.32 V, -40 and 85 C, every corner: 1.32000 V, bank devices 1.31922 to 1.31988 V; the bench prints each drive line's excursion past its rail. Whole run: see the datasheet.
+     - whole run of 397e96f, switching at 1.32 V, -40 and 85 C, every corner: 1.32000 V, bank devices 1.31916 to 1.31987 V, every drive line 13 uV or more inside its rails; the bench prints each drive line's excursion past its rail.
    * - 36
      - The circuit fault edits a block that no RF bench simulates, and its model twin exits with 2.
      - high
@@ -279,7 +279,7 @@ row.
      - An operating point of the sparam bench falls back to a transient, and every one needs gmin stepping.
      - medium
      - No node floats. The ten-device bleed reference strings had inner nodes held only by off devices at the zero start. One reference of a single device between two diodes, in the decoder, feeds the drivers.
-     - sparam at tt with 20 samples: no fallback, 22 of 200 operating points solve directly; unit, idle, switching, compression and model at tt: no fallback.
+     - whole run of 397e96f: no operating point of any bench falls back; 18 of the 160 of sparam at tt with 20 samples solve directly.
    * - 39
      - The synthesis polishes, it does not search.
      - high
@@ -294,7 +294,7 @@ row.
      - The loss rows leave out the drawn unit's contact and via resistance.
      - medium
      - make rc-loss runs sparam at tt with both banks extracted with resistance. The banks' ground return to their one vss pin is the largest part. Doubling the ground rails on Metal3 added top-node capacitance and was not kept.
-     - make rc-loss at tt on a118a81: 135 narrow 11.68 dB against 8.76 dB capacitance-only; the datasheet gives both.
+     - make rc-loss at tt on cdc2de4: 135 narrow 11.67 dB against 8.76 dB capacitance-only; the datasheet gives both.
    * - 42
      - The datasheet carries two landings.
      - low

@@ -35,7 +35,7 @@ The truth table is kept once, in `design/targets.toml`.
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row of the specification with its typical and worst figure, its tag (model, schematic or extracted) and the run that made it. In short, from the whole `.ci/run` of commit 61bedc3 in a clean clone (2026-12-24, 20:43 to 21:08 UTC), with both arm banks extracted in all four arms and every other block at transistor level:
+The datasheet (doc/datasheet.md) gives every row of the specification with its typical and worst figure, its tag (model, schematic or extracted) and the run that made it. In short, from the whole `.ci/run` of commit 397e96f in a clean clone (2026-12-25, 01:50 to 02:12 UTC), with both arm banks extracted in all four arms and every other block at transistor level:
 
 | row | limit | worst over the box | status |
 |---|---|---|---|

@@ -40,7 +40,7 @@ The ring's lines are lumped lossy sections (a Q of 20 at 150 GHz) that stand for
 
 ## Electrical characteristics
 
-Every figure in this section comes from one whole sign-off run: `.ci/run` of commit 61bedc3 in a clean clone, made on 2026-12-24 from 20:43 to 21:08 UTC (exit 0 in 24 min 58 s on 8 cores), whose `signoff run signoff/ring_filter.toml` ended SIGNOFF OPEN with 22 of 29 rows met and every fault caught. Each figure is tagged by what was simulated:
+Every figure in this section comes from one whole sign-off run: `.ci/run` of commit 397e96f in a clean clone, made on 2026-12-25 from 01:50 to 02:12 UTC (exit 0 in 22 min 9 s on 8 cores), whose `signoff run signoff/ring_filter.toml` ended SIGNOFF OPEN with 22 of 29 rows met and every fault caught. Each figure is tagged by what was simulated:
 
 - **extracted**: the whole macro in ngspice with both arm banks (arm_bank_z1 in the two 50 ohm arms, arm_bank_z2 in the two low-impedance arms) taken from their extracted layouts, wiring capacitance only and scaled with the cap corner, and the decoder, drivers and lines as transistor-level schematics with junction areas and wire loads. Signoff's own table calls these rows "on the schematic", because the decoder and drivers are not drawn.
 - **model**: the Verilog-A arm bank, fitted in the same run to the transistor banks at the same corner.
@@ -90,7 +90,7 @@ The missed rows stand in `signoff/pending` with their figures and bounds. Each t
 
 ### Wire resistance
 
-The signed-off figures come from a capacitance-only extraction of the banks. With Magic's extraction of wire resistance as well (`make rc-loss`, sparam at tt on the same commit), the loss at centre is 8.56, 8.35, 11.67 and 10.81 dB in the 155, 145, 135 narrow and 135 wide states, against 5.15, 5.51, 8.76 and 7.86 dB. Most of the difference is the banks' ground return to their single vss pin (design notes, Wire resistance of the drawn banks). These figures are not signed off, and they show the loss rows would miss in the 135 GHz states, and that every state would carry about 3 dB more, until the bank's ground meets the ring's return plane at every unit.
+The signed-off figures come from a capacitance-only extraction of the banks. With Magic's extraction of wire resistance as well (`make rc-loss`, sparam at tt on cdc2de4, whose sparam bench and circuits are those of this run), the loss at centre is 8.56, 8.35, 11.67 and 10.81 dB in the 155, 145, 135 narrow and 135 wide states, against 5.15, 5.51, 8.76 and 7.86 dB. Most of the difference is the banks' ground return to their single vss pin (design notes, Wire resistance of the drawn banks). These figures are not signed off, and they show the loss rows would miss in the 135 GHz states, and that every state would carry about 3 dB more, until the bank's ground meets the ring's return plane at every unit.
 
 ## Selectivity
 

@@ -243,27 +243,28 @@ The whole sign-off run with both banks extracted (`.ci/run` in a clean clone of 
 - **A held bias line was kicked past vdd.** The row read 1.32208 V at ss, 1.32 V, 85 C (whole run of dcf5e44, extracted). In the drawn z2 bank the bias_b bus ran 0.6 um from gate_w along the whole arm (4.8 fF a bank), so the rising gate_w kicked the held-high bias_b up by 2.7 mV at the code change 00 to 11, against its 0.61 mV of static margin. Fix: a Metal2 ground line, 0.5 um wide and tied to Cm's ground drop, between the buses of two different groups. The coupling fell to 0.14 fF (signoff extract of arm_bank_z2 with the shield), and bias_b's kick is now below 0.1 mV (switching at ss, 1.32 V, 85 C, extracted, a scratch run on the shielded bank). What is left between groups comes from the W risers crossing the B buses on Metal3 (0.14 to 0.27 fF, same extraction).
 - **A held-low gate line was then kicked below vss.** With the shield alone the row read 1.32002 V at ss, 1.32 V, -40 C (switching, extracted, a scratch run), on the W driver's pull-up, whose gate line sat 16 uV below vss. A falling gate of another group still reaches an off gate through those riser crossings, and one source bleed held a low line only 10 to 30 uV above vss. Fix: four source bleeds on each gate and bias line, like the sinks.
 - **A series resistor on each driver output was rejected.** 41 kohm of rppd raised the static margin but let the transition charge lift the lines 7 to 22 mV past vdd (1.348 V at ff_hot, switching, extracted, a scratch run that was not kept). The margin has to come from bleed current, not from a weaker hold.
-- **The 1 mV goal is not reached.** `device_voltage_max_v` includes the decoder's reference device, whose gate sits at vss and body at vdd, so it reads exactly the supply in every run. The switching bench now also prints `device_voltage_banks_v`, the largest voltage across any device of the four banks, and each drive line's largest excursion past its rail (`drive_excursion_gate_a_mv` and so on; negative is inside). Inside the banks the margin is 0.13 to 0.84 mV over the corners at 1.32 V, and the tightest drive line stays 13 uV inside its rail (gate_b at ss, -40 C), both from the whole run of 61bedc3, extracted. A full millivolt at ss, -40 C would need about four times the sink current, about 0.9 uA more at ff_hot, where the supply row leaves about 0.4 uA.
+- **The 1 mV goal is not reached.** `device_voltage_max_v` includes the decoder's reference device, whose gate sits at vss and body at vdd, so it reads exactly the supply in every run. The switching bench now also prints `device_voltage_banks_v`, the largest voltage across any device of the four banks, and each drive line's largest excursion past its rail (`drive_excursion_gate_a_mv` and so on; negative is inside). Inside the banks the margin is 0.13 to 0.84 mV over the corners at 1.32 V, and the tightest drive line stays 13 uV inside its rail (gate_b at ss, -40 C), both from the whole run of 397e96f, extracted. A full millivolt at ss, -40 C would need about four times the sink current, about 0.9 uA more at ff_hot, where the supply row leaves about 0.4 uA.
 
 ### Operating points
 
-- **Every sparam operating point needed gmin stepping, and one fell back to a transient.** Mismatch sample 2 at tt, state 155, gave up dynamic gmin, true gmin and source stepping. No net lacks a DC path: from the solved point as a nodeset the same operating point converges at once, and a 1e-10 S leak from every node moves only the bleed reference strings (7 mV). Each of the decoder and the three drivers held a reference of ten 10 um PMOS in series, whose nine inner nodes are reached only through devices that are off at ngspice's zero start. Fix: one reference for the macro in band_decoder, a single 10 um PMOS (the longest the model covers) between two ten-finger diodes, with vbp and vbn routed to the drivers. The bleed currents are the same within 1 % over the corners and ends of the box. In sparam at tt with its 20 samples (extracted, a run on the commit that made this change, 62beaf8), 22 of 200 operating points now solve directly and none falls back; the unit, idle, switching, compression and model benches at tt note no fallback either. Dynamic gmin stepping is still needed in most operating points from the zero start.
+- **Every sparam operating point needed gmin stepping, and one fell back to a transient.** Mismatch sample 2 at tt, state 155, gave up dynamic gmin, true gmin and source stepping. No net lacks a DC path: from the solved point as a nodeset the same operating point converges at once, and a 1e-10 S leak from every node moves only the bleed reference strings (7 mV). Each of the decoder and the three drivers held a reference of ten 10 um PMOS in series, whose nine inner nodes are reached only through devices that are off at ngspice's zero start. Fix: one reference for the macro in band_decoder, a single 10 um PMOS (the longest the model covers) between two ten-finger diodes, with vbp and vbn routed to the drivers. The bleed currents are the same within 1 % over the corners and ends of the box. In the whole run of 397e96f (extracted), 18 of the 160 operating points of the sparam runs at tt with 20 samples solve directly, and no operating point of any bench falls back to a transient. Dynamic gmin stepping is still needed in most operating points from the zero start.
 
 ### Faults
 
-- **The circuit fault reached no simulated circuit.** bias_from_gate edited spice/tuning_unit.sp, which is now part of the drawn banks' schematics only. Its model twin exited with 2 because `signoff sim` refused the faulted copy: the committed extraction no longer matched the patched schematic. Fix: the slip is planted in the band decoder, a schematic in every configuration (decoder_wrong_bit: group A's NOR reads code1 on its code0 input, so code 01 leaves group A off). It fails function_typical at tt (3 codes against 4, one sparam run, extracted), and the model check reads a fitted group A capacitance of 0 against 11.6 fF on the clean copy and 12.77 fF in the synthesis (model, `make model-check` on each copy of 422c059). The whole run of 61bedc3 caught it on both. The model check now prints its figures on every run and says "group A capacitance moved" only on a real miss.
+- **The circuit fault reached no simulated circuit.** bias_from_gate edited spice/tuning_unit.sp, which is now part of the drawn banks' schematics only. Its model twin exited with 2 because `signoff sim` refused the faulted copy: the committed extraction no longer matched the patched schematic. Fix: the slip is planted in the band decoder, a schematic in every configuration (decoder_wrong_bit: group A's NOR reads code1 on its code0 input, so code 01 leaves group A off). It fails function_typical at tt (3 codes against 4, one sparam run, extracted), and the model check reads a fitted group A capacitance of 0 against 11.6 fF on the clean copy and 12.77 fF in the synthesis (model, `make model-check` on each copy; the faulted copy reads -3e-8 fF). The whole run of 397e96f caught it on both. The model check now prints its figures on every run and says "group A capacitance moved" only on a real miss.
 
 ### Wire resistance of the drawn banks
 
-Every signed-off figure comes from the capacitance-only extraction. To see what the wiring's resistance costs, `make rc-loss` runs the sparam bench at tt on a study configuration (design/ring_filter_rc.toml) whose two banks are extracted by Magic with resistance as well. On the sources of commit a118a81, at tt, 1.2 V, 27 C:
+Every signed-off figure comes from the capacitance-only extraction. To see what the wiring's resistance costs, `make rc-loss` runs the sparam bench at tt on a study configuration (design/ring_filter_rc.toml) whose two banks are extracted by Magic with resistance as well. At tt, 1.2 V, 27 C, capacitance only from the whole run of 397e96f and with wire resistance from `make rc-loss` on cdc2de4, whose sparam bench and circuits are the same:
 
 | state | loss, capacitance only (dB) | loss, with wire resistance (dB) | centre, capacitance only (GHz) | centre, with wire resistance (GHz) |
 |---|---|---|---|---|
 | 155 | 5.15 | 8.56 | 152.21 | 152.41 |
 | 145 | 5.51 | 8.35 | 143.74 | 143.36 |
-| 135 narrow | 8.76 | 11.68 | 135.36 | 133.61 |
+| 135 narrow | 8.76 | 11.67 | 135.36 | 133.62 |
+| 135 wide | 7.86 | 10.81 | 135.05 | 133.45 |
 
-So the loss rows would miss by about 3 dB with the wiring's resistance, in every state, and the rest state too. We split the extracted resistors by the nets they sit on and set one class at a time back to 0.1 % of its value (scratch decks copied from that run, tt). The resistance left in place, and what it alone adds to the 135 narrow loss over the capacitance-only 8.71 dB of the same decks:
+So the loss rows would miss by about 3 dB with the wiring's resistance, in every state, and the rest state too. We split the extracted resistors by the nets they sit on and set one class at a time back to 0.1 % of its value (scratch decks copied from a run of `make rc-loss` at tt on the sources before the bus shields, a commit of an earlier try that did not land, whose rc figures were within 0.01 dB and 0.01 GHz of the table above). The resistance left in place, and what it alone adds to the 135 narrow loss over the capacitance-only 8.71 dB of the same decks:
 
 | resistors kept | 155 loss (dB) | 135 narrow loss (dB) |
 |---|---|---|
@@ -274,8 +275,9 @@ So the loss rows would miss by about 3 dB with the wiring's resistance, in every
 | ground (vss) | 7.60 | 10.92 |
 | all | 8.56 | 11.68 |
 
-The ground dominates. Each bank reaches the rest of the macro through one vss pin at the left end of its Metal2 ground rails, and the extraction puts 6 to 12 ohm between that pin and each unit's Cb plate and stack bulk, against a few ohm of the on stack itself. We doubled the rails on Metal3 (Via2 rows between the existing stacks, clean in DRC and LVS; `make rc-loss` and the sparam bench at tt, extracted, in a scratch clone of a118a81): the 135 narrow loss with resistance fell only from 11.68 to 11.38 dB, while each top node gained 0.07 to 0.14 fF to ground and the rest state moved 0.19 % lower at tt, which a missed centre row can't afford. On Metal4 as well the top nodes gained 0.2 to 0.38 fF. Neither was kept. The real remedy is a ground that meets the ring's return plane at every unit rather than at one pin, which belongs with the drawn line and the synthesis's next pass. On the final sources (`make rc-loss` on 61bedc3, with the shielded buses) the figures are the same within 0.01 dB: 8.56, 8.35, 11.67 and 10.81 dB in the 155, 145, 135 narrow and 135 wide states.
+The ground dominates. Each bank reaches the rest of the macro through one vss pin at the left end of its Metal2 ground rails, and the extraction puts 6 to 12 ohm between that pin and each unit's Cb plate and stack bulk, against a few ohm of the on stack itself. We doubled the rails on Metal3 (Via2 rows between the existing stacks, clean in DRC and LVS; `make rc-loss` and the sparam bench at tt, extracted, in a scratch clone of those same sources): the 135 narrow loss with resistance fell only from 11.68 to 11.38 dB, while each top node gained 0.07 to 0.14 fF to ground and the rest state moved 0.19 % lower at tt, which a missed centre row can't afford. On Metal4 as well the top nodes gained 0.2 to 0.38 fF. Neither was kept. The real remedy is a ground that meets the ring's return plane at every unit rather than at one pin, which belongs with the drawn line and the synthesis's next pass.
 
 ### The whole run
 
-`.ci/run` of 61bedc3 in a clean clone with an empty HOME took 24 min 58 s on 8 cores (spec group 689 s, faults 618 s) and exited 0. ring_filter met 22 of 29 rows (device_voltage again among them) and caught all four faults, and both bank configurations passed DRC, LVS and extraction. No run log of the whole run holds a transient operating point. One log takes source stepping after gmin stepping fails: the decoder fault's faulted copy, whose broken decoder is not the product.
+- **The whole run went past 30 minutes.** `.ci/run` of cdc2de4 in a clean clone exited 0 but took 31 min 17 s (spec group 775 s, faults 948 s), where the same circuits had taken 25 to 27 minutes in an earlier try. The fault no_break_before_make runs the switching bench at its eight corners two at a time, and each run took about 3.7 minutes, more than before on this machine. The bench's 1 ns print step also capped the solver's step where the circuit rests between the code changes, so every run held about 21,600 time points. Fix: a 4 ns print step. At ss and ff it halves the time points, moves no drive line's excursion or bank device voltage by 1 uV, and reads the settling up to 3 ns longer (scratch runs at ss and ff, extracted).
+- `.ci/run` of 397e96f in a clean clone with an empty HOME took 22 min 9 s on 8 cores (spec group 713 s, faults 445 s) and exited 0. ring_filter met 22 of 29 rows (device_voltage again among them) and caught all four faults, and both bank configurations passed DRC, LVS and extraction. Its figures are those of cdc2de4 except the settling, 0.6337 us against 0.6307 us at ss_cold. No run log of the whole run holds a transient operating point. One log takes source stepping after gmin stepping fails: the decoder fault's faulted copy, whose broken decoder is not the product.
