@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from ringfilter.measure import MeasurementError, level_db, magnitude_db, measure_state
+from ringfilter.netlist import ARM_BANKS
 from ringfilter.states import StateTableError, read_states
 
-BANKS = ("arm_bank_z1", "arm_bank_z2")
 PALETTE = ("tab:blue", "tab:orange", "tab:green", "tab:red")
 SWEEP_HEADER = ["frequency", "s21", "s21", "s11", "s11"]
 CORNER_FOLDER = re.compile(r"(?P<corner>[a-z]+(?:_[a-z]+)?)(?:_temp_(?P<temp>-?\d+))?(?:_vdd_(?P<vdd>[\d.]+))?$")
@@ -309,7 +309,7 @@ def main(argv=None):
         plot_sparam(runs, run_name, out / "sparam.png")
         plot_model(model, names, run_name, out / "model.png")
         plot_two_tone(model / "two_tone.csv", names, run_name, out / "two_tone.png")
-        for bank in BANKS:
+        for bank in ARM_BANKS:
             plot_layout(arguments.gds.format(cell=bank), out / f"{bank}_layout.png")
         table = rejection_table(runs)
     except (DatasheetError, StateTableError) as error:
@@ -317,7 +317,7 @@ def main(argv=None):
         return 1
 
     print(f"run: {run_name}")
-    for name in ("sparam", "model", "two_tone") + tuple(f"{bank}_layout" for bank in BANKS):
+    for name in ("sparam", "model", "two_tone") + tuple(f"{bank}_layout" for bank in ARM_BANKS):
         print(f"wrote {out / name}.png")
     print("rejection in dB at tt (least over the box, where)")
     print(table)
