@@ -10,7 +10,7 @@ from pathlib import Path
 
 from scipy.optimize import least_squares
 
-from . import measure, synthesis
+from . import measure, solver, synthesis
 
 TARGET_HZ = 125e9
 GROUP = "f"
@@ -29,13 +29,11 @@ def study_targets(targets):
 
 def solve(targets, study, scale):
     """The four states solved with the extra group fixed at scale and off."""
-    def design_of(vector):
-        return synthesis._design(targets, vector) | {f"scale_{GROUP}_{arm}": scale for arm in synthesis.ARMS}
-
-    start = synthesis._vector(targets, targets.start)
-    result = least_squares(lambda vector: synthesis.residuals(study, design_of(vector), CORNERS), start,
+    space = solver.Space(study, fixed={f"scale_{GROUP}_{arm}": scale for arm in synthesis.ARMS})
+    result = least_squares(lambda vector: solver.residuals(study, space.design(vector), CORNERS),
+                           space.vector(targets.start | space.fixed), bounds=(space.lower, space.upper),
                            diff_step=1e-3, max_nfev=EVALUATIONS, x_scale=1.0)
-    return design_of(result.x), result
+    return space.design(result.x), result
 
 
 def measured(study, design, state):

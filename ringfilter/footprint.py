@@ -99,10 +99,12 @@ def unit_reach(fingers, finger_um, ct_side_um, cb_side_um, landing="centre", str
     return Reach(max(inner, strap_inner) + MARGIN, max(-outer, -strap_outer) + MARGIN)
 
 
-def place(bank, units, strap_width_um=3.0):
+def place(bank, units, strap_width_um=3.0, placement=None):
     """Placements of a bank's units, each a dict of name, group, tap_um, fingers, finger_um,
-    ct_side_um and cb_side_um, on the sides and with the landings that the bank draws."""
-    if bank not in PLACEMENT:
+    ct_side_um and cb_side_um, on the sides and with the landings that the bank draws, or those
+    of placement for a structure that is not drawn."""
+    placement = PLACEMENT if placement is None else placement
+    if bank not in placement:
         raise FootprintError(f"no placement is known for {bank}")
     found = []
     for unit in units:
@@ -111,9 +113,9 @@ def place(bank, units, strap_width_um=3.0):
             sizes = [unit[key] for key in ("fingers", "finger_um", "ct_side_um", "cb_side_um")]
         except KeyError as error:
             raise FootprintError(f"a unit of {bank} gives no {error.args[0]}") from None
-        if group not in PLACEMENT[bank]:
+        if group not in placement[bank]:
             raise FootprintError(f"{name} is in group {group}, which {bank} does not place")
-        side, landing = PLACEMENT[bank][group]
+        side, landing = placement[bank][group]
         found.append(Placement(name, tap, side, unit_reach(*sizes, landing=landing, strap_width_um=strap_width_um)))
     return found
 

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import tomllib
@@ -9,7 +10,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from . import footprint, measure, network
 
@@ -172,6 +172,7 @@ class Targets:
     wire_load: float
     layout: dict
     fits: TapFits = None
+    placement: dict = None      # side and landing of each group in each bank, where not the drawn banks'
 
 
 def load_targets(path):
@@ -332,58 +333,78 @@ def pin_name(targets, arm, tap, group):
     return base + ("b" * groups.index(group))
 
 
-def tap_run(targets, frequency):
-    """The strap from a ring tap to its bank, as a short section of line."""
+def _line(targets, frequency, impedance, theta_deg):
+    return network.lumped_line(frequency, impedance, theta_deg, targets.f_high, targets.quality,
+                               targets.quality_frequency, targets.max_section_deg)
+
+
+_ARM_LINES = {}
+
+
+def arm_lines(targets, design, arm, frequency):
+    """Chain matrices of the line pieces of one arm between its taps, and of the tap run. They do not
+    follow the corner or the state, so they are kept for the last few designs asked for."""
+    impedance = targets.published["zc1_ohm"] if arm == "z1" else design["zc2_ohm"]
+    points, length = arm_layout(design, arm)
     layout = targets.layout
-    return network.lumped_line(frequency, layout["tap_run_ohm"], layout["tap_run_um"] / layout["um_per_degree"],
-                               targets.f_high, targets.quality, targets.quality_frequency, targets.max_section_deg)
+    key = (targets.f_high, targets.quality, targets.quality_frequency, targets.max_section_deg, layout["tap_run_ohm"],
+           layout["tap_run_um"], layout["um_per_degree"], impedance, tuple(place for _, place in points), length,
+           frequency[0], frequency[-1], len(frequency))
+    if key not in _ARM_LINES:
+        if len(_ARM_LINES) > 64:
+            _ARM_LINES.clear()
+        places = [0.0] + [place for _, place in points] + [length]
+        pieces = [_line(targets, frequency, impedance, later - earlier) for earlier, later in zip(places, places[1:])]
+        run = _line(targets, frequency, layout["tap_run_ohm"], layout["tap_run_um"] / layout["um_per_degree"])
+        _ARM_LINES[key] = (pieces, run)
+    return _ARM_LINES[key]
+
+
+def _terminated(chain, load):
+    """Input admittance of a two-port given by its chain matrix, with a shunt load at its far port."""
+    return (chain[..., 1, 0] + chain[..., 1, 1] * load) / (chain[..., 0, 0] + chain[..., 0, 1] * load)
 
 
 def ring_s_parameters(targets, design, state, corner, frequency, mim=1.0):
     """S-parameters of the whole lossy ring with every unit at its tap, ports at the ends of one z2 arm.
-    mim scales every MIM and wire load by that much on top of the corner's own factor."""
+    mim scales every MIM and wire load by that much on top of the corner's own factor.
+
+    Each arm is one chain of line pieces and tap loads, and each unit hangs on its own drawn strap,
+    whose run is folded into the tap's load, so only the four corners are nodes."""
     unit = targets.corners[corner]
     frequency = np.asarray(frequency, dtype=float)
     omega = 2 * np.pi * frequency
-    impedance = {"z1": targets.published["zc1_ohm"], "z2": design["zc2_ohm"]}
-    arms = (("z2", 0, 1), ("z1", 1, 2), ("z2", 2, 3), ("z1", 3, 0))
-    pins = sum(len(tap_groups(targets, arm, tap)) for arm, _, _ in arms for tap, _ in arm_layout(design, arm)[0])
     correction = targets.fits.correction(targets, corner, state) if targets.fits else None
-    nodal = network.Nodal(frequency, 4 + 5 * len(arms) + pins)
-    run = network.two_port_admittance(tap_run(targets, frequency))
     capacitor = unit.mim_factor * mim
-    node = 4
-    for arm, first, last in arms:
-        points, length = arm_layout(design, arm)
-        previous, position = first, 0.0
-        for tap, place in points + [("end", length)]:
-            here = last if tap == "end" else node
-            piece = network.lumped_line(frequency, impedance[arm], place - position, targets.f_high,
-                                        targets.quality, targets.quality_frequency, targets.max_section_deg)
-            nodal.two_port(previous, here, network.two_port_admittance(piece))
-            if tap == "centre":
-                nodal.shunt(here, 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * capacitor)
-            if tap == "centre" and correction:
-                nodal.shunt(here, correction(arm, "c", frequency))
+    wire = 1j * omega * targets.wire_load * capacitor
+    chains = {}
+    for arm in ARMS:
+        pieces, run = arm_lines(targets, design, arm, frequency)
+        points, _ = arm_layout(design, arm)
+        chain = pieces[0]
+        for (tap, _), piece in zip(points, pieces[1:]):
+            load = np.zeros_like(omega, dtype=complex)
             loaded = tap == "centre"
-            groups = tap_groups(targets, arm, tap)
-            # Each unit hangs on its own drawn strap, so each gets its own run.
-            for group in groups:
-                node += 1
-                nodal.two_port(here, node, run)
-                scale = design[f"scale_{group}_{arm}"]
-                nodal.shunt(node, unit.admittance(frequency, scale, group in state.groups, mim))
+            if tap == "centre":
+                load += 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * capacitor
                 if correction:
-                    nodal.shunt(node, correction(arm, pin_name(targets, arm, tap, group), frequency))
+                    load += correction(arm, "c", frequency)
+            for group in tap_groups(targets, arm, tap):
+                unit_load = unit.admittance(frequency, design[f"scale_{group}_{arm}"], group in state.groups, mim)
+                if correction:
+                    unit_load = unit_load + correction(arm, pin_name(targets, arm, tap, group), frequency)
+                load += _terminated(run, unit_load)
                 loaded = True
-            if tap != "end":
-                # A tap that carries no unit is only a joint of two line sections, with no wire.
-                if loaded:
-                    nodal.shunt(here, 1j * omega * targets.wire_load * capacitor)
-                node += 1
-            previous, position = here, place
+            # A tap that carries no unit is only a joint of two line sections, with no wire.
+            if loaded:
+                load += wire
+            chain = chain @ network.shunt(load) @ piece
+        chains[arm] = network.two_port_admittance(chain)
+    nodal = network.Nodal(frequency, 4)
+    for arm, first, last in (("z2", 0, 1), ("z1", 1, 2), ("z2", 2, 3), ("z1", 3, 0)):
+        nodal.two_port(first, last, chains[arm])
     for corner_node in (2, 3):
-        nodal.shunt(corner_node, 1j * omega * targets.wire_load * capacitor)
+        nodal.shunt(corner_node, wire)
     return nodal.s_parameters()
 
 
@@ -398,27 +419,20 @@ def solve_state(targets, design, state, corner, frequency=None, mim=1.0):
     return measure.measure_state(frequency, s[:, 1, 0], s[:, 0, 0], state.target_hz, state.name)
 
 
-# OPTIMISATION
-
-def _vector(targets, design):
-    return np.array([design[key] / _scale(key) for key in design_keys(targets.groups)])
-
-
-def _design(targets, vector):
-    """Design values of an optimiser vector, held inside what can be drawn."""
-    design = {key: value * _scale(key) for key, value in zip(design_keys(targets.groups), vector)}
-    for key in design:
-        if key.startswith("cm_"):
-            design[key] = max(design[key], targets.goals["cm_min_ff"])
-        elif key.startswith("scale_"):
-            design[key] = max(design[key], targets.goals["scale_min"])
-    design["p_narrow"] = min(max(design["p_narrow"], 0.05), targets.goals["narrow_max_position"])
-    design["zc2_ohm"] = min(max(design["zc2_ohm"], targets.goals["zc2_min_ohm"]), targets.goals["zc2_max_ohm"])
-    design["p_wide"] = min(max(design["p_wide"], design["p_narrow"] + 0.05), wide_limit(targets, design))
-    return design
-
+# FOOTPRINTS
 
 BANKS = {"z1": "arm_bank_z1", "z2": "arm_bank_z2"}
+
+
+def placement(targets):
+    return footprint.PLACEMENT if targets.placement is None else targets.placement
+
+
+def landing(targets, arm, group):
+    try:
+        return placement(targets)[BANKS[arm]][group][1]
+    except KeyError:
+        raise SynthesisError(f"{BANKS[arm]} places no unit of group {group}") from None
 
 
 def strap_shift(targets, arm, tap):
@@ -426,8 +440,7 @@ def strap_shift(targets, arm, tap):
     its strap's centre, so the synthesis places that point, and the drawing gets the offset."""
     shifts = set()
     for group in tap_groups(targets, arm, tap + "1"):
-        _, landing = footprint.PLACEMENT[BANKS[arm]][group]
-        outer, inner = footprint.strap_span(targets.layout["tap_run_width_um"], landing)
+        outer, inner = footprint.strap_span(targets.layout["tap_run_width_um"], landing(targets, arm, group))
         shifts.add(round((outer + inner) / 2, 6))
     if len(shifts) > 1:
         raise SynthesisError(f"the {tap} taps of the {arm} arms hold straps on different landings")
@@ -442,8 +455,7 @@ def wide_limit(targets, design):
             continue
         half = design[f"theta_{arm}_deg"] * targets.layout["um_per_degree"]
         for group in tap_groups(targets, arm, "wide1"):
-            _, landing = footprint.PLACEMENT[BANKS[arm]][group]
-            outer, _ = footprint.strap_span(targets.layout["tap_run_width_um"], landing)
+            outer, _ = footprint.strap_span(targets.layout["tap_run_width_um"], landing(targets, arm, group))
             # 10 nm more for the netlist's rounding of the offset
             limit = min(limit, 1 - (strap_shift(targets, arm, "wide") - outer + footprint.MARGIN + 0.01) / half)
     return limit
@@ -468,59 +480,9 @@ def check_footprints(targets, design, held=None):
                               "cb_side_um": size["cb_side"]})
         half = design[f"theta_{arm}_deg"] * targets.layout["um_per_degree"]
         try:
-            footprint.check_bank(footprint.place(bank, units, targets.layout["tap_run_width_um"]), half)
+            footprint.check_bank(footprint.place(bank, units, targets.layout["tap_run_width_um"], placement(targets)), half)
         except footprint.FootprintError as error:
             raise SynthesisError(f"{bank} cannot be drawn: {error}") from None
-
-
-def _scale(key):
-    return {"zc2_ohm": 30.0, "theta_z1_deg": 20.0, "theta_z2_deg": 20.0, "cm_z1_ff": 30.0, "cm_z2_ff": 30.0}.get(key, 1.0)
-
-
-def residuals(targets, design, corners):
-    """Weighted misses of every goal; insertion loss enters as a soft term so it is driven down."""
-    goals = targets.goals
-    frequency = sweep_frequency(targets, targets.sweep[3])
-    terms, results = [], {}
-    for corner in corners:
-        for state in targets.states:
-            try:
-                result = solve_state(targets, design, state, corner, frequency)
-            except (measure.MeasurementError, ValueError, np.linalg.LinAlgError):
-                return np.full((4 * len(corners) + 1) * len(targets.states) + 2, 50.0)
-            results[corner, state.name] = result
-            terms.append(5 * max(0.0, result.centre_error_pct - goals["centre_window_pct"]))
-            terms.append(3 * max(0.0, goals["return_loss_db"] - result.passband.return_loss_db))
-            terms.append(goals["loss_weight"] * result.passband.insertion_loss_db)
-            terms.append(goals["loss_goal_weight"] * max(0.0, result.passband.insertion_loss_db - goals["loss_goal_db"]))
-    # Each state is aimed at the middle of its corner window.
-    for state in targets.states:
-        offsets = [results[corner, state.name].centre_offset_pct for corner in corners]
-        terms.append(10 * (0.5 * (max(offsets) + min(offsets)) - state.aim_pct))
-    narrow, wide = (results["tt", name].passband for name in ("135narrow", "135wide"))
-    terms.append(100 * max(0.0, goals["narrow_min_fractional_bandwidth"] - narrow.bandwidth_hz / narrow.centre_hz))
-    terms.append(goals["bandwidth_weight"] * max(0.0, goals["bandwidth_difference_ghz"] - (wide.bandwidth_hz - narrow.bandwidth_hz) / 1e9))
-    return np.array(terms)
-
-
-@dataclass(frozen=True)
-class Solution:
-    design: dict
-    status: int
-    message: str
-    cost: float
-    start_cost: float
-    evaluations: int
-
-
-def optimise(targets, corners, evaluations):
-    start = _vector(targets, targets.start)
-    start_cost = 0.5 * float(np.sum(residuals(targets, _design(targets, start), corners) ** 2))
-    result = least_squares(lambda vector: residuals(targets, _design(targets, vector), corners), start,
-                           diff_step=1e-3, max_nfev=evaluations, x_scale=1.0)
-    design = _design(targets, result.x)
-    check_design(design, targets.groups)
-    return Solution(design, int(result.status), str(result.message), float(result.cost), start_cost, int(result.nfev))
 
 
 # OUTPUTS
@@ -656,12 +618,6 @@ def report_text(targets, design, corners):
             "\n\n| design value | solved |\n|---|---|\n" + values + "\n")
 
 
-def solver_text(solution, targets):
-    fits = f"pin fits of {targets.fits.path.name}" if targets.fits else "no pin fits"
-    return (f"\nSolver: status {solution.status} ({solution.message}), cost {solution.start_cost:.4g} at the start "
-            f"and {solution.cost:.4g} at the end, {solution.evaluations} of {targets.evaluations} evaluations, {fits}.\n")
-
-
 def mim_share(targets, design, state, step=0.01):
     """Share of the state's capacitance that follows the MIM corner: -2 d ln f0 / d ln C_MIM at tt."""
     low = solve_state(targets, design, state, "tt", mim=1 - step).passband.centre_hz
@@ -675,17 +631,22 @@ def main(argv=None):
     parser.add_argument("--netlist", default="spice/ring_params.sp")
     parser.add_argument("--touchstone", default="build/synthesis")
     parser.add_argument("--report", default="build/synthesis/report.md")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
+    from . import solver
+
     command = "python3 -m ringfilter.synthesis " + arguments.targets
     # Every output is computed before any is written, so a failed state leaves the old files whole.
     try:
         targets = load_targets(arguments.targets)
         corners = list(targets.corners)
-        solution = optimise(targets, corners, targets.evaluations)
-        design = solution.design
-        report = report_text(targets, design, corners) + solver_text(solution, targets)
+        search = solver.Search.load(targets)
         held = held_sizes(arguments.netlist)
+        results = solver.multistart(targets, search, corners, workers=arguments.workers, held=held)
+        chosen, solve = solver.pick(results)
+        design = solve.design
         check_footprints(targets, design, held)
+        report = report_text(targets, design, corners) + "\n" + solver.report_text(results, chosen, solve, targets)
         netlist = netlist_text(targets, design, command, held)
     except (SynthesisError, measure.MeasurementError) as error:
         print(f"synthesis: {error}", file=sys.stderr)

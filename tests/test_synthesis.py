@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ringfilter import network, synthesis
+from ringfilter import network, solver, synthesis
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGETS = ROOT / "design" / "targets.toml"
@@ -189,13 +189,13 @@ def test_netlist_carries_tap_runs_and_offsets():
 @pytest.mark.parametrize("asked, held", [(149.0, 80.0), (12.0, 20.0), (55.0, 55.0)])
 def test_z2_impedance_is_held_to_what_can_be_drawn(asked, held):
     targets = synthesis.load_targets(TARGETS)
-    vector = synthesis._vector(targets, dict(targets.start, zc2_ohm=asked))
-    assert synthesis._design(targets, vector)["zc2_ohm"] == pytest.approx(held)
+    space = solver.Space(targets)
+    assert space.design(space.vector(dict(targets.start, zc2_ohm=asked)))["zc2_ohm"] == pytest.approx(held)
 
 
 def test_solved_start_meets_centres_at_tt():
     targets = synthesis.load_targets(TARGETS)
-    design = synthesis._design(targets, synthesis._vector(targets, targets.start))
+    design = solver.Space(targets).design(solver.Space(targets).vector(targets.start))
     for state in targets.states:
         result = synthesis.solve_state(targets, design, state, "tt")
         assert result.centre_error_pct < 2.0, state.name
@@ -309,7 +309,7 @@ def test_bad_fits_fail(tmp_path, edit, message):
 
 def test_wide_taps_are_held_inside_the_arm():
     targets = synthesis.load_targets(TARGETS)
-    design = synthesis._design(targets, synthesis._vector(targets, dict(targets.start, p_wide=0.99)))
+    design = solver.Space(targets).design(solver.Space(targets).vector(dict(targets.start, p_wide=0.99)))
     half = design["theta_z2_deg"] * targets.layout["um_per_degree"]
     assert synthesis.tap_offset(targets, design, "z2", "wide") + 0.52 <= half
     synthesis.check_footprints(targets, design)
@@ -317,14 +317,14 @@ def test_wide_taps_are_held_inside_the_arm():
 
 def test_a_grown_wide_unit_fails_before_drawing():
     targets = synthesis.load_targets(TARGETS)
-    design = synthesis._design(targets, synthesis._vector(targets, dict(targets.start, scale_w_z2=0.9)))
+    design = solver.Space(targets).design(solver.Space(targets).vector(dict(targets.start, scale_w_z2=0.9)))
     with pytest.raises(synthesis.SynthesisError, match="arm_bank_z2 cannot be drawn.*closer than"):
         synthesis.check_footprints(targets, design)
 
 
 def test_drawn_offset_of_the_wide_tap_is_its_strap_centre_plus_the_landing():
     targets = synthesis.load_targets(TARGETS)
-    design = synthesis._design(targets, synthesis._vector(targets, targets.start))
+    design = solver.Space(targets).design(solver.Space(targets).vector(targets.start))
     electrical = design["theta_z2_deg"] * design["p_wide"] * targets.layout["um_per_degree"]
     assert synthesis.tap_offset(targets, design, "z2", "wide") == pytest.approx(electrical + 1.0)
     assert synthesis.tap_offset(targets, design, "z2", "narrow") == pytest.approx(
