@@ -6,16 +6,26 @@ vsupply supply 0 {vdd}
 vgate gate 0 {gate_on*vdd}
 vbias bias 0 {(1-gate_on)*vdd}
 
+* reference capacitors, those of [unit] in design/targets.toml
+* The MIM sides are square roots at 1.5 fF/um2 on a 0.1 nm grid and are not put on the drawn 10 nm
+* grid, because the synthesis takes the small unit as exactly 0.24 of the reference and the third unit
+* as exactly 10 % more MIM area. The small unit's Cb is then 1.13 um wide, below MIM.a, which is fine in a
+* bench that is never drawn.
+.param ct_ff=130 cb_ff=8
+.func mim_side(c_ff) {floor(sqrt(c_ff/1.5)*1e4+0.5)*1e-10}
+
 * reference unit and a 0.24-scale unit, whose difference separates the fixed parts
-* Sizes are those of [unit] in design/targets.toml: 100 um in 25 fingers, Ct 130 fF, Cb 8 fF.
 vtap tap 0 dc 0 ac 1
-xunit tap gate bias 0 tuning_unit wn=100u ng=25 ct_side=9.3095u cb_side=2.3094u
+xunit tap gate bias 0 tuning_unit wn=100u ng=25
++ ct_side={mim_side(ct_ff)} cb_side={mim_side(cb_ff)}
 vsmall small 0 dc 0 ac 1
-xsmall small gate bias 0 tuning_unit wn=24u ng=6 ct_side=4.5607u cb_side=1.1314u
+xsmall small gate bias 0 tuning_unit wn=24u ng=6
++ ct_side={mim_side(0.24*ct_ff)} cb_side={mim_side(0.24*cb_ff)}
 
 * the reference unit with 10 % more MIM area, for the share that follows the MIM corner
 vmim mim 0 dc 0 ac 1
-xmim mim gate bias 0 tuning_unit wn=100u ng=25 ct_side=9.7639u cb_side=2.4221u
+xmim mim gate bias 0 tuning_unit wn=100u ng=25
++ ct_side={mim_side(1.1*ct_ff)} cb_side={mim_side(1.1*cb_ff)}
 
 .control
 set num_threads=1
