@@ -1,109 +1,244 @@
-"""Trade-off of the missed rows in the synthesis model: the solve again with one row pushed at a time.
+"""Bound study of the passband rows: the search run again over each of the design's freedoms.
 
-Each variant changes goals of the targets file and solves the whole box from the same start. The worst
-figure of every row over the nine ends of the box then shows what buying one row costs the others."""
+Each row of the table changes one freedom of the landed design (the unit, the groups that the states
+share, the line lengths, the z2 impedance or the tap positions) and runs the seeded search over the
+nine ends of the box. It prints the largest least margin against the specification's limits and the
+rows that the design with that margin and the goal-weighted design still miss."""
 
 import argparse
 import copy
 import sys
-from concurrent.futures import ProcessPoolExecutor
+import time
 from pathlib import Path
 
-from . import measure, synthesis
+import numpy as np
 
-# name: goal overrides, state aims (% off target)
-VARIANTS = {
-    "as solved": ({}, {}),
-    "loss first": ({"loss_goal_db": 8.6, "loss_goal_weight": 40.0}, {}),
-    "rest state raised 1 %": ({}, {"155": 1.0}),
-    "rest state raised 2 %": ({}, {"155": 2.0}),
-    "bandwidth difference first": ({"bandwidth_difference_ghz": 4.0, "bandwidth_weight": 40.0}, {}),
-    "return loss first": ({"return_loss_db": 14.0}, {}),
-    "narrow band at 17 %": ({"narrow_min_fractional_bandwidth": 0.17}, {}),
-    "narrow band at 23 %": ({"narrow_min_fractional_bandwidth": 0.23}, {}),
+from . import measure, solver, synthesis
+from .synthesis import Group, State, UnitCorner
+
+STARTS = 4
+# TopMetal2 over Metal1 at TM2.a's least width of 2.0 um: 3.716 aF/um2 and 32.318 aF/um of each edge
+# (the kit's Magic extraction rules), 72.1 pF/m, so 92 ohm at the effective permittivity of 4.0.
+ZC2_DRAWABLE_OHM = 92.0
+PUBLISHED_LINES = {"theta_z1_deg": 22.7, "theta_z2_deg": 29.9}
+
+# displacement structures: groups, the groups of each state, start scales and their sides and landings
+STRUCTURES = {
+    "shared 135 group, z1 narrow against z2 wide": (
+        {"a": Group("narrow", ("z2",)), "c": Group("narrow", ("z1", "z2")), "n": Group("narrow", ("z1",)),
+         "w": Group("wide", ("z2",))},
+        {"155": (), "145": ("a",), "135narrow": ("a", "c", "n"), "135wide": ("a", "c", "w")},
+        {"scale_c_z1": 0.2, "scale_c_z2": 0.1, "scale_n_z1": 0.1, "scale_w_z2": 0.15},
+        {"arm_bank_z1": {"c": (-1, "centre"), "n": (1, "centre")},
+         "arm_bank_z2": {"a": (1, "centre"), "c": (-1, "edge"), "w": (-1, "end")}}),
+    "shared 135 group on z1, displaced pair on z2": (
+        {"a": Group("narrow", ("z2",)), "c": Group("narrow", ("z1",)), "n": Group("narrow", ("z2",)),
+         "w": Group("wide", ("z2",))},
+        {"155": (), "145": ("a",), "135narrow": ("a", "c", "n"), "135wide": ("a", "c", "w")},
+        {"scale_c_z1": 0.27, "scale_n_z2": 0.1, "scale_w_z2": 0.15},
+        {"arm_bank_z1": {"c": (-1, "centre")},
+         "arm_bank_z2": {"a": (1, "centre"), "n": (-1, "edge"), "w": (-1, "end")}}),
+    "shared 135 group on z1, displaced pair on z2, W beside A": (
+        {"a": Group("narrow", ("z2",)), "c": Group("narrow", ("z1",)), "n": Group("narrow", ("z2",)),
+         "w": Group("wide", ("z2",))},
+        {"155": (), "145": ("a",), "135narrow": ("a", "c", "n"), "135wide": ("a", "c", "w")},
+        {"scale_c_z1": 0.27, "scale_n_z2": 0.1, "scale_w_z2": 0.15},
+        {"arm_bank_z1": {"c": (-1, "centre")},
+         "arm_bank_z2": {"a": (1, "centre"), "n": (-1, "centre"), "w": (1, "end")}}),
+    "shared 135 group on every arm, displaced pair on z2": (
+        {"a": Group("narrow", ("z2",)), "c": Group("narrow", ("z1", "z2")), "n": Group("narrow", ("z2",)),
+         "w": Group("wide", ("z2",))},
+        {"155": (), "145": ("a",), "135narrow": ("a", "c", "n"), "135wide": ("a", "c", "w")},
+        {"scale_c_z1": 0.2, "scale_c_z2": 0.08, "scale_n_z2": 0.08, "scale_w_z2": 0.15},
+        {"arm_bank_z1": {"c": (-1, "centre")},
+         "arm_bank_z2": {"a": (1, "centre"), "c": (-1, "edge"), "n": (1, "edge"), "w": (-1, "end")}}),
 }
-LIMITS = {"loss": 9.0, "return": 10.0, "centre": 4.0, "difference": 2.0}
 
 
-def variant_targets(targets, goals, aims):
+# DRAWN UNIT FROM THE PIN FITS
+
+def _pin_admittance(points, impedance, frequency):
+    admittance = 1 / impedance
+    return complex(np.interp(frequency, points, admittance.real), np.interp(frequency, points, admittance.imag))
+
+
+def drawn_unit(targets, fits=None):
+    """Unit figures that carry the drawn banks' pins: at each end of the box, the on pins at 135 GHz
+    and the off pins at 155 GHz fitted as capacitance and conductance affine in scale, read at the
+    unit bench's two scales. Unlike the pin fits, these serve any structure of groups. Returns the
+    corners and the extra capacitance that each arm's drawn centre carries over its Cm, fF."""
+    fits = fits or targets.fits
+    corners, centre = {}, {}
+    small = targets.unit["small_scale"]
+    for name, schematic in targets.corners.items():
+        samples = {True: [], False: []}
+        for state in targets.states:
+            for arm in synthesis.ARMS:
+                for tap, _ in synthesis.arm_layout(fits.design, arm)[0]:
+                    for group in synthesis.tap_groups(targets, arm, tap):
+                        points, impedance = fits.sweeps[name, state.name, f"{arm}_{synthesis.pin_name(targets, arm, tap, group)}"]
+                        on = group in state.groups
+                        frequency = 135e9 if on else 155e9
+                        admittance = _pin_admittance(points, impedance, frequency)
+                        samples[on].append((fits.design[f"scale_{group}_{arm}"], admittance.imag / (2 * np.pi * frequency),
+                                            admittance.real))
+        figures = {}
+        for on, rows in samples.items():
+            scale, capacitance, conductance = (np.array(column) for column in zip(*rows))
+            matrix = np.column_stack([np.ones_like(scale), scale])
+            c_fit = np.linalg.lstsq(matrix, capacitance, rcond=None)[0]
+            g_fit = np.linalg.lstsq(matrix, conductance, rcond=None)[0]
+            omega = 2 * np.pi * (135e9 if on else 155e9)
+            figures[on] = [(c_fit[0] + c_fit[1] * at, omega * (c_fit[0] + c_fit[1] * at) / (g_fit[0] + g_fit[1] * at))
+                           for at in (1.0, small)]
+        corners[name] = UnitCorner(figures[True][0], figures[True][1], figures[False][0], figures[False][1], small,
+                                   schematic.mim_factor, schematic.mim_share_on, schematic.mim_share_off)
+        for arm in synthesis.ARMS:
+            points, impedance = fits.sweeps[name, targets.states[0].name, f"{arm}_c"]
+            extra = _pin_admittance(points, impedance, 155e9).imag / (2 * np.pi * 155e9) * 1e15
+            centre[name, arm] = extra / schematic.mim_factor - fits.design[f"cm_{arm}_ff"]
+    return corners, centre
+
+
+def carried(schematic, other, drawn):
+    """Unit figures of another schematic unit with the drawn wiring of the landed one added: the
+    landed drawing's change of capacitance and conductance at each scale and state."""
+    def admittance(pair, omega):
+        capacitance, quality = pair
+        return capacitance, omega * capacitance / quality
+
+    corners = {}
+    for name in schematic:
+        fields = []
+        for key, omega in (("on", 2 * np.pi * 135e9), ("on_small", 2 * np.pi * 135e9), ("off", 2 * np.pi * 155e9),
+                           ("off_small", 2 * np.pi * 155e9)):
+            c_old, g_old = admittance(getattr(schematic[name], key), omega)
+            c_drawn, g_drawn = admittance(getattr(drawn[name], key), omega)
+            c_new, g_new = admittance(getattr(other[name], key), omega)
+            capacitance, conductance = c_new + c_drawn - c_old, g_new + g_drawn - g_old
+            fields.append((capacitance, omega * capacitance / conductance))
+        base = other[name]
+        corners[name] = UnitCorner(*fields, base.small_scale, base.mim_factor, base.mim_share_on, base.mim_share_off)
+    return corners
+
+
+# VARIANTS
+
+def with_unit(targets, corners, centre=None):
     changed = copy.deepcopy(targets)
-    changed.goals = dict(changed.goals) | goals
-    changed.states = [synthesis.State(state.name, state.code, state.target_hz, state.groups, aims.get(state.name, state.aim_pct))
-                      for state in changed.states]
+    changed.corners, changed.fits = corners, None
+    changed.centre_load_ff = centre
     return changed
 
 
-def worst_figures(targets, design):
-    corners = list(targets.corners)
-    figures = {}
-    for state in targets.states:
-        results = [synthesis.solve_state(targets, design, state, corner) for corner in corners]
-        figures[f"loss {state.name}"] = max(result.passband.insertion_loss_db for result in results)
-        figures[f"return loss {state.name}"] = min(result.passband.return_loss_db for result in results)
-        offsets = [result.centre_offset_pct for result in results]
-        figures[f"centre {state.name}"] = max(offsets, key=abs)
-    differences = []
-    for corner in corners:
-        narrow, wide = (synthesis.solve_state(targets, design, state, corner).passband
-                        for state in targets.states if state.name in ("135narrow", "135wide"))
-        differences.append((wide.bandwidth_hz - narrow.bandwidth_hz) / 1e9)
-    figures["bandwidth difference"] = min(differences)
-    return figures
+def with_structure(targets, name):
+    groups, members, scales, placement = STRUCTURES[name]
+    changed = copy.deepcopy(targets)
+    changed.groups = groups
+    changed.states = [State(state.name, state.code, state.target_hz, members[state.name], state.aim_pct)
+                      for state in targets.states]
+    changed.placement = placement
+    changed.start = {key: value for key, value in targets.start.items() if not key.startswith("scale_")}
+    changed.start |= {"scale_a_z2": targets.start["scale_a_z2"]} | scales
+    return changed
 
 
-def missed(figures):
-    names = []
-    for name, value in figures.items():
-        if name.startswith("loss") and value > LIMITS["loss"]:
-            names.append(name)
-        elif name.startswith("return") and value < LIMITS["return"]:
-            names.append(name)
-        elif name.startswith("centre") and abs(value) > LIMITS["centre"]:
-            names.append(name)
-        elif name == "bandwidth difference" and value < LIMITS["difference"]:
-            names.append(name)
-    return names
+def with_goals(targets, **goals):
+    changed = copy.deepcopy(targets)
+    changed.goals = dict(changed.goals) | goals
+    return changed
 
 
-def run_variant(arguments):
-    path, name = arguments
-    targets = synthesis.load_targets(path)
-    goals, aims = VARIANTS[name]
-    changed = variant_targets(targets, goals, aims)
-    try:
-        solution = synthesis.optimise(changed, list(changed.corners), changed.evaluations)
-        return name, solution.status, worst_figures(changed, solution.design), ""
-    except (synthesis.SynthesisError, measure.MeasurementError) as error:
-        return name, None, {}, str(error)
+def variants(targets, rows_fits=None):
+    """(freedom, setting, targets, values held out of the search)."""
+    schematic = targets.corners
+    drawn, centre = drawn_unit(targets)
+    landed = with_unit(targets, drawn, centre)
+    found = [("unit", "drawn, pin fits of each pin (the synthesis)", targets, {}),
+             ("unit", "schematic, unit bench alone", with_unit(targets, schematic), {}),
+             ("unit", "drawn, folded array, as one unit for every pin", landed, {})]
+    if rows_fits is not None:
+        rows, rows_centre = drawn_unit(targets, rows_fits)
+        found.append(("unit", "drawn, two rows joined by a middle lead", with_unit(targets, rows, rows_centre), {}))
+    else:
+        found.append(("unit", "drawn, two rows joined by a middle lead", None, {}))
+    for ct in (100, 170, 200, 240):
+        other = synthesis.load_unit_figures(targets.path.parent / f"unit_figures_ct{ct}.toml", targets.unit["small_scale"])
+        found.append(("unit", f"Ct {ct} fF a reference unit, schematic", with_unit(targets, other), {}))
+        found.append(("unit", f"Ct {ct} fF a reference unit, landed wiring added",
+                      with_unit(targets, carried(schematic, other, drawn), centre), {}))
+    for name in STRUCTURES:
+        found.append(("groups", name, with_structure(landed, name), {}))
+    for name, factor in (("20 % shorter", 0.8), ("20 % longer", 1.2)):
+        held = {key: targets.start[key] * factor for key in PUBLISHED_LINES}
+        found.append(("lines", f"held {name} than the landed start", landed, held))
+    found.append(("lines", "held at the published cell's 22.7 and 29.9 degrees", landed, dict(PUBLISHED_LINES)))
+    found.append(("z2 impedance", f"up to {ZC2_DRAWABLE_OHM:g} ohm", with_goals(landed, zc2_max_ohm=ZC2_DRAWABLE_OHM), {}))
+    for position in (0.6, 0.75):
+        found.append(("taps", f"narrow taps up to P = {position}", with_goals(landed, narrow_max_position=position), {}))
+    return found
+
+
+def run_variant(targets, search, held, workers):
+    space = solver.Space(targets, fixed=held)
+    started = time.monotonic()
+    results = solver.multistart(targets, search, list(targets.corners), start=targets.start | held,
+                                workers=workers, space=space)
+    drawable = [result for result in results if not result.feasible.drawable] or results
+    best = max(drawable, key=lambda result: (result.feasible.least_margin, -result.start))
+    goal = min(results, key=lambda result: (result.goal_cost, result.start))
+    return best, goal, time.monotonic() - started, sum(result.evaluations for result in results)
+
+
+def worst_rows(solve, count=3):
+    ordered = sorted(solve.rows.items(), key=lambda item: item[1])
+    return ", ".join(f"{name} {100 * margin:+.1f} %" for name, margin in ordered[:count] if margin < 0) or "none"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ringfilter.bounds")
     parser.add_argument("targets")
+    parser.add_argument("--rows-fits", help="pin fits of the banks drawn with the stack in two rows")
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--report", default="build/synthesis/bounds.md")
     arguments = parser.parse_args(argv)
-    command = "python3 -m ringfilter.bounds " + arguments.targets
+    command = "python3 -m ringfilter.bounds " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
-        synthesis.load_targets(arguments.targets)
-    except synthesis.SynthesisError as error:
+        targets = synthesis.load_targets(arguments.targets)
+        search = solver.Search.load(targets)
+        search = solver.Search(min(search.starts, STARTS), search.seed, search.spread, search.feasibility_evaluations,
+                               search.margin_step, search.limits)
+        rows_fits = None
+        if arguments.rows_fits:
+            rows_fits = synthesis.TapFits.load(arguments.rows_fits, targets.corners, targets.states, targets.groups)
+        found = variants(targets, rows_fits)
+    except (synthesis.SynthesisError, measure.MeasurementError, OSError) as error:
         print(f"bounds: {error}", file=sys.stderr)
         return 1
-    with ProcessPoolExecutor(arguments.workers) as pool:
-        results = list(pool.map(run_variant, [(arguments.targets, name) for name in VARIANTS]))
-    columns = next((list(figures) for _, _, figures, _ in results if figures), [])
-    lines = [f"Generated by `{command}`: worst over the nine ends of the box, synthesis model.", "",
-             "| variant | solver status | " + " | ".join(columns) + " | rows missed |",
-             "|---|---|" + "---|" * len(columns) + "---|"]
-    for name, status, figures, error in results:
-        if error:
-            lines.append(f"| {name} | failed | " + " | ".join("" for _ in columns) + f" | {error} |")
-            continue
-        cells = [f"{figures[column]:+.2f}" if column.startswith("centre") else f"{figures[column]:.2f}" for column in columns]
-        lines.append(f"| {name} | {status} | " + " | ".join(cells) + f" | {', '.join(missed(figures)) or 'none'} |")
+    lines = [f"Generated by `{command}`: {search.starts} seeded starts a row, synthesis model over the nine ends of the "
+             "box. Margins are shares of each row's limit (centre 4 %, loss 9 dB, return loss 10 dB, bandwidth "
+             "difference 2 GHz); negative is a miss.", "",
+             "| freedom | setting | largest least margin | rows at it | drawable | goal-weighted least margin | "
+             "rows the goal-weighted design misses | evaluations |",
+             "|---|---|---|---|---|---|---|---|"]
+    print("\n".join(lines), flush=True)
+    for freedom, setting, changed, held in found:
+        if changed is None:
+            line = f"| {freedom} | {setting} | not run, no pin fits given (--rows-fits) | | | | | |"
+        else:
+            try:
+                best, goal, _, evaluations = run_variant(changed, search, held, arguments.workers)
+            except (synthesis.SynthesisError, measure.MeasurementError) as error:
+                line = f"| {freedom} | {setting} | failed: {error} | | | | | |"
+            else:
+                line = (f"| {freedom} | {setting} | {100 * best.feasible.least_margin:+.1f} % | {worst_rows(best.feasible)} | "
+                        f"{'yes' if not best.feasible.drawable else 'no: ' + best.feasible.drawable} | "
+                        f"{100 * goal.goal.least_margin:+.1f} % | "
+                        f"{', '.join(solver.missed_rows(goal.goal)) or 'none'} | {evaluations} |")
+        lines.append(line)
+        print(line, flush=True)
     Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.report).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
     return 0
 
 

@@ -149,3 +149,19 @@ def check_bank(placements, half_arm_um):
                               f"({low_b:.2f} to {high_b:.2f} um) come {overlap:.2f} um closer than the {TIE_SPACE} um between tie rings")
     if faults:
         raise FootprintError("; ".join(faults))
+
+
+def clearance(placements, half_arm_um):
+    """The least room, um, that check_bank leaves: to the arm ends, to the arm centre for a unit that
+    must not span it, and between the tie rings of units on one side. Negative where it would fail."""
+    room = []
+    for placement in placements:
+        low, high = span(placement)
+        room.append(half_arm_um - max(-low, high))
+        room.append(low if low >= 0 else -high if high <= 0 else -min(-low, high))
+    for index, first in enumerate(placements):
+        for second in placements[index + 1:]:
+            if first.side == second.side:
+                (low_a, high_a), (low_b, high_b) = span(first), span(second)
+                room.append(max(low_a, low_b) - min(high_a, high_b) - TIE_SPACE)
+    return min(room)

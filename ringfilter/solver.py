@@ -20,6 +20,7 @@ SCALE_MAX = 2.0
 THETA_DEG = (2.0, 45.0)
 CM_MAX_FF = 80.0
 TAP_GAP = 0.05     # least P between the narrow and the wide taps
+FOOTPRINT_UM = 10.0  # room between units and to the arm ends that counts as a whole limit of margin
 ROW_FIGURE = re.compile(r"^sparam\.(insertion_loss|return_loss|centre_error)_(\w+?)_(db|pct)$")
 
 
@@ -246,11 +247,14 @@ def margins(targets, limits, figures, corners):
 
 
 def margin_vector(targets, limits, design, corners):
+    """Every row's margins at every end of the box, and the banks' footprint room, so that the search
+    keeps to designs that can be drawn."""
     try:
         rows = margins(targets, limits, box_figures(targets, design, corners), corners)
+        room = synthesis.footprint_clearance(targets, design) / FOOTPRINT_UM
     except (ValueError, np.linalg.LinAlgError):
         return None
-    return np.concatenate([np.array(values) for values in rows.values()])
+    return np.concatenate([np.array(values) for values in rows.values()] + [[room]])
 
 
 def least_margin(targets, limits, design, corners):
@@ -346,6 +350,7 @@ def start_vectors(space, start, search):
 def judged(targets, limits, design, status, corners, held):
     figures = box_figures(targets, design, corners)
     rows = {name: min(values) for name, values in margins(targets, limits, figures, corners).items()}
+    rows["footprint"] = synthesis.footprint_clearance(targets, design, held) / FOOTPRINT_UM
     drawable = ""
     try:
         synthesis.check_design(design, targets.groups)

@@ -173,6 +173,7 @@ class Targets:
     layout: dict
     fits: TapFits = None
     placement: dict = None      # side and landing of each group in each bank, where not the drawn banks'
+    centre_load_ff: dict = None  # drawn wiring at each arm's centre over its Cm, by box end and arm
 
 
 def load_targets(path):
@@ -386,7 +387,8 @@ def ring_s_parameters(targets, design, state, corner, frequency, mim=1.0):
             load = np.zeros_like(omega, dtype=complex)
             loaded = tap == "centre"
             if tap == "centre":
-                load += 1j * omega * design[f"cm_{arm}_ff"] * 1e-15 * capacitor
+                centre = design[f"cm_{arm}_ff"] + (targets.centre_load_ff[corner, arm] if targets.centre_load_ff else 0.0)
+                load += 1j * omega * centre * 1e-15 * capacitor
                 if correction:
                     load += correction(arm, "c", frequency)
             for group in tap_groups(targets, arm, tap):
@@ -467,8 +469,9 @@ def tap_offset(targets, design, arm, tap):
     return position + strap_shift(targets, arm, tap)
 
 
-def check_footprints(targets, design, held=None):
-    """Every bank placed as it will be drawn, before anything is drawn."""
+def bank_placements(targets, design, held=None):
+    """Every bank's units placed as they will be drawn: {bank: (placements, half arm in um)}."""
+    banks = {}
     for arm, bank in BANKS.items():
         units = []
         for group in (name for name, entry in targets.groups.items() if arm in entry.arms):
@@ -480,9 +483,24 @@ def check_footprints(targets, design, held=None):
                               "cb_side_um": size["cb_side"]})
         half = design[f"theta_{arm}_deg"] * targets.layout["um_per_degree"]
         try:
-            footprint.check_bank(footprint.place(bank, units, targets.layout["tap_run_width_um"], placement(targets)), half)
+            banks[bank] = footprint.place(bank, units, targets.layout["tap_run_width_um"], placement(targets)), half
         except footprint.FootprintError as error:
             raise SynthesisError(f"{bank} cannot be drawn: {error}") from None
+    return banks
+
+
+def check_footprints(targets, design, held=None):
+    """Every bank placed as it will be drawn, before anything is drawn."""
+    for bank, (placements, half) in bank_placements(targets, design, held).items():
+        try:
+            footprint.check_bank(placements, half)
+        except footprint.FootprintError as error:
+            raise SynthesisError(f"{bank} cannot be drawn: {error}") from None
+
+
+def footprint_clearance(targets, design, held=None):
+    """The least room left by any bank's units, um; negative where a bank cannot be drawn."""
+    return min(footprint.clearance(placements, half) for placements, half in bank_placements(targets, design, held).values())
 
 
 # OUTPUTS

@@ -1,6 +1,7 @@
 import pytest
 
-from ringfilter.footprint import FootprintError, Placement, Reach, check_bank, place, span, strap_span, unit_reach
+from ringfilter.footprint import (FootprintError, Placement, Reach, check_bank, clearance, place, span, strap_span,
+                                  unit_reach)
 
 HALF_ARM = 32.73   # um, theta_z2 of 12.17 degrees at 2.69 um a degree
 
@@ -26,6 +27,16 @@ def test_group_a_and_w_on_one_side_overlap():
     assert "xa2 (5.33 to 21.79 um) and xw2 (21.15 to 37.29 um) come 0.95 um closer than the 0.31 um between tie rings" in message
     assert "xa1 (-21.79 to -5.33 um) and xw1 (-37.29 to -21.15 um) come 0.95 um closer than the 0.31 um between tie rings" in message
     assert "xw2 runs 4.56 um past the arm end" in message
+
+
+def test_clearance_is_the_least_room_and_its_sign_follows_the_check():
+    fits = pair("xa", 16.37, 1, 11.07, 5.45) + pair("xb", 16.37, -1, 10.28, 1.5) + pair("xw", 32.08, -1, 13.87, 0.5)
+    # xw2 ends at 32.58 um, 0.15 um inside the half arm; xb2 to xw2: 18.21 - 17.87 - 0.31
+    assert clearance(fits, HALF_ARM) == pytest.approx(0.03)
+    overlapping = pair("xa", 16.37, -1, 11.04, 5.42) + pair("xw", 32.08, -1, 10.93, 5.21)
+    assert clearance(overlapping, HALF_ARM) == pytest.approx(-4.56)
+    across = [Placement("xc", 2.0, 1, Reach(3.0, 1.0))]
+    assert clearance(across, HALF_ARM) == pytest.approx(-1.0)
 
 
 def test_the_same_units_on_opposite_sides_pass():
