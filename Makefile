@@ -19,11 +19,13 @@ synthesis:
 	$(PYTHON) -m ringfilter.synthesis design/targets.toml
 
 # LAYOUT
+# STACK=rows draws each stack's two devices in rows of their own (make gds STACK=rows).
 BANKS := arm_bank_z1 arm_bank_z2
+STACK ?= folded
 
 gds:
 	for bank in $(BANKS); do \
-		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$bank -r layout/arm_bank.py || exit 1; \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$bank -rd stack=$(STACK) -r layout/arm_bank.py || exit 1; \
 	done
 
 # Both configurations sign off on build/pex, which is Magic's extraction with the wiring scaled

@@ -10,14 +10,15 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ringfilter.footprint import (LANDINGS, PLACEMENT, FootprintError, Placement, Reach, check_bank,  # noqa: E402
-                                  strap_span, unit_reach)
+from ringfilter.footprint import (LANDINGS, PLACEMENT, ROW_GAP, STACKS, FootprintError, Placement, Reach,  # noqa: E402
+                                  array_depth, check_bank, strap_span, unit_reach)
 from ringfilter.netlist import NetlistError, evaluate, instance_scope, read_library  # noqa: E402
 
 TOP = globals().get("cell", "arm_bank_z1")
 BANK_NETLIST = Path(globals().get("bank_netlist", f"spice/{TOP}.sp"))
 TARGETS = Path(globals().get("targets", "design/targets.toml"))
 OUTPUT = Path(globals().get("output", f"build/gds/{TOP}.gds"))
+ARRANGEMENT = globals().get("stack", "folded")
 
 UNIT_MODEL = "tuning_unit_core"
 DEVICES_MODEL = "tuning_unit_devices"
@@ -138,7 +139,7 @@ def unit_size(library, passed, where):
 
     transistors = [sizes(devices, name, ("w", "l", "ng"), scope) for name in ("xm1", "xm2")]
     if transistors[0] != transistors[1]:
-        raise LayoutError(f"{where}: xm1 and xm2 differ in size, and one folded array draws both")
+        raise LayoutError(f"{where}: xm1 and xm2 differ in size, and the stack array draws both alike")
     width, length, fingers = transistors[0]["w"] * 1e6, transistors[0]["l"] * 1e6, transistors[0]["ng"]
     if fingers != int(fingers) or fingers < 1:
         raise LayoutError(f"{where}: ng = {fingers:g} is not a whole number of fingers")
@@ -362,6 +363,7 @@ def um(text):
 # bottom | g2 | middle | g1 | top, so every middle strip carries the current from one channel
 # to the next with no metal beside it. The kit's nmos PCell ties all its fingers to one gate,
 # so the row is drawn here from its layers, with the PCell's own strips, caps and contacts.
+# With stack=rows each device has a row of its own instead (draw_rows).
 
 def nmos_geometry(finger, length):
     """Gate pitch, end strips, end caps and contact rows of the kit's nmos PCell at this finger width."""
@@ -496,6 +498,88 @@ def draw_stack(layout, name, geometry, fingers, finger):
     return cell, found
 
 
+def draw_rows(layout, name, geometry, fingers, finger):
+    """Device 1 in a row of top and middle strips, device 2 beside it in a row of middle and bottom
+    strips, the middle strips running straight across the gap between the rows."""
+    cell = layout.create_cell(name)
+    g = geometry
+    span = 2 * g["end"] + (fingers - 1) * g["pitch"] + g["length"]
+    second = finger + ROW_GAP
+    if ROW_GAP < 2 * g["cap"] + POLY_SPACE:
+        raise LayoutError(f"{name}: a row gap of {ROW_GAP:g} um leaves the gate caps less than {POLY_SPACE:g} um apart")
+    box(cell, ACTIV, 0, 0, span, finger)
+    box(cell, ACTIV, 0, second, span, second + finger)
+
+    def gate_left(index):
+        return g["end"] + index * g["pitch"]
+
+    def contact_left(index):
+        return g["end_offset"] if index == 0 else gate_left(index - 1) + g["length"] + g["inner_offset"]
+
+    # GATES
+    # gate1 fingers run out beyond y = 0 to their bar, gate2 fingers beyond the far end of row 2
+    outer = second + finger
+    bars = {"gate1": (-(g["cap"] + POLY_SPACE + POLY_BAR), -(g["cap"] + POLY_SPACE)),
+            "gate2": (outer + g["cap"] + POLY_SPACE, outer + g["cap"] + POLY_SPACE + POLY_BAR)}
+    lefts = [gate_left(index) for index in range(fingers)]
+    pads = {}
+    for role, (low, high) in bars.items():
+        for left in lefts:
+            if role == "gate1":
+                box(cell, GATPOLY, left, low, left + g["length"], finger + g["cap"])
+            else:
+                box(cell, GATPOLY, left, second - g["cap"], left + g["length"], high)
+        x = span + PAD_REACH
+        y = (low + high) / 2
+        box(cell, GATPOLY, lefts[0], low, x, high)
+        box(cell, GATPOLY, x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
+        half = g["contact"] / 2
+        box(cell, CONT, x - half, y - half, x + half, y + half)
+        pads[role] = box(cell, METAL1, x - CONTACT_PAD / 2, y - CONTACT_PAD / 2, x + CONTACT_PAD / 2, y + CONTACT_PAD / 2)
+
+    # STRIPS
+    # Even strips are top in row 1 and bottom in row 2, odd strips middle in both.
+    rows = g["rows"]
+    collectors = {"top": (-(COLLECTOR_OFFSET + COLLECTOR), -COLLECTOR_OFFSET),
+                  "bottom": (outer + COLLECTOR_OFFSET, outer + COLLECTOR_OFFSET + COLLECTOR)}
+    spans = {"top": [], "bottom": [], "middle": []}
+    for index in range(fingers + 1):
+        left = contact_left(index)
+        right = left + g["contact"]
+        for offset in (0, second):
+            for low, high in rows:
+                box(cell, CONT, left, offset + low, right, offset + high)
+        if index % 2:
+            spans["middle"].append((left, right))
+            box(cell, METAL1, left, rows[0][0] - g["endcap"], right, second + rows[-1][1] + g["endcap"])
+        else:
+            spans["top"].append((left, right))
+            spans["bottom"].append((left, right))
+            box(cell, METAL1, left, collectors["top"][0], right, rows[-1][1] + g["endcap"])
+            box(cell, METAL1, left, second + rows[0][0] - g["endcap"], right, collectors["bottom"][1])
+
+    # MIDDLE LEAD
+    # one pad a middle strip in the gap, joined on Metal2 along it
+    y = finger + ROW_GAP / 2
+    half = VIA_SIZE / 2
+    for left, right in spans["middle"]:
+        x = (left + right) / 2
+        box(cell, METAL1, x - MIDDLE_PAD[0] / 2, y - MIDDLE_PAD[1] / 2, x + MIDDLE_PAD[0] / 2, y + MIDDLE_PAD[1] / 2)
+        via1_pad(cell, x, y)
+    first = (spans["middle"][0][0] + spans["middle"][0][1]) / 2
+    last = (spans["middle"][-1][0] + spans["middle"][-1][1]) / 2
+    band = box(cell, METAL2, first - half - VIA_ENDCAP, y - WIRE_METAL2 / 2, last + half + VIA_ENDCAP, y + WIRE_METAL2 / 2)
+
+    # COLLECTORS, Metal1 to Metal5
+    found = {"gate1": pads["gate1"], "gate2": pads["gate2"], "middle": band}
+    for role, (low, high) in collectors.items():
+        right = spans[role][-1][1]
+        area = (min(spans[role][0][0], right - COLLECTOR_LENGTH), low, right, high)
+        stack(cell, METAL1, METAL5, area, margins=(VIA_ENDCAP, 0.01))
+        found[role] = area
+    return cell, found
+
+
 # TUNING UNIT
 # Drawn with its tap at the origin and the unit on +y, away from the line axis, with the arm
 # centre towards +x. Ct is under the strap, the stack array above it, the island and Cb beside
@@ -528,18 +612,20 @@ def draw_unit(layout, name, size, run, strap_width, landing, pin_start):
     # Placed so that the bottom collector comes down onto an island clear of Ct's plates.
     reach = CUTS[TOPVIA1][3] - 0.1
     island_left = max(ct_bottom[2] + METAL5_SPACE, ct_top[2] + TOPMETAL1_SPACE + reach)
+    depth = array_depth(finger, ARRANGEMENT)
     if landing != "centre":
         # nothing outward of Ct's Metal5, where the open ring has no bar
         widest = max(value["w"] for value in resistors.values())
         to_finger_end = ISLAND / 2 - COLLECTOR_OFFSET - COLLECTOR / 2
         island_left = max(island_left, ct_bottom[0] - to_finger_end + max(
-            finger + COLLECTOR_OFFSET + COLLECTOR,
-            finger / 2 + (len(RESISTOR_ORDER) // 2) * RESISTOR_PITCH + widest / 2 + RPPD_MARGIN))
+            depth + COLLECTOR_OFFSET + COLLECTOR,
+            depth / 2 + (len(RESISTOR_ORDER) // 2) * RESISTOR_PITCH + widest / 2 + RPPD_MARGIN))
     island_left = on_grid(island_left)
     geometry = nmos_geometry(finger, size["length"])
-    array, found = draw_stack(layout, f"{name}_stack", geometry, fingers, finger)
+    draw = draw_rows if ARRANGEMENT == "rows" else draw_stack
+    array, found = draw(layout, f"{name}_stack", geometry, fingers, finger)
     x_b = on_grid(island_left + ISLAND / 2 - COLLECTOR_OFFSET - COLLECTOR / 2)
-    x_a = x_b - finger
+    x_a = x_b - depth
     y_0 = on_grid(ct_bottom[3] + ARRAY_GAP)
     place(cell, array, x_a, y_0, pya.Trans.M45)
     parts = {key: (x_a + y0, y_0 + x0, x_a + y1, y_0 + x1) for key, (x0, y0, x1, y1) in found.items()}
@@ -679,6 +765,8 @@ def finish_unit(layout, cell, notes, floor):
 def build():
     if TOP not in PLACEMENT:
         raise LayoutError(f"the script places the banks {', '.join(PLACEMENT)}, not {TOP}")
+    if ARRANGEMENT not in STACKS:
+        raise LayoutError(f"stack={ARRANGEMENT} is none of {', '.join(STACKS)}")
     targets = read_layout_targets(TARGETS)
     params, ports, units, centre = read_bank()
     run, strap_width = targets["tap_run_um"], targets["tap_run_width_um"]
@@ -733,7 +821,8 @@ def build():
         outline = cell.bbox()
         reach = Reach(inner=outline.right / 1000, outer=-outline.left / 1000)
         size = unit["size"]
-        model = unit_reach(size["ng"], size["finger"], size["ct_side"], size["cb_side"], unit["landing"], strap_width)
+        model = unit_reach(size["ng"], size["finger"], size["ct_side"], size["cb_side"], unit["landing"], strap_width,
+                           ARRANGEMENT)
         if reach.inner > model.inner + 1e-6 or reach.outer > model.outer + 1e-6:
             raise LayoutError(f"{unit['name']} is drawn {reach.inner:.3f} um inward and {reach.outer:.3f} um outward of "
                               f"its tap, beyond the footprint model's {model.inner:.3f} and {model.outer:.3f} um; "

@@ -8,6 +8,12 @@ from typing import NamedTuple
 LANDINGS = ("centre", "edge", "end")
 END_REACH = 0.5
 
+# STACK ARRANGEMENTS
+# "folded": both devices in one row of fingers. "rows": each device in a row of its own, the
+# rows side by side along the arm with ROW_GAP between their finger ends.
+STACKS = ("folded", "rows")
+ROW_GAP = 0.6
+
 # Side of the line axis (+1 or -1) and landing of each group's units in each bank. On z2, group A
 # alone fills one side, and group W sits beside the small group B unit on the other.
 PLACEMENT = {
@@ -57,6 +63,13 @@ def strap_span(strap_width, landing):
     return -strap_width / 2, strap_width / 2
 
 
+def array_depth(finger_um, stack="folded"):
+    """Extent of the stack array's diffusion along the arm, um."""
+    if stack not in STACKS:
+        raise FootprintError(f"stack arrangement '{stack}' is none of {', '.join(STACKS)}")
+    return finger_um if stack == "folded" else 2 * finger_um + ROW_GAP
+
+
 def topmetal1_right(side):
     """Right edge of a cmim's TopMetal1 plate from the MIM's left edge, as the PCell centres its
     Vmim array, or of the wider plate that a TopVia2 needs."""
@@ -66,7 +79,7 @@ def topmetal1_right(side):
     return max(side / 2 + array / 2 + plate, side / 2 + VIA_LANDING / 2) + 0.005
 
 
-def unit_reach(fingers, finger_um, ct_side_um, cb_side_um, landing="centre", strap_width_um=3.0):
+def unit_reach(fingers, finger_um, ct_side_um, cb_side_um, landing="centre", strap_width_um=3.0, stack="folded"):
     """Extent of one drawn tuning unit along the arm, tie ring included, never less than drawn."""
     sizes = {"fingers": fingers, "finger width": finger_um, "Ct side": ct_side_um, "Cb side": cb_side_um,
              "strap width": strap_width_um}
@@ -76,6 +89,7 @@ def unit_reach(fingers, finger_um, ct_side_um, cb_side_um, landing="centre", str
     if fingers != int(fingers):
         raise FootprintError(f"a unit's fingers must be a whole number, not {fingers!r}")
     strap_outer, strap_inner = strap_span(strap_width_um, landing)
+    depth = array_depth(finger_um, stack)
 
     # Ct
     ct_left = -ct_side_um / 2 if landing == "centre" else strap_outer + MIM_METAL5
@@ -86,8 +100,8 @@ def unit_reach(fingers, finger_um, ct_side_um, cb_side_um, landing="centre", str
     island = max(metal5[1] + METAL5_SPACE, topmetal1 + TOPMETAL1_SPACE + TOPVIA1_REACH)
     resistors = 2 * RESISTOR_PITCH + RESISTOR_REACH
     if landing != "centre":
-        island = max(island, metal5[0] - ISLAND_TO_ARRAY + max(finger_um + COLLECTOR_REACH, finger_um / 2 + resistors))
-    array = (island + ISLAND_TO_ARRAY - finger_um, island + ISLAND_TO_ARRAY)
+        island = max(island, metal5[0] - ISLAND_TO_ARRAY + max(depth + COLLECTOR_REACH, depth / 2 + resistors))
+    array = (island + ISLAND_TO_ARRAY - depth, island + ISLAND_TO_ARRAY)
     middle = (array[0] + array[1]) / 2
 
     # Cb beyond the island
@@ -99,7 +113,7 @@ def unit_reach(fingers, finger_um, ct_side_um, cb_side_um, landing="centre", str
     return Reach(max(inner, strap_inner) + MARGIN, max(-outer, -strap_outer) + MARGIN)
 
 
-def place(bank, units, strap_width_um=3.0):
+def place(bank, units, strap_width_um=3.0, stack="folded"):
     """Placements of a bank's units, each a dict of name, group, tap_um, fingers, finger_um,
     ct_side_um and cb_side_um, on the sides and with the landings that the bank draws."""
     if bank not in PLACEMENT:
@@ -114,7 +128,8 @@ def place(bank, units, strap_width_um=3.0):
         if group not in PLACEMENT[bank]:
             raise FootprintError(f"{name} is in group {group}, which {bank} does not place")
         side, landing = PLACEMENT[bank][group]
-        found.append(Placement(name, tap, side, unit_reach(*sizes, landing=landing, strap_width_um=strap_width_um)))
+        reach = unit_reach(*sizes, landing=landing, strap_width_um=strap_width_um, stack=stack)
+        found.append(Placement(name, tap, side, reach))
     return found
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from ringfilter.footprint import FootprintError, Placement, Reach, check_bank, place, span, strap_span, unit_reach
+from ringfilter.footprint import (ROW_GAP, FootprintError, Placement, Reach, array_depth, check_bank, place, span,
+                                  strap_span, unit_reach)
 
 HALF_ARM = 32.73   # um, theta_z2 of 12.17 degrees at 2.69 um a degree
 
@@ -77,6 +78,36 @@ def test_reach_covers_the_drawing(sizes, landing, drawn):
     assert drawn[1] <= reach.outer <= drawn[1] + 0.03
 
 
+# Units drawn with -rd stack=rows at the sizes of spice/ring_params.sp. The z2 bank itself is
+# refused, since group B then spans the arm centre.
+@pytest.mark.parametrize("sizes, landing, drawn", [
+    ((6, 4.45, 4.81, 1.19), "centre", (10.13, 9.62)),
+    ((11, 4.20, 6.33, 1.57), "centre", (11.77, 7.86)),
+    ((2, 5.40, 3.06, 1.15), "edge", (18.27, 1.50)),
+    ((9, 4.24, 5.75, 1.43), "end", (17.23, 0.50)),
+])
+def test_rows_reach_covers_the_drawing(sizes, landing, drawn):
+    reach = unit_reach(*sizes, landing=landing, stack="rows")
+    assert drawn[0] <= reach.inner <= drawn[0] + 0.03
+    assert drawn[1] <= reach.outer <= drawn[1] + 0.03
+
+
+def test_rows_widen_the_unit_by_a_finger_and_the_gap():
+    sizes = (6, 4.45, 4.81, 1.19)
+    folded, rows = unit_reach(*sizes), unit_reach(*sizes, stack="rows")
+    assert unit_reach(*sizes, stack="folded") == folded
+    assert rows.inner == pytest.approx(folded.inner)
+    assert rows.outer > folded.outer
+    assert array_depth(4.45, "rows") - array_depth(4.45) == pytest.approx(4.45 + ROW_GAP)
+    assert unit_reach(2, 5.40, 3.06, 1.15, landing="edge", stack="rows").inner == pytest.approx(
+        unit_reach(2, 5.40, 3.06, 1.15, landing="edge").inner + 5.40 + ROW_GAP)
+
+
+def test_unknown_stack_arrangement():
+    with pytest.raises(FootprintError, match="stack arrangement 'stacked' is none of folded, rows"):
+        unit_reach(6, 4.45, 4.81, 1.19, stack="stacked")
+
+
 def test_reach_grows_with_the_mims():
     small = unit_reach(6, 4.25, 4.7, 1.17)
     assert unit_reach(6, 4.25, 6.7, 1.17).inner > small.inner
@@ -131,3 +162,14 @@ def test_place_refuses_unknown_groups():
         place("arm_bank_z3", [])
     with pytest.raises(FootprintError, match="gives no tap_um"):
         place("arm_bank_z1", [{"name": "xb1", "group": "b"}])
+
+
+def test_z2_bank_in_rows_puts_group_b_across_the_centre():
+    sizes = {"a": (11, 4.20, 6.33, 1.57), "b": (2, 5.40, 3.06, 1.15), "w": (9, 4.24, 5.75, 1.43)}
+    taps = {"a": 16.01, "b": 16.01, "w": 32.15}
+    units = [{"name": f"x{group}{index}", "group": group, "tap_um": sign * taps[group],
+              **dict(zip(("fingers", "finger_um", "ct_side_um", "cb_side_um"), sizes[group]))}
+             for group in sizes for index, sign in ((1, -1), (2, 1))]
+    check_bank(place("arm_bank_z2", units), 32.68)
+    with pytest.raises(FootprintError, match="xb1 spans the arm centre"):
+        check_bank(place("arm_bank_z2", units, stack="rows"), 32.68)
