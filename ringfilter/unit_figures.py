@@ -33,7 +33,7 @@ class FiguresError(RuntimeError):
 
 def run_bench(bench, corner, vdd, temp):
     """One signoff sim of a bench at a corner, moved to an end of the box; the command as a string."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"]
     if vdd is not None:
         command += ["--at", f"vdd={vdd}"]
     if temp is not None:
