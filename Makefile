@@ -57,9 +57,9 @@ tap-fits:
 fifth-state:
 	$(PYTHON) -m ringfilter.fifth_state design/targets.toml
 
-# The missed rows' trade-off in the synthesis model, one row pushed at a time.
+# The seeded search over each of the design's freedoms in the synthesis model; about 10 minutes.
 bounds:
-	$(PYTHON) -m ringfilter.bounds design/targets.toml
+	$(PYTHON) -m ringfilter.bounds design/targets.toml --rows-fits design/tap_fits_rows.toml
 
 # The sparam bench at tt with both banks extracted by Magic with wire resistance, a datasheet
 # figure beside the signed-off capacitance-only one. Its run is build/signoff/ring_filter_rc.sim.sparam.

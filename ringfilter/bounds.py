@@ -21,6 +21,7 @@ STARTS = 4
 # (the kit's Magic extraction rules), 72.1 pF/m, so 92 ohm at the effective permittivity of 4.0.
 ZC2_DRAWABLE_OHM = 92.0
 PUBLISHED_LINES = {"theta_z1_deg": 22.7, "theta_z2_deg": 29.9}
+CT_FF = (100, 170, 200, 240, 280, 320)   # reference units of design/unit_figures_ctN.toml, against the landed 130 fF
 
 # displacement structures: groups, the groups of each state, start scales and their sides and landings
 STRUCTURES = {
@@ -162,11 +163,12 @@ def variants(targets, rows_fits=None):
         found.append(("unit", "drawn, two rows joined by a middle lead", with_unit(targets, rows, rows_centre), {}))
     else:
         found.append(("unit", "drawn, two rows joined by a middle lead", None, {}))
-    for ct in (100, 170, 200, 240):
+    largest = None
+    for ct in CT_FF:
         other = synthesis.load_unit_figures(targets.path.parent / f"unit_figures_ct{ct}.toml", targets.unit["small_scale"])
         found.append(("unit", f"Ct {ct} fF a reference unit, schematic", with_unit(targets, other), {}))
-        found.append(("unit", f"Ct {ct} fF a reference unit, landed wiring added",
-                      with_unit(targets, carried(schematic, other, drawn), centre), {}))
+        largest = with_unit(targets, carried(schematic, other, drawn), centre)
+        found.append(("unit", f"Ct {ct} fF a reference unit, landed wiring added", largest, {}))
     for name in STRUCTURES:
         found.append(("groups", name, with_structure(landed, name), {}))
     for name, factor in (("20 % shorter", 0.8), ("20 % longer", 1.2)):
@@ -176,6 +178,8 @@ def variants(targets, rows_fits=None):
     found.append(("z2 impedance", f"up to {ZC2_DRAWABLE_OHM:g} ohm", with_goals(landed, zc2_max_ohm=ZC2_DRAWABLE_OHM), {}))
     for position in (0.6, 0.75):
         found.append(("taps", f"narrow taps up to P = {position}", with_goals(landed, narrow_max_position=position), {}))
+    found.append(("combined", f"Ct {CT_FF[-1]} fF with landed wiring, z2 up to {ZC2_DRAWABLE_OHM:g} ohm, narrow taps up to P = 0.6",
+                  with_goals(largest, zc2_max_ohm=ZC2_DRAWABLE_OHM, narrow_max_position=0.6), {}))
     return found
 
 
@@ -207,7 +211,7 @@ def main(argv=None):
         targets = synthesis.load_targets(arguments.targets)
         search = solver.Search.load(targets)
         search = solver.Search(min(search.starts, STARTS), search.seed, search.spread, search.feasibility_evaluations,
-                               search.margin_step, search.limits)
+                               search.limits, search.bandwidth)
         rows_fits = None
         if arguments.rows_fits:
             rows_fits = synthesis.TapFits.load(arguments.rows_fits, targets.corners, targets.states, targets.groups)

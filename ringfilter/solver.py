@@ -73,25 +73,28 @@ class Search:
     seed: int
     spread: float
     feasibility_evaluations: int
-    margin_step: float
     limits: Limits
+    bandwidth: tuple = (0.08, 0.30)
 
     @classmethod
     def load(cls, targets):
         raw = tomllib.loads(targets.path.read_text())
         table = _need(raw, "search", str(targets.path), dict)
-        values = {key: _need(table, key, "search") for key in ("starts", "seed", "spread", "feasibility_evaluations", "margin_step")}
+        values = {key: _need(table, key, "search") for key in ("starts", "seed", "spread", "feasibility_evaluations")}
         for key in ("starts", "seed", "feasibility_evaluations"):
             if not isinstance(values[key], int) or values[key] < (0 if key == "seed" else 1):
                 raise SynthesisError(f"search: key '{key}' must be a whole number of at least {0 if key == 'seed' else 1}, "
                                      f"not {values[key]!r}")
         if not 0 <= values["spread"] < 1:
             raise SynthesisError(f"search: key 'spread' must lie in [0, 1), not {values['spread']!r}")
-        if values["margin_step"] <= 0:
-            raise SynthesisError(f"search: key 'margin_step' must be positive, not {values['margin_step']!r}")
         limits = Limits.load(targets.path.parent / _need(table, "limits", "search", str), targets.states)
+        bandwidth = _need(table, "fractional_bandwidth", "search", list)
+        if (len(bandwidth) != 2 or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in bandwidth)
+                or not 0 < bandwidth[0] < bandwidth[1] < 1):
+            raise SynthesisError(f"search: key 'fractional_bandwidth' must be [low, high] with 0 < low < high < 1, "
+                                 f"not {bandwidth!r}")
         return cls(values["starts"], values["seed"], float(values["spread"]), values["feasibility_evaluations"],
-                   float(values["margin_step"]), limits)
+                   limits, (float(bandwidth[0]), float(bandwidth[1])))
 
 
 # DESIGN SPACE
@@ -226,9 +229,10 @@ def residuals(targets, design, corners):
 
 # MARGINS AGAINST THE SPECIFICATION
 
-def margins(targets, limits, figures, corners):
+def margins(targets, limits, figures, corners, bandwidth=None):
     """{row: [margin at each end]} as a share of each row's limit; negative is a miss. A lost state
-    carries its peak's figures past the worst a band could have."""
+    carries its peak's figures past the worst a band could have. With bandwidth, each state's 3-dB
+    fractional bandwidth is held inside that domain as well, as rows of the design's own."""
     rows = {}
     for state in targets.states:
         for corner in corners:
@@ -239,6 +243,13 @@ def margins(targets, limits, figures, corners):
             rows.setdefault(f"insertion_loss_{state.name}", []).append((limits.loss_db - loss) / limits.loss_db)
             return_loss = result.return_loss_db - (limits.return_loss_db if result.lost else 0.0)
             rows.setdefault(f"return_loss_{state.name}", []).append((return_loss - limits.return_loss_db) / limits.return_loss_db)
+    if bandwidth:
+        low, high = bandwidth
+        for state in targets.states:
+            for corner in corners:
+                result = figures[corner, state.name]
+                share = 0.0 if result.lost else result.bandwidth_hz / result.centre_hz
+                rows.setdefault(f"domain_{state.name}", []).append(min(share - low, high - share) / high)
     for corner in corners:
         narrow, wide = figures[corner, "135narrow"], figures[corner, "135wide"]
         difference = -limits.difference_ghz if narrow.lost or wide.lost else (wide.bandwidth_hz - narrow.bandwidth_hz) / 1e9
@@ -246,25 +257,25 @@ def margins(targets, limits, figures, corners):
     return rows
 
 
-def margin_vector(targets, limits, design, corners):
-    """Every row's margins at every end of the box, and the banks' footprint room, so that the search
-    keeps to designs that can be drawn."""
+def margin_vector(targets, limits, design, corners, bandwidth=None):
+    """Every row's margins at every end of the box, the banks' footprint room, so that the search keeps
+    to designs that can be drawn, and with bandwidth the synthesis's domain of fractional bandwidth."""
     try:
-        rows = margins(targets, limits, box_figures(targets, design, corners), corners)
+        rows = margins(targets, limits, box_figures(targets, design, corners), corners, bandwidth)
         room = synthesis.footprint_clearance(targets, design) / FOOTPRINT_UM
     except (ValueError, np.linalg.LinAlgError):
         return None
     return np.concatenate([np.array(values) for values in rows.values()] + [[room]])
 
 
-def least_margin(targets, limits, design, corners):
-    vector = margin_vector(targets, limits, design, corners)
+def least_margin(targets, limits, design, corners, bandwidth=None):
+    vector = margin_vector(targets, limits, design, corners, bandwidth)
     return -math.inf if vector is None else float(vector.min())
 
 
 # FEASIBILITY SOLVE
 
-def feasibility(targets, limits, space, vector, corners, budget):
+def feasibility(targets, limits, space, vector, corners, budget, bandwidth=None):
     """The largest least margin over every row and end of the box: maximise t with every margin at
     least t, by SLSQP on the vector and t, with forward differences of the margins. The budget counts
     ring evaluations and the best point evaluated is kept, so the least margin never falls."""
@@ -275,7 +286,7 @@ def feasibility(targets, limits, space, vector, corners, budget):
         if key not in cache:
             if len(cache) >= budget:
                 raise _Spent
-            values = margin_vector(targets, limits, space.design(candidate), corners)
+            values = margin_vector(targets, limits, space.design(candidate), corners, bandwidth)
             cache[key] = np.full(size, -10.0) if values is None else values
         return cache[key]
 
@@ -292,7 +303,7 @@ def feasibility(targets, limits, space, vector, corners, budget):
         return np.column_stack(columns)
 
     start = np.clip(np.array(vector, dtype=float), space.lower, space.upper)
-    first = margin_vector(targets, limits, space.design(start), corners)
+    first = margin_vector(targets, limits, space.design(start), corners, bandwidth)
     if first is None:
         return start, -math.inf, 1, 0
     size = first.size
@@ -347,9 +358,9 @@ def start_vectors(space, start, search):
     return vectors
 
 
-def judged(targets, limits, design, status, corners, held):
+def judged(targets, search, design, status, corners, held):
     figures = box_figures(targets, design, corners)
-    rows = {name: min(values) for name, values in margins(targets, limits, figures, corners).items()}
+    rows = {name: min(values) for name, values in margins(targets, search.limits, figures, corners, search.bandwidth).items()}
     rows["footprint"] = synthesis.footprint_clearance(targets, design, held) / FOOTPRINT_UM
     drawable = ""
     try:
@@ -394,9 +405,10 @@ def goal_solve(targets, space, vector, corners, budget):
 def solve_start(targets, search, space, index, vector, corners, held=None):
     start_cost = 0.5 * float(np.sum(residuals(targets, space.design(vector), corners) ** 2))
     goal, cost, goal_status, calls = goal_solve(targets, space, vector, corners, targets.evaluations)
-    found, _, used, status = feasibility(targets, search.limits, space, goal, corners, search.feasibility_evaluations)
-    return Result(index, judged(targets, search.limits, space.design(goal), goal_status, corners, held),
-                  cost, start_cost, judged(targets, search.limits, space.design(found), status, corners, held),
+    found, _, used, status = feasibility(targets, search.limits, space, goal, corners, search.feasibility_evaluations,
+                                         search.bandwidth)
+    return Result(index, judged(targets, search, space.design(goal), goal_status, corners, held),
+                  cost, start_cost, judged(targets, search, space.design(found), status, corners, held),
                   1 + calls + used)
 
 

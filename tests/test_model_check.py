@@ -50,9 +50,17 @@ def test_design_that_is_not_positive_fails():
 
 # DESIGN VALUE
 
-def test_design_value_of_the_landed_unit():
-    value = design_capacitance(ROOT / "design" / "targets.toml", ROOT / "spice" / "ring_params.sp")
+def test_design_value_of_a_drawn_unit(tmp_path):
+    # group A as drawn from pass 1 of the loop, 46.20 um in 11 fingers
+    params = tmp_path / "ring_params.sp"
+    params.write_text(".param a_z2_wn=46.20u a_z2_ng=11\n")
+    value = design_capacitance(ROOT / "design" / "targets.toml", params)
     assert value == pytest.approx(12.769 * FF, abs=0.001 * FF)
+
+
+def test_design_value_of_the_landed_unit_is_read_from_the_netlist():
+    value = design_capacitance(ROOT / "design" / "targets.toml", ROOT / "spice" / "ring_params.sp")
+    assert 10 * FF < value < 16 * FF
 
 
 def test_design_value_grows_with_the_unit(tmp_path):

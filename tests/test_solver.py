@@ -69,7 +69,7 @@ def test_every_vector_maps_inside_the_bounds(targets):
 
 def test_starts_are_seeded_and_inside_the_bounds(targets):
     space = solver.Space(targets)
-    search = solver.Search(6, 15, 0.3, 10, 0.01, None)
+    search = solver.Search(6, 15, 0.3, 10, None, (0.08, 0.3))
     first, second = (solver.start_vectors(space, targets.start, search) for _ in range(2))
     assert all(np.array_equal(one, two) for one, two in zip(first, second))
     assert np.allclose(space.design(first[0])["zc2_ohm"], targets.start["zc2_ohm"])
@@ -138,7 +138,7 @@ class LineSpace:
 def test_feasibility_finds_the_largest_least_margin(monkeypatch):
     # margins x - 0.2, 0.8 - x, y - 0.1 and 0.9 - y: the least is 0.3 at x = 0.5, whatever y in [0.4, 0.6]
     monkeypatch.setattr(solver, "margin_vector",
-                        lambda targets, limits, design, corners: np.array([design[0] - 0.2, 0.8 - design[0],
+                        lambda targets, limits, design, corners, bandwidth=None: np.array([design[0] - 0.2, 0.8 - design[0],
                                                                            design[1] - 0.1, 0.9 - design[1]]))
     vector, margin, used, _ = solver.feasibility(None, None, LineSpace(), np.array([0.95, 0.2]), ["tt"], 200)
     assert margin == pytest.approx(0.3, abs=1e-4)
@@ -148,7 +148,7 @@ def test_feasibility_finds_the_largest_least_margin(monkeypatch):
 
 def test_feasibility_keeps_to_its_budget_and_never_loses_margin(monkeypatch):
     monkeypatch.setattr(solver, "margin_vector",
-                        lambda targets, limits, design, corners: np.array([design[0] - 0.2, 0.8 - design[0],
+                        lambda targets, limits, design, corners, bandwidth=None: np.array([design[0] - 0.2, 0.8 - design[0],
                                                                            design[1] - 0.1, 0.9 - design[1]]))
     start = np.array([0.95, 0.2])
     _, margin, used, status = solver.feasibility(None, None, LineSpace(), start, ["tt"], 4)
@@ -201,7 +201,7 @@ def test_a_start_ten_percent_off_returns_to_the_landed_solve(targets):
 def test_the_pick_does_not_follow_the_number_of_workers(targets):
     small = copy.deepcopy(targets)
     small.evaluations = 3
-    search = solver.Search(2, 15, 0.3, 3, 0.01, solver.Search.load(targets).limits)
+    search = solver.Search(2, 15, 0.3, 3, solver.Search.load(targets).limits, (0.08, 0.3))
     corners = ["tt"]
     one = solver.pick(solver.multistart(small, search, corners, workers=1))
     two = solver.pick(solver.multistart(small, search, corners, workers=2))
