@@ -283,13 +283,13 @@ row.
    * - 39
      - The synthesis polishes, it does not search.
      - high
-     - Not built in this revision. The solver's bounds, graded penalty, feasibility solve and multistart are the next work.
-     - none yet.
+     - ringfilter/solver.py: bounds in place of clips, a lost state scored on its S21 peak, SLSQP for the largest least margin against the specification's limits over every state and box end (with the footprint's room and the synthesis's bandwidth domain), eight seeded starts with budgets by count.
+     - test_solver; make synthesis on 2129d65: eight starts at cost 479.6 to 479.8 and a least margin of -8.3 %, none feasible. A start 10 % off lands in another basin, a listed miss.
    * - 40
      - The 135 groups carry each other's off load.
      - analysis
-     - Not built in this revision. The bound study over the design's freedoms is the next work.
-     - none yet.
+     - make bounds over the unit (pin fits, schematic, the stack in rows, Ct 100 to 320 fF), shared-group structures, lines, zc2 up to 92 ohm and the taps. Only a larger Ct crosses zero, on an estimate; a Ct 240 fF redesign drawn and extracted over three passes missed five rows and was not kept.
+     - make bounds on the sources of 2129d65 (design notes, Bounds over the design's freedoms); the Ct 240 fF box runs in a scratch clone.
    * - 41
      - The loss rows leave out the drawn unit's contact and via resistance.
      - medium

@@ -35,25 +35,25 @@ The truth table is kept once, in `design/targets.toml`.
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row of the specification with its typical and worst figure, its tag (model, schematic or extracted) and the run that made it. In short, from the whole `.ci/run` of commit 397e96f in a clean clone (2026-12-25, 01:50 to 02:12 UTC), with both arm banks extracted in all four arms and every other block at transistor level:
+The datasheet (doc/datasheet.md) gives every row of the specification with its typical and worst figure, its tag (model, schematic or extracted) and the run that made it. In short, from the whole `.ci/run` of commit 2129d65 in a clean clone (2026-12-25, 04:50 to 05:14 UTC), with both arm banks extracted in all four arms and every other block at transistor level:
 
 | row | limit | worst over the box | status |
 |---|---|---|---|
-| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 5.35 / 6.02 / 9.47 / 8.64 dB | 135 narrow missed |
-| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 11.7 / 11.7 / 10.5 / 9.93 dB | 135 wide missed |
-| centre error, untrimmed, 155 / 145 / 135 narrow / 135 wide | within 4 % | -5.32 / -4.27 / +4.84 / +4.59 % | every state missed |
-| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.20 GHz | met |
+| insertion loss at centre, 155 / 145 / 135 narrow / 135 wide | at most 9 dB | 5.38 / 5.96 / 9.44 / 8.61 dB | 135 narrow missed |
+| return loss at centre, 155 / 145 / 135 narrow / 135 wide | at least 10 dB | 11.6 / 11.5 / 10.4 / 9.89 dB | 135 wide missed |
+| centre error, untrimmed, 155 / 145 / 135 narrow / 135 wide | within 4 % | -5.34 / -4.25 / +4.78 / +4.56 % | every state missed |
+| 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.21 GHz | met |
 | input P1dB, every state | at least -3 dBm | above +20.25 dBm (top of the search) | met |
 | band-switch settling | at most 1 us | 0.63 us | met |
 | voltage across any two terminals at 1.32 V | at most 1.32 V | 1.32000 V | met |
 | supply current at 85 C | at most 2 uA | 1.72 uA | met |
 | codes working, typical / every corner | 4 | 4 / 0 | every corner missed |
-| centre error and return loss, 20 mismatch samples | 4 %, 10 dB | 1.82 %, 10.95 dB | met |
+| centre error and return loss, 20 mismatch samples | 4 %, 10 dB | 1.83 %, 10.90 dB | met |
 | model against transistors, centre S21 (tt) | within 0.5 dB | 0.23 dB | met |
 | IIP3, model (stretch) | at least +10 dBm | +25.2 dBm | met |
 | band-control bench failures, slack slow / fast, routing violations | 0, 0 ns, 0 | 0, 0.118 / 0.051 ns, 0 | met |
 
-The missed rows stand in `signoff/pending` with their figures and bounds. The signed-off figures come from a capacitance-only extraction; with the banks' wire resistance extracted as well (`make rc-loss`) the 135 narrow loss at tt is 11.67 dB against 8.76 dB, mostly from the banks' ground return. The RF stress at -3 dBm is 1.395 V at tt and 1.524 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. Both drawn banks are clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml`).
+The missed rows stand in `signoff/pending` with their figures and bounds. The synthesis's seeded search finds no design of the drawn unit that meets every passband row together, within 8.3 % of each limit at best (`make bounds`), and a redesign with a 240 fF Ct, drawn and extracted, did no better (design notes, The synthesis search). The signed-off figures come from a capacitance-only extraction; with the banks' wire resistance extracted as well (`make rc-loss`) the 135 narrow loss at tt is 11.68 dB against 8.72 dB, mostly from the banks' ground return. The RF stress at -3 dBm is 1.394 V at tt and 1.524 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. Both drawn banks are clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml`).
 
 ## Use
 

@@ -40,7 +40,7 @@ The ring's lines are lumped lossy sections (a Q of 20 at 150 GHz) that stand for
 
 ## Electrical characteristics
 
-Every figure in this section comes from one whole sign-off run: `.ci/run` of commit 397e96f in a clean clone, made on 2026-12-25 from 01:50 to 02:12 UTC (exit 0 in 22 min 9 s on 8 cores), whose `signoff run signoff/ring_filter.toml` ended SIGNOFF OPEN with 22 of 29 rows met and every fault caught. Each figure is tagged by what was simulated:
+Every figure in this section comes from one whole sign-off run: `.ci/run` of commit 2129d65 in a clean clone, made on 2026-12-25 from 04:50 to 05:14 UTC (exit 0 in 23 min 41 s on 8 cores), whose `signoff run signoff/ring_filter.toml` ended SIGNOFF OPEN with 22 of 29 rows met and every fault caught. Each figure is tagged by what was simulated:
 
 - **extracted**: the whole macro in ngspice with both arm banks (arm_bank_z1 in the two 50 ohm arms, arm_bank_z2 in the two low-impedance arms) taken from their extracted layouts, wiring capacitance only and scaled with the cap corner, and the decoder, drivers and lines as transistor-level schematics with junction areas and wire loads. Signoff's own table calls these rows "on the schematic", because the decoder and drivers are not drawn.
 - **model**: the Verilog-A arm bank, fitted in the same run to the transistor banks at the same corner.
@@ -51,28 +51,28 @@ The worst figure is taken over the four process corners, each at both supply end
 
 | parameter | limit | typical (tt, 1.2 V, 27 C) | worst | where | tag | status |
 |---|---|---|---|---|---|---|
-| insertion loss at centre, 155 GHz | at most 9 dB | 5.15 dB | 5.35 dB | ff, 1.32 V, -40 C | extracted | met |
-| insertion loss at centre, 145 GHz | at most 9 dB | 5.51 dB | 6.02 dB | ss, 1.08 V, 85 C | extracted | met |
-| insertion loss at centre, 135 GHz narrow | at most 9 dB | 8.76 dB | 9.47 dB | ss, 1.08 V, 85 C | extracted | missed |
-| insertion loss at centre, 135 GHz narrow, with wire resistance | (not a row) | 11.67 dB | | tt | extracted with resistance | see below |
-| insertion loss at centre, 135 GHz wide | at most 9 dB | 7.86 dB | 8.64 dB | ss, 1.08 V, 85 C | extracted | met |
-| return loss at centre, 155 GHz | at least 10 dB | 13.0 dB | 11.7 dB | ff, 1.32 V, -40 C | extracted | met |
-| return loss at centre, 145 GHz | at least 10 dB | 13.1 dB | 11.7 dB | ss, 1.32 V, -40 C | extracted | met |
-| return loss at centre, 135 GHz narrow | at least 10 dB | 11.6 dB | 10.5 dB | ss, 1.32 V, 85 C | extracted | met |
-| return loss at centre, 135 GHz wide | at least 10 dB | 11.0 dB | 9.93 dB | ss, 1.32 V, 85 C | extracted | missed |
-| centre error, untrimmed, 155 GHz | within 4 % | -1.80 % | -5.32 % | ss, 1.08 V, 85 C | extracted | missed |
-| centre error, untrimmed, 145 GHz | within 4 % | -0.87 % | -4.27 % | ss, 1.32 V, -40 C | extracted | missed |
-| centre error, untrimmed, 135 GHz narrow | within 4 % | +0.27 % | +4.84 % | ff, 1.08 V, 85 C | extracted | missed |
-| centre error, untrimmed, 135 GHz wide | within 4 % | +0.04 % | +4.59 % | ff, 1.08 V, 85 C | extracted | missed |
-| 3-dB bandwidth, 135 wide minus 135 narrow | at least 2 GHz | 2.36 GHz | 2.20 GHz | ss, 1.08 V, -40 C | extracted | met |
+| insertion loss at centre, 155 GHz | at most 9 dB | 5.18 dB | 5.38 dB | ff, 1.32 V, -40 C | extracted | met |
+| insertion loss at centre, 145 GHz | at most 9 dB | 5.44 dB | 5.96 dB | ss, 1.08 V, 85 C | extracted | met |
+| insertion loss at centre, 135 GHz narrow | at most 9 dB | 8.72 dB | 9.44 dB | ss, 1.08 V, 85 C | extracted | missed |
+| insertion loss at centre, 135 GHz narrow, with wire resistance | (not a row) | 11.68 dB | | tt | extracted with resistance | see below |
+| insertion loss at centre, 135 GHz wide | at most 9 dB | 7.82 dB | 8.61 dB | ss, 1.08 V, 85 C | extracted | met |
+| return loss at centre, 155 GHz | at least 10 dB | 12.9 dB | 11.6 dB | ff, 1.32 V, -40 C | extracted | met |
+| return loss at centre, 145 GHz | at least 10 dB | 13.0 dB | 11.5 dB | ss, 1.32 V, -40 C | extracted | met |
+| return loss at centre, 135 GHz narrow | at least 10 dB | 11.5 dB | 10.4 dB | ss, 1.32 V, 85 C | extracted | met |
+| return loss at centre, 135 GHz wide | at least 10 dB | 10.9 dB | 9.89 dB | ss, 1.32 V, 85 C | extracted | missed |
+| centre error, untrimmed, 155 GHz | within 4 % | -1.82 % | -5.34 % | ss, 1.08 V, 85 C | extracted | missed |
+| centre error, untrimmed, 145 GHz | within 4 % | -0.86 % | -4.25 % | ss, 1.32 V, -40 C | extracted | missed |
+| centre error, untrimmed, 135 GHz narrow | within 4 % | +0.22 % | +4.78 % | ff, 1.08 V, 85 C | extracted | missed |
+| centre error, untrimmed, 135 GHz wide | within 4 % | +0.01 % | +4.56 % | ff, 1.08 V, 85 C | extracted | missed |
+| 3-dB bandwidth, 135 wide minus 135 narrow | at least 2 GHz | 2.37 GHz | 2.21 GHz | ss, 1.08 V, -40 C | extracted | met |
 | input P1dB, every state | at least -3 dBm | above +20.25 dBm | above +20.25 dBm | every corner | extracted | met, lower bound |
-| band-switch settling | at most 1 us | 0.41 us | 0.63 us | ss, 1.08 V, -40 C | extracted | met |
+| band-switch settling | at most 1 us | 0.40 us | 0.63 us | ss, 1.08 V, -40 C | extracted | met |
 | supply current, any static state, 85 C | at most 2 uA | 0.68 uA | 1.72 uA | ff, 1.32 V | extracted | met |
 | voltage across any two terminals, static and switching, at 1.32 V | at most 1.32 V | 1.32000 V | 1.32000 V | every corner, -40 and 85 C | extracted | met |
 | codes working, typical corner | 4 | 4 | | tt | extracted | met |
 | codes working, every corner | 4 | 4 | 0 | ss, 1.32 V, 85 C | extracted | missed |
-| worst centre error, 20 mismatch samples | within 4 % | | 1.82 % | tt | extracted | met |
-| worst return loss, 20 mismatch samples | at least 10 dB | | 10.95 dB | tt | extracted | met |
+| worst centre error, 20 mismatch samples | within 4 % | | 1.83 % | tt | extracted | met |
+| worst return loss, 20 mismatch samples | at least 10 dB | | 10.90 dB | tt | extracted | met |
 | model against transistors, centre S21, worst state | within 0.5 dB | 0.23 dB | | tt | model | met |
 | two-tone IIP3, worst state (stretch) | at least +10 dBm | +30.9 dBm | +25.2 dBm | ss, 1.08 V, 85 C | model | met |
 | band-control bench, failed checks | 0 | 0 | | | schematic (RTL) | met |
@@ -80,17 +80,17 @@ The worst figure is taken over the four process corners, each at both supply end
 | band-control slack, fast corner | at least 0 ns | | 0.051 ns | fast Liberty, 5 % derate | extracted (routed) | met |
 | band-control routing violations | 0 | | 0 | | extracted (routed) | met |
 
-The missed rows stand in `signoff/pending` with their figures and bounds. Each tuned state spreads over about 8 % of its centre between the ends of the box, because the unit's on capacitance follows the MIM and junction corners together and the gate drive follows vdd, and 135 narrow and 135 wide spread over more than the 8 % window. Which codes work at each end of the box (sparam bench, same run):
+The missed rows stand in `signoff/pending` with their figures and bounds. No design of the drawn unit meets every passband row together in the synthesis's search (a least margin of -8.3 % of each limit at best, design notes, Bounds over the design's freedoms). Each tuned state spreads over about 8 % of its centre between the ends of the box, because the unit's on capacitance follows the MIM and junction corners together and the gate drive follows vdd, and 135 narrow and 135 wide spread over more than the 8 % window. Which codes work at each end of the box (sparam bench, same run):
 
 | corner | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, -40 C | 1.32 V, 85 C |
 |---|---|---|---|---|
-| tt | 4 | 3 (135 narrow loss 9.19 dB) | 4 | 4 |
-| ss | 2 (155 centre -5.06 %, 135 narrow loss 9.23 dB) | 2 (155 centre -5.32 %, 135 narrow loss 9.47 dB) | 2 (155 centre -4.65 %, 145 centre -4.27 %) | 0 (155 centre -4.89 %, 145 centre -4.16 %, 135 narrow loss 9.04 dB, 135 wide return loss 9.93 dB) |
-| ff | 2 (135 narrow centre +4.55 %, 135 wide centre +4.32 %) | 2 (135 narrow centre +4.84 %, 135 wide centre +4.59 %) | 4 | 3 (135 narrow centre +4.02 %) |
+| tt | 4 | 3 (135 narrow loss 9.16 dB) | 4 | 4 |
+| ss | 2 (155 centre -5.07 %, 135 narrow loss 9.19 dB) | 2 (155 centre -5.34 %, 135 narrow loss 9.44 dB) | 2 (155 centre -4.66 %, 145 centre -4.25 %) | 0 (155 centre -4.91 %, 145 centre -4.14 %, 135 narrow loss 9.00 dB, 135 wide return loss 9.89 dB) |
+| ff | 2 (135 narrow centre +4.50 %, 135 wide centre +4.30 %) | 2 (135 narrow centre +4.78 %, 135 wide centre +4.56 %) | 4 | 4 |
 
 ### Wire resistance
 
-The signed-off figures come from a capacitance-only extraction of the banks. With Magic's extraction of wire resistance as well (`make rc-loss`, sparam at tt on cdc2de4, whose sparam bench and circuits are those of this run), the loss at centre is 8.56, 8.35, 11.67 and 10.81 dB in the 155, 145, 135 narrow and 135 wide states, against 5.15, 5.51, 8.76 and 7.86 dB. Most of the difference is the banks' ground return to their single vss pin (design notes, Wire resistance of the drawn banks). These figures are not signed off, and they show the loss rows would miss in the 135 GHz states, and that every state would carry about 3 dB more, until the bank's ground meets the ring's return plane at every unit.
+The signed-off figures come from a capacitance-only extraction of the banks. With Magic's extraction of wire resistance as well (`make rc-loss`, sparam at tt on the sources of 2129d65), the loss at centre is 8.62, 8.30, 11.68 and 10.80 dB in the 155, 145, 135 narrow and 135 wide states, against 5.18, 5.44, 8.72 and 7.82 dB. Most of the difference is the banks' ground return to their single vss pin (design notes, Wire resistance of the drawn banks). These figures are not signed off, and they show the loss rows would miss in the 135 GHz states, and that every state would carry about 3 dB more, until the bank's ground meets the ring's return plane at every unit.
 
 ## Selectivity
 
@@ -98,10 +98,10 @@ Attenuation of each state at the other states' centres (|S21| in dB, as the spar
 
 | state | at the 155 centre | at the 145 centre | at the 135 narrow centre | at the 135 wide centre |
 |---|---|---|---|---|
-| 155 | | 7.4 (6.5, ss, 1.08 V, 85 C) | 15.9 (13.2, ss, 1.08 V, 85 C) | 16.4 (13.6, ss, 1.08 V, 85 C) |
-| 145 | 6.3 (6.0, ff, 1.32 V, -40 C) | | 6.5 (6.0, ff, 1.32 V, -40 C) | 6.6 (6.1, ff, 1.32 V, -40 C) |
-| 135 narrow | 13.6 (12.8, ff, 1.08 V, 85 C) | 10.1 (9.6, ff, 1.32 V, -40 C) | | 8.8 (8.1, ff, 1.32 V, -40 C) |
-| 135 wide | 12.2 (11.5, ff, 1.08 V, 85 C) | 9.0 (8.5, ff, 1.32 V, -40 C) | 7.9 (7.1, ff, 1.32 V, -40 C) | |
+| 155 | | 7.4 (6.5, ss, 1.08 V, 85 C) | 16.1 (13.4, ss, 1.08 V, 85 C) | 16.5 (13.8, ss, 1.08 V, 85 C) |
+| 145 | 6.2 (5.9, ff, 1.32 V, -40 C) | | 6.4 (6.0, ff, 1.32 V, -40 C) | 6.5 (6.0, ff, 1.32 V, -40 C) |
+| 135 narrow | 13.5 (12.7, ff, 1.08 V, 85 C) | 10.1 (9.5, ff, 1.32 V, -40 C) | | 8.7 (8.0, ff, 1.32 V, -40 C) |
+| 135 wide | 12.1 (11.5, ff, 1.08 V, 85 C) | 9.0 (8.4, ff, 1.32 V, -40 C) | 7.8 (7.1, ff, 1.32 V, -40 C) | |
 
 Selectivity falls as the bandwidth grows. The 145 GHz state, the widest, rejects its neighbours by only 1 dB more than its own passband loss.
 
@@ -109,23 +109,23 @@ Selectivity falls as the bandwidth grows. The 145 GHz state, the widest, rejects
 
 | group | arms | position P along the arm | reason |
 |---|---|---|---|
-| A, B | A on z2, B on all | 0.49 | at P = 0.3 the 135 narrow loss rose by 0.8 dB at ss_hot, and that row has no margin left; 0.49 keeps the drawn tie rings of B and W apart |
-| W | z2 | 0.953 | the widest band that can be drawn, with the strap ending inside the arm |
+| A, B | A on z2, B on all | 0.478 | at P = 0.3 the 135 narrow loss rose by 0.8 dB at ss_hot, and that row has no margin left; P up to 0.49 keeps the drawn tie rings of B and W apart, and the bounded solve sets 0.478 |
+| W | z2 | 0.954 | the widest band that can be drawn, with the strap ending inside the arm |
 
 The specification asks for small P in the 135 narrow state. We keep P near 0.5, because the narrow state's loss row would otherwise be missed by more. The synthesis report (`make synthesis`, `build/synthesis/report.md`) gives P with the other solved values.
 
 ## Large signal
 
-No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress. The compression bench also prints the input level at which any unit's stack node first goes 0.3 V below the substrate, where its junction conducts: 7.48 dBm at tt and 6.86 dBm at ss, 1.08 V, 85 C, in the 145 GHz state (compression bench, same run). That level, not the P1dB bound, is the macro's large-signal limit.
+No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress. The compression bench also prints the input level at which any unit's stack node first goes 0.3 V below the substrate, where its junction conducts: 7.58 dBm at tt and 6.94 dBm at ss, 1.08 V, 85 C, in the 145 GHz state (compression bench, same run). That level, not the P1dB bound, is the macro's large-signal limit.
 
 At -3 dBm input the RF swing adds to the static bias. The largest voltage across two terminals of any device during a -3 dBm tone, by device class, in the rest state where it is largest (compression bench, same run):
 
 | corner | MOS | MIM | resistor |
 |---|---|---|---|
-| tt | 1.395 V | 1.300 V | 1.395 V |
-| ss, 1.08 V, -40 C | 1.257 V | 1.169 V | 1.257 V |
-| ss, 1.08 V, 85 C | 1.255 V | 1.168 V | 1.255 V |
-| ff, 1.32 V, 85 C | 1.524 V | 1.429 V | 1.524 V |
+| tt | 1.394 V | 1.299 V | 1.394 V |
+| ss, 1.08 V, -40 C | 1.256 V | 1.167 V | 1.256 V |
+| ss, 1.08 V, 85 C | 1.254 V | 1.167 V | 1.254 V |
+| ff, 1.32 V, 85 C | 1.524 V | 1.428 V | 1.524 V |
 
 An off unit already holds the full supply between gate and channel at rest, so any RF swing adds to it. The specification's rail bias and its 1.32 V limit can't both hold with RF present at -3 dBm, and no row is eased for it. The user should treat -3 dBm at ff and 1.32 V as an overstress of about 0.2 V.
 
@@ -139,10 +139,10 @@ A code change settles, with every switch gate, source and drain within 50 mV of 
 
 | state | S21 error at the transistor centre (dB) | model centre shift | IIP3 at tt (dBm) |
 |---|---|---|---|
-| 155 | 0.128 | -0.24 % | +30.9 |
-| 145 | 0.054 | -0.23 % | +36.1 |
-| 135 narrow | 0.234 | -0.09 % | +32.6 |
-| 135 wide | 0.189 | -0.08 % | +33.6 |
+| 155 | 0.133 | -0.24 % | +30.9 |
+| 145 | 0.053 | -0.23 % | +36.5 |
+| 135 narrow | 0.234 | -0.08 % | +32.6 |
+| 135 wide | 0.189 | -0.08 % | +33.7 |
 
 The worst IIP3 over the corners is +25.2 dBm at ss_hot (two tones 1 GHz apart at each state's centre). The full-band sweep from 90 to 220 GHz at every corner, with Touchstone files, and IIP3 against tone spacing and centre offset are make targets, and their results are in the model sweep notes (doc/model_sweeps.md).
 
@@ -165,8 +165,8 @@ Both arm banks are drawn by one klayout.db script (layout/arm_bank.py), with the
 
 | bank | arms | size | content |
 |---|---|---|---|
-| arm_bank_z1 | the two 50 ohm arms | 59.0 x 46.7 um | two group B units and the centre MIM |
-| arm_bank_z2 | the two low-impedance arms | 65.4 x 104.9 um | group A on one side of the line, groups B and W on the other, the centre MIM, and a vss line between the drive buses of different groups |
+| arm_bank_z1 | the two 50 ohm arms | 57.7 x 46.6 um | two group B units and the centre MIM |
+| arm_bank_z2 | the two low-impedance arms | 65.9 x 104.9 um | group A on one side of the line, groups B and W on the other, the centre MIM, and a vss line between the drive buses of different groups |
 
 Both are clean in the PDK's DRC, match their schematics in LVS and are extracted for capacitance, with the wiring scaled by the cap corner, in all four arms of every bench (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml` in the same `.ci/run`, each SIGNOFF OPEN with only its function row open). The layout fault, an rppd drawn without its EXTBlock marker, fails LVS in that run. The decoder and the drivers are schematics.
 

@@ -281,3 +281,141 @@ The ground dominates. Each bank reaches the rest of the macro through one vss pi
 
 - **The whole run went past 30 minutes.** `.ci/run` of cdc2de4 in a clean clone exited 0 but took 31 min 17 s (spec group 775 s, faults 948 s), where the same circuits had taken 25 to 27 minutes in an earlier try. The fault no_break_before_make runs the switching bench at its eight corners two at a time, and each run took about 3.7 minutes, more than before on this machine. The bench's 1 ns print step also capped the solver's step where the circuit rests between the code changes, so every run held about 21,600 time points. Fix: a 4 ns print step. At ss and ff it halves the time points, moves no drive line's excursion or bank device voltage by 1 uV, and reads the settling up to 3 ns longer (scratch runs at ss and ff, extracted).
 - `.ci/run` of 397e96f in a clean clone with an empty HOME took 22 min 9 s on 8 cores (spec group 713 s, faults 445 s) and exited 0. ring_filter met 22 of 29 rows (device_voltage again among them) and caught all four faults, and both bank configurations passed DRC, LVS and extraction. Its figures are those of cdc2de4 except the settling, 0.6337 us against 0.6307 us at ss_cold. No run log of the whole run holds a transient operating point. One log takes source stepping after gmin stepping fails: the decoder fault's faulted copy, whose broken decoder is not the product.
+
+## The synthesis search
+
+### The solver
+
+The solve had only polished its start. From the landed start the least-squares stopped at xtol after 14 to 37 evaluations, three variables sat on clips inside the residual (zc2 80 ohm, Cm 2 fF, P of the wide taps 0.95) where the solver sees no gradient, and a state with no 3-dB band returned a flat 50 in every term, so a start that lost a band stopped at its first evaluation. Its cost also weighs goals stricter than the limits, so it says nothing of whether any design meets every row. ringfilter/solver.py now holds the search, beside the ring model of ringfilter/synthesis.py:
+
+- **Bounds.** The solver works on a vector with bounds, not clips: zc2 between the goals' 20 and 80 ohm, lines of 2 to 45 degrees, Cm of at least 2 fF, unit scales from 0.05 to 2, and P of the narrow taps up to 0.49. P of the wide taps is carried as its share of the room between the narrow taps and the largest P at which the wide straps still end inside the arm, so every vector can be drawn there.
+- **Graded penalty.** A state with no 3-dB band is scored on its S21 peak, by its distance from the target plus 10 % and its depth plus 10 dB, so a lost state always scores worse than one with a band but still points the way back.
+- **Feasibility solve.** After the goal-weighted least squares, SLSQP maximises t with every margin at least t. A margin is a row's distance from the specification's limit as a share of that limit (4 %, 9 dB, 10 dB and 2 GHz, read from signoff/ring_filter.limits.toml), at every state and each of the nine ends of the box. Two rows of the design's own are added. The banks' footprint room counts 10 um as a whole limit, so the search keeps to designs that can be drawn. Every state's 3-dB fractional bandwidth must also lie between 8 and 30 %, the domain in which the synthesis holds (Synthesis of a tunable ring filter, Section II.B). Without that row the search found designs with 40 % bands that meet every row and select nothing (the 155 GHz state 3-dB wide from 134 to 175 GHz at tt).
+- **Seeded multistart.** Eight starts, the landed one and seven spread by up to 30 % from seed 15, run in a pool of workers. The budget is a count of ring evaluations, Jacobian evaluations included (400 for each solve of a start). The results keep the order of the starts, so the choice does not depend on the number of workers.
+- **Choice.** A feasibility design that meets every row is drawn, with the largest least margin first. Short of that, the goal-weighted design with the least cost is drawn, because an infeasible design reaches its least margin by pulling met rows down to it.
+- **Speed.** The ring is now solved arm by arm as one chain of line pieces and tap loads, with each strap folded into its tap's load, so only the four corners are nodes. It agrees with the nodal ring to 1e-13 in S and is nine times faster (0.065 s for the 36 states and box ends, against 0.61 s). `make synthesis` takes 32 s on 8 cores.
+
+The report (build/synthesis/report.md) prints the status, cost and least margin of each start. On the landed sources the eight starts end at costs of 479.6 to 479.8, against 480.2 at the start, and every feasibility solve ends at a least margin of -8.3 %: centres 4.33 % off, 135 narrow at 9.75 dB and 135 wide at 9.17 dB of return loss, together. No start finds another basin. The goal-weighted design of the landed start is drawn, with a least margin of -25.2 % in the model (the rest state 5.0 % low at ss, 1.08 V, 85 C).
+
+- **A start 10 % off lands in another basin.** With every value 10 % off the landed start, alternately up and down, the goal solve loses 155 and 135 narrow at 22 of the 36 state and box ends, comes back to a band in every state, and stops at a cost of 1976 with theta_z1 on its 2-degree bound. The test (tests/test_solver.py) stays in as a listed miss (strict xfail, and a row in signoff/pending). The seeded starts, spread up to 30 % at random, all came back, and a solve of the two line lengths alone from 10 % off returns to its answer within 0.2 %.
+
+### Bounds over the design's freedoms
+
+`make bounds` runs four seeded starts for each setting of one freedom and prints the largest least margin over every row and end of the box, the rows at it, whether that design can be drawn, and the least margin and missed rows of the goal-weighted design. Designs of another structure or unit cannot use the drawn banks' pin fits, so those rows use the drawn unit as one affine unit for every pin: at each end of the box, the fitted pins' capacitance and conductance as lines in scale, on at 135 GHz and off at 155 GHz, with the drawn centre's wiring over Cm (0.95 fF on z1 and 1.05 fF on z2 at tt). That reading gives -7.0 % where the pin fits give -8.3 %. A unit of another Ct takes its unit bench figures plus the landed drawing's change at each scale and state ("landed wiring added"). The z2 impedance of 92 ohm is TopMetal2 over Metal1 at the least width of TM2.a, 2.0 um: 3.716 aF/um2 and 32.318 aF/um an edge in the kit's Magic extraction rules give 72.1 pF/m, so 92 ohm at the effective permittivity of 4.0 that the layout takes.
+
+Run: `python3 -m ringfilter.bounds design/targets.toml --rows-fits design/tap_fits_rows.toml --workers 5` on the sources of 2129d65 (13 min 21 s). Margins are shares of each row's limit, and negative is a miss.
+
+| freedom | setting | largest least margin | rows at it | drawable | goal-weighted least margin | rows the goal-weighted design misses |
+|---|---|---|---|---|---|---|
+| unit | drawn, pin fits of each pin (the synthesis) | -8.3 % | centre 155, loss 135 narrow, return loss 135 wide | yes | -25.2 % | centres of all four, loss 135 narrow, return loss 135 wide |
+| unit | schematic, unit bench alone | -1.5 % | bandwidth difference, centre 155, return loss 155 | yes | -12.4 % | centres 155, 135 narrow and 135 wide, loss 135 narrow |
+| unit | drawn, folded array, as one unit for every pin | -7.0 % | bandwidth difference, centre 135 narrow, return loss 155 | yes | -23.9 % | centres of all four, loss 135 narrow |
+| unit | drawn, two rows joined by a middle lead | -7.7 % | bandwidth difference, return loss 155, centre 155 | yes | -25.4 % | centres of all four, loss 135 narrow |
+| unit | Ct 100 fF, schematic | -5.1 % | bandwidth difference, return loss 135 wide, centre 135 narrow | yes | -20.0 % | centres 155, 135 narrow and 135 wide, loss 135 narrow, footprint |
+| unit | Ct 100 fF, landed wiring added | -13.0 % | centres 135 wide and 135 narrow, bandwidth difference | yes | -35.5 % | centres of all four, loss 135 narrow, return loss 135 wide |
+| unit | Ct 170 fF, schematic | +0.9 % | none | yes | -7.8 % | centres 155, 135 narrow and 135 wide, loss 135 narrow |
+| unit | Ct 170 fF, landed wiring added | -3.0 % | centre 155, loss 135 narrow, centre 145 | yes | -15.1 % | centres 155, 135 narrow and 135 wide, loss 135 narrow |
+| unit | Ct 200 fF, schematic | +1.8 % | none | yes | -5.9 % | centres 155, 135 narrow and 135 wide, loss 135 narrow |
+| unit | Ct 200 fF, landed wiring added | -1.3 % | return loss 155, centres 135 wide and 135 narrow | yes | -12.0 % | centres 155, 135 narrow and 135 wide, loss 135 narrow |
+| unit | Ct 240 fF, schematic | +2.4 % | none | yes | -4.6 % | centres 155, 135 narrow and 135 wide |
+| unit | Ct 240 fF, landed wiring added | +0.1 % | none | yes | -9.9 % | centres 155, 135 narrow and 135 wide, loss 135 narrow |
+| unit | Ct 280 fF, schematic | +2.8 % | none | yes | -4.0 % | centres 155, 135 narrow and 135 wide |
+| unit | Ct 280 fF, landed wiring added | +0.9 % | none | yes | -8.2 % | centres 155, 135 narrow and 135 wide, loss 135 narrow |
+| unit | Ct 320 fF, schematic | +2.9 % | none | yes | -4.1 % | centres 155, 135 narrow and 135 wide |
+| unit | Ct 320 fF, landed wiring added | +1.4 % | none | yes | -6.8 % | centres 155, 135 narrow and 135 wide |
+| groups | shared 135 group, z1 narrow against z2 wide | -7.0 % | centres 145, 135 wide and 135 narrow | no, z2 units overlap by 0.70 um | -83.7 % | centres 155, 135 narrow and 135 wide, loss 135 narrow, return loss 135 wide, bandwidth difference, footprint |
+| groups | shared 135 group on z1, displaced pair on z2 | -14.6 % | bandwidth domain 135 wide, centres 155 and 145 | no, z2 units overlap by 1.40 um | -87.4 % | centre 155, bandwidth domain of all four, bandwidth difference, footprint |
+| groups | the same, W beside A on z2 | -79.7 % | centre 145, bandwidth domain 135 wide, centre 155 | no, a z1 unit spans the arm centre | -87.4 % | centre 155, bandwidth domain of all four, bandwidth difference, footprint |
+| groups | shared 135 group on every arm, displaced pair on z2 | -128.1 % | footprint, bandwidth difference, centre 135 narrow | no, z2 units overlap by 12.8 um | -128.1 % | centres 155, 135 narrow and 135 wide, bandwidth difference, footprint |
+| lines | held 20 % shorter than the landed start | -24.7 % | footprint, centre 155, loss 135 narrow | no, a z2 unit spans the arm centre | -45.3 % | ten rows and the footprint |
+| lines | held 20 % longer than the landed start | -29.7 % | centres 135 wide and 155, return loss 145 | yes | -47.4 % | centres of all four |
+| lines | held at the published cell's 22.7 and 29.9 degrees | -99.1 % | centre 155, bandwidth domain 135 wide, centre 135 wide | yes | -236.1 % | centres 155, 145 and 135 wide, bandwidth domain of all four, bandwidth difference |
+| z2 impedance | up to 92 ohm | -6.9 % | centre 155, loss 135 narrow, return loss 155 | yes | -23.5 % | centres of all four, loss 135 narrow, footprint |
+| taps | narrow taps up to P = 0.6 | -7.0 % | centres 135 narrow and 135 wide, return loss 155 | yes | -23.9 % | centres of all four, loss 135 narrow |
+| taps | narrow taps up to P = 0.75 | -7.0 % | centres 135 narrow and 135 wide, return loss 155 | yes | -24.0 % | centres of all four, loss 135 narrow |
+| combined | Ct 320 fF with landed wiring, z2 up to 92 ohm, narrow taps up to P = 0.6 | +1.6 % | none | yes | -17.7 % | centres 155, 135 narrow and 135 wide, footprint |
+
+What the table says:
+
+- **The drawn unit sets the bound.** On the schematic unit the best design misses by 1.5 % of a limit; the drawing takes another 5.5 to 6.8 %. Every freedom of the landed unit stays within 0.1 % of -7.0 % (z2 impedance, taps) or loses (lines held, displacement structures).
+- **Shared groups do not pay with this unit.** The reviewer's structure draws no better than the landed one and cannot be drawn, because the shared group and W meet on one side of z2. Sharing group B on z1 alone looked best before the bandwidth domain was added, and only by widening the bands to 27 to 44 % of their centres.
+- **The stack in two rows is worse.** The z1 unit drawn with its two devices in rows of their own (`make gds STACK=rows`) cuts its top-to-bottom coupling from 1.45 to 0.25 fF, but the middle strips then run beside both (top to middle 0.68 to 3.02 fF, middle to bottom 1.29 to 2.98 fF), and the on resistance rises from 9.76 to 10.37 ohm. r moves from 1.498 to 1.505 and Q_on falls from 6.17 to 5.79 at tt (z1 narrow pin, both drawings at the landed sizes, tap fits at the nine ends). Group B of z2 cannot be drawn in rows at its tap, so z2 stays folded in that row of the table.
+- **Only a larger Ct crosses zero, and only on an estimate.** A larger Ct at the same width raises r and lowers Q_on (unit bench, tt: r 1.636, 1.718 and 1.798 and Q_on 6.08, 5.31 and 4.70 at 100, 130 and 170 fF). With the landed drawing's wiring carried over, 240 fF and more meet every row in the model. The attempt below drew it.
+
+### Redesign attempt with a Ct 240 fF unit
+
+A scratch clone set [unit] to Ct 240 fF (unit bench and unit figures at 240 fF) and ran the loop three times: synthesis, both banks drawn, DRC, LVS and extraction (`signoff run ... --only drc,lvs,pex`, each bank clean), and pin fits at the nine ends (`make tap-fits`). Pass 1 ran without pin fits, and each later pass on the fits of the pass before.
+
+| pass | pins from | goal cost | goal-weighted least margin | largest least margin | drawn |
+|---|---|---|---|---|---|
+| 1 | none, unit bench alone | 142.6 | -4.6 % | +2.4 % | the feasibility design |
+| 2 | pass 1's drawing | 354.9 | -20.6 % | -4.5 % | the goal-weighted design |
+| 3 | pass 2's drawing | 420.6 | -22.4 % | -6.0 % | the goal-weighted design |
+
+Pass 3 still moved the centres by up to 0.13 % and the loss by 0.20 dB from pass 2, and three passes is the limit. On the pass 3 drawing the box runs (`signoff sim signoff/ring_filter.toml sparam` at tt, ss and ff with the four supply and temperature ends, both banks extracted) gave 135 narrow 9.48 dB, 135 wide 9.92 dB of return loss and centres of -4.51, -3.67, +5.03 and +4.72 % (155, 145, 135 narrow, 135 wide), against 9.47 dB, 9.93 dB and -5.32, -4.27, +4.84 and +4.59 % on the landed drawing (whole run of 397e96f). The rest state and 145 come closer, and both 135 states drift further. Cause: the drawn 240 fF unit is lossier than the carried wiring assumed. Its z1 narrow pin reads r 1.52, Q_on 5.00 and M 1.72 at tt (model bench fits on the pass 3 drawing), against 1.50, 6.34 and 2.10 on the landed drawing, because the larger MIM plates add wiring and series resistance that the landed unit's wiring does not scale to. Its least margin is worse than the landed design's (135 narrow +5.03 against +4.84 %), so it was not kept. The carried estimate was 6.1 % too kind at 240 fF, more than the 1.3 % that 320 fF gains over 240 fF in the same estimate, so 280 and 320 fF were not drawn.
+
+### The passband rows
+
+No design of the drawn unit and this structure meets every row together. The missed rows stand in signoff/pending with their figures from the whole run below. Each points to the first row of the bound table (-8.3 %, and -9.6 % with the pins refitted on the drawn design), which is the largest least margin of the landed unit over every freedom, and to the Ct 240 fF attempt. Four attempts are recorded for each: the search over the landed freedoms, the unit's freedoms (the stack in rows, Ct from 100 to 320 fF), the Ct 240 fF redesign through drawing and extraction, and pass 2 of the loop below.
+
+### The drawn design and its agreement
+
+The bounded solve moved the landed design a little (cost 480.2 to 479.6): the narrow taps from P = 0.490 to 0.478, the z1 lines from 17.95 to 17.90 degrees and the z2 lines from 12.15 to 12.25 degrees, with every finger count held and group A 0.33 um wider. This is pass 2 of the loop that began with the drawn z2 bank. Its pins are still pass 0's (design/tap_fits.toml), since the sizes moved by less than a step. Against pass 1 the whole run below reads 135 narrow 0.03 dB lower, its centre 0.06 % nearer, 135 wide 0.04 dB lower in return loss and the rest state 0.02 % further low, so the loop has stopped on figures.
+
+Synthesis model against the whole run of 2129d65, every state at the nine ends of the box (`python3 -m ringfilter.agreement build/signoff/ring_filter/spec/sparam` in that clone):
+
+| state | box end | f0 model (GHz) | f0 run (GHz) | difference (%) | loss model (dB) | loss run (dB) | difference (dB) | return loss model (dB) | return loss run (dB) | bandwidth model (GHz) | bandwidth run (GHz) | difference (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 155 | tt | 152.70 | 152.18 | +0.34 | 5.31 | 5.18 | +0.13 | 12.5 | 12.9 | 19.10 | 19.25 | -0.15 |
+| 145 | tt | 144.08 | 143.76 | +0.22 | 5.47 | 5.44 | +0.03 | 13.0 | 13.0 | 29.58 | 29.57 | +0.01 |
+| 135narrow | tt | 135.49 | 135.29 | +0.15 | 8.80 | 8.72 | +0.07 | 11.5 | 11.5 | 26.02 | 26.05 | -0.03 |
+| 135wide | tt | 135.18 | 135.02 | +0.12 | 7.87 | 7.82 | +0.05 | 10.9 | 10.9 | 28.38 | 28.42 | -0.04 |
+| difference | tt | | | | | | | | | 2.36 | 2.37 | -0.01 |
+| 155 | ss_1v08_m40 | 147.66 | 147.14 | +0.35 | 5.20 | 5.08 | +0.12 | 13.7 | 14.1 | 18.58 | 18.73 | -0.15 |
+| 145 | ss_1v08_m40 | 140.01 | 139.66 | +0.25 | 5.83 | 5.79 | +0.04 | 12.5 | 12.4 | 28.45 | 28.44 | +0.00 |
+| 135narrow | ss_1v08_m40 | 132.05 | 131.80 | +0.19 | 9.28 | 9.19 | +0.08 | 10.6 | 10.6 | 26.15 | 26.16 | -0.01 |
+| 135wide | ss_1v08_m40 | 131.75 | 131.55 | +0.15 | 8.38 | 8.33 | +0.06 | 10.2 | 10.2 | 28.35 | 28.37 | -0.02 |
+| difference | ss_1v08_m40 | | | | | | | | | 2.20 | 2.21 | -0.01 |
+| 155 | ss_1v32_m40 | 148.31 | 147.78 | +0.36 | 5.25 | 5.12 | +0.13 | 13.5 | 13.9 | 18.61 | 18.76 | -0.15 |
+| 145 | ss_1v32_m40 | 139.18 | 138.83 | +0.25 | 5.35 | 5.32 | +0.03 | 11.6 | 11.5 | 29.29 | 29.27 | +0.03 |
+| 135narrow | ss_1v32_m40 | 130.27 | 130.05 | +0.17 | 8.55 | 8.46 | +0.08 | 10.8 | 10.8 | 24.63 | 24.63 | -0.01 |
+| 135wide | ss_1v32_m40 | 129.97 | 129.78 | +0.15 | 7.61 | 7.57 | +0.04 | 10.3 | 10.3 | 27.02 | 27.04 | -0.01 |
+| difference | ss_1v32_m40 | | | | | | | | | 2.40 | 2.40 | -0.01 |
+| 155 | ss_1v08_85 | 147.24 | 146.72 | +0.35 | 5.16 | 5.04 | +0.12 | 13.8 | 14.2 | 18.55 | 18.70 | -0.15 |
+| 145 | ss_1v08_85 | 140.08 | 139.74 | +0.24 | 6.00 | 5.96 | +0.04 | 12.7 | 12.7 | 28.20 | 28.19 | +0.01 |
+| 135narrow | ss_1v08_85 | 132.45 | 132.21 | +0.18 | 9.51 | 9.44 | +0.08 | 10.5 | 10.5 | 26.73 | 26.76 | -0.04 |
+| 135wide | ss_1v08_85 | 132.13 | 131.94 | +0.14 | 8.66 | 8.61 | +0.06 | 10.1 | 10.0 | 28.95 | 28.99 | -0.04 |
+| difference | ss_1v08_85 | | | | | | | | | 2.22 | 2.23 | -0.00 |
+| 155 | ss_1v32_85 | 147.93 | 147.40 | +0.36 | 5.20 | 5.07 | +0.13 | 13.6 | 14.0 | 18.57 | 18.73 | -0.16 |
+| 145 | ss_1v32_85 | 139.33 | 138.99 | +0.24 | 5.67 | 5.64 | +0.03 | 11.7 | 11.7 | 29.19 | 29.17 | +0.02 |
+| 135narrow | ss_1v32_85 | 130.64 | 130.41 | +0.17 | 9.08 | 9.00 | +0.08 | 10.4 | 10.4 | 25.75 | 25.76 | -0.01 |
+| 135wide | ss_1v32_85 | 130.33 | 130.14 | +0.14 | 8.17 | 8.12 | +0.05 | 9.9 | 9.9 | 28.13 | 28.16 | -0.02 |
+| difference | ss_1v32_85 | | | | | | | | | 2.39 | 2.40 | -0.01 |
+| 155 | ff_1v08_m40 | 158.03 | 157.54 | +0.31 | 5.46 | 5.33 | +0.13 | 11.5 | 11.8 | 19.69 | 19.83 | -0.15 |
+| 145 | ff_1v08_m40 | 149.59 | 149.29 | +0.20 | 5.38 | 5.34 | +0.04 | 14.9 | 14.8 | 29.94 | 29.90 | +0.03 |
+| 135narrow | ff_1v08_m40 | 141.26 | 141.08 | +0.13 | 8.65 | 8.57 | +0.08 | 12.8 | 12.9 | 26.65 | 26.65 | -0.00 |
+| 135wide | ff_1v08_m40 | 140.95 | 140.80 | +0.10 | 7.72 | 7.66 | +0.05 | 12.2 | 12.2 | 28.96 | 28.97 | -0.00 |
+| difference | ff_1v08_m40 | | | | | | | | | 2.31 | 2.31 | -0.00 |
+| 155 | ff_1v32_m40 | 158.74 | 158.23 | +0.32 | 5.51 | 5.38 | +0.14 | 11.3 | 11.6 | 19.72 | 19.86 | -0.15 |
+| 145 | ff_1v32_m40 | 149.24 | 148.93 | +0.20 | 5.01 | 4.98 | +0.03 | 14.1 | 14.1 | 30.53 | 30.49 | +0.04 |
+| 135narrow | ff_1v32_m40 | 140.23 | 140.06 | +0.12 | 8.10 | 8.03 | +0.08 | 13.2 | 13.2 | 25.61 | 25.62 | -0.01 |
+| 135wide | ff_1v32_m40 | 139.92 | 139.78 | +0.10 | 7.14 | 7.10 | +0.04 | 12.4 | 12.4 | 28.09 | 28.10 | -0.01 |
+| difference | ff_1v32_m40 | | | | | | | | | 2.48 | 2.49 | -0.01 |
+| 155 | ff_1v08_85 | 157.61 | 157.12 | +0.31 | 5.40 | 5.27 | +0.13 | 11.5 | 11.8 | 19.65 | 19.80 | -0.15 |
+| 145 | ff_1v08_85 | 149.66 | 149.37 | +0.20 | 5.61 | 5.57 | +0.04 | 15.1 | 15.1 | 29.78 | 29.75 | +0.03 |
+| 135narrow | ff_1v08_85 | 141.63 | 141.46 | +0.12 | 8.99 | 8.91 | +0.08 | 12.5 | 12.5 | 27.46 | 27.46 | -0.00 |
+| 135wide | ff_1v08_85 | 141.29 | 141.16 | +0.09 | 8.09 | 8.03 | +0.06 | 11.9 | 11.9 | 29.77 | 29.78 | -0.01 |
+| difference | ff_1v08_85 | | | | | | | | | 2.31 | 2.32 | -0.01 |
+| 155 | ff_1v32_85 | 158.35 | 157.84 | +0.32 | 5.46 | 5.32 | +0.13 | 11.4 | 11.7 | 19.69 | 19.83 | -0.15 |
+| 145 | ff_1v32_85 | 149.33 | 149.03 | +0.20 | 5.33 | 5.29 | +0.03 | 14.2 | 14.2 | 30.48 | 30.44 | +0.04 |
+| 135narrow | ff_1v32_85 | 140.52 | 140.35 | +0.12 | 8.62 | 8.55 | +0.07 | 12.5 | 12.5 | 26.69 | 26.70 | -0.00 |
+| 135wide | ff_1v32_85 | 140.19 | 140.06 | +0.09 | 7.68 | 7.63 | +0.05 | 11.9 | 11.9 | 29.15 | 29.17 | -0.02 |
+| difference | ff_1v32_85 | | | | | | | | | 2.46 | 2.47 | -0.01 |
+
+Worst differences: centre 0.36 %, loss 0.14 dB, return loss 0.4 dB, bandwidth 0.16 GHz.
+
+The goal of 0.1 dB, 0.2 % and 0.1 GHz is met by both 135 states in every figure (0.19 %, 0.08 dB and 0.04 GHz at worst). 145 reads up to 0.25 % high, and the rest state up to 0.36 % high, 0.14 dB high in loss and 0.16 GHz off in bandwidth, because the pins were fitted on pass 0's sizes and the refitted pins lead to the worse pass 2.
+
+### The whole run
+
+`.ci/run` of 2129d65 in a clean clone with the shared documents beside it and an empty HOME took 23 min 41 s on 8 cores (spec group 795 s, faults 440 s) and exited 0. ring_filter met 22 of 29 rows and caught all four faults, and both bank configurations passed DRC, LVS and extraction. The synthesis in it took 32 s and wrote spice/ring_params.sp exactly as committed. No run log holds a transient operating point, and 142 of the 160 operating points of the sparam runs of the 20 mismatch samples need dynamic gmin stepping, as before.
