@@ -2,10 +2,8 @@
 
 import math
 import re
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares, minimize
@@ -37,12 +35,7 @@ class Limits:
     def load(cls, path, states):
         """The passband rows of the locked limits file: one bar each for loss, return loss and centre
         error over every state, and the bandwidth difference."""
-        try:
-            raw = tomllib.loads(Path(path).read_text())
-        except OSError as error:
-            raise SynthesisError(f"{path}: cannot read the limits ({error.strerror})") from None
-        except tomllib.TOMLDecodeError as error:
-            raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+        raw = synthesis.read_toml(path, "the limits")
         bars = {"insertion_loss": {}, "return_loss": {}, "centre_error": {}}
         names = {state.name for state in states}
         difference = None
@@ -78,7 +71,7 @@ class Search:
 
     @classmethod
     def load(cls, targets):
-        raw = tomllib.loads(targets.path.read_text())
+        raw = synthesis.read_toml(targets.path, "the targets file")
         table = _need(raw, "search", str(targets.path), dict)
         values = {key: _need(table, key, "search") for key in ("starts", "seed", "spread", "feasibility_evaluations")}
         for key in ("starts", "seed", "feasibility_evaluations"):
@@ -266,11 +259,6 @@ def margin_vector(targets, limits, design, corners, bandwidth=None):
     except (ValueError, np.linalg.LinAlgError):
         return None
     return np.concatenate([np.array(values) for values in rows.values()] + [[room]])
-
-
-def least_margin(targets, limits, design, corners, bandwidth=None):
-    vector = margin_vector(targets, limits, design, corners, bandwidth)
-    return -math.inf if vector is None else float(vector.min())
 
 
 # FEASIBILITY SOLVE

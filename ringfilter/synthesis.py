@@ -49,6 +49,16 @@ def _need(table, key, where, kind=(int, float)):
     return value
 
 
+def read_toml(path, what):
+    """A TOML file as a table; a missing or garbled file is a failed synthesis that names it."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SynthesisError(f"{path}: cannot read {what} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+
+
 @dataclass(frozen=True)
 class State:
     name: str
@@ -104,12 +114,7 @@ class TapFits:
 
     @classmethod
     def load(cls, path, corners, states, groups):
-        try:
-            raw = tomllib.loads(Path(path).read_text())
-        except OSError as error:
-            raise SynthesisError(f"{path}: cannot read the tap fits ({error.strerror})") from None
-        except tomllib.TOMLDecodeError as error:
-            raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+        raw = read_toml(path, "the tap fits")
         table = _need(raw, "design", str(path), dict)
         design = {key: float(_need(table, key, f"{path}: design")) for key in design_keys(groups)}
         sweeps = {}
@@ -178,14 +183,7 @@ class Targets:
 
 def load_targets(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SynthesisError(f"{path}: cannot read the targets file ({error.strerror})") from None
-    try:
-        raw = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+    raw = read_toml(path, "the targets file")
 
     cell = _need(raw, "published_cell", str(path), dict)
     published = {key: float(_need(cell, key, "published_cell"))
@@ -264,12 +262,7 @@ def load_targets(path):
 
 def load_unit_figures(path, small_scale):
     """Unit bench figures at each corner of the supply and temperature box."""
-    try:
-        raw = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SynthesisError(f"{path}: cannot read the unit figures ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SynthesisError(f"{path}: garbled TOML ({error})") from None
+    raw = read_toml(path, "the unit figures")
     corners = {}
     for name, entry in _need(raw, "corner", str(path), dict).items():
         values = {key: float(_need(entry, key, f"{path}: corner.{name}")) for key in CORNER_KEYS}

@@ -40,8 +40,6 @@ def test_limits_without_a_state_row_fail(tmp_path, targets):
      "cannot read the limits"),
 ])
 def test_bad_search_table_fails(tmp_path, edit, message):
-    for name in ("unit_figures.toml", "tap_fits.toml"):
-        (tmp_path / name).write_text((ROOT / "design" / name).read_text())
     (tmp_path / "signoff").mkdir()
     (tmp_path / "design").mkdir()
     path = tmp_path / "design" / "targets.toml"
