@@ -478,24 +478,7 @@ def draw_stack(layout, name, geometry, fingers, finger):
 
     # middle pads, one contact each, joined on Metal2 at the gate2 end
     low, high = rows[-1]
-    y = (low + high) / 2
-    half = VIA_SIZE / 2
-    for left, right in spans["middle"]:
-        x = (left + right) / 2
-        box(cell, METAL1, x - MIDDLE_PAD[0] / 2, y - MIDDLE_PAD[1] / 2, x + MIDDLE_PAD[0] / 2, y + MIDDLE_PAD[1] / 2)
-        via1_pad(cell, x, y)
-    first = (spans["middle"][0][0] + spans["middle"][0][1]) / 2
-    last = (spans["middle"][-1][0] + spans["middle"][-1][1]) / 2
-    band = box(cell, METAL2, first - half - VIA_ENDCAP, y - WIRE_METAL2 / 2, last + half + VIA_ENDCAP, y + WIRE_METAL2 / 2)
-
-    # COLLECTORS, Metal1 to Metal5
-    found = {"gate1": pads["gate1"], "gate2": pads["gate2"], "middle": band}
-    for role, (low, high) in collectors.items():
-        right = spans[role][-1][1]
-        area = (min(spans[role][0][0], right - COLLECTOR_LENGTH), low, right, high)
-        stack(cell, METAL1, METAL5, area, margins=(VIA_ENDCAP, 0.01))
-        found[role] = area
-    return cell, found
+    return cell, finish_stack(cell, spans, pads, collectors, (low + high) / 2)
 
 
 def draw_rows(layout, name, geometry, fingers, finger):
@@ -560,7 +543,12 @@ def draw_rows(layout, name, geometry, fingers, finger):
 
     # MIDDLE LEAD
     # one pad a middle strip in the gap, joined on Metal2 along it
-    y = finger + ROW_GAP / 2
+    return cell, finish_stack(cell, spans, pads, collectors, finger + ROW_GAP / 2)
+
+
+def finish_stack(cell, spans, pads, collectors, y):
+    """The middle strips' pads at height y, one contact each, joined on a Metal2 band, and the
+    collectors from Metal1 to Metal5; the lead areas of the array by role."""
     half = VIA_SIZE / 2
     for left, right in spans["middle"]:
         x = (left + right) / 2
@@ -577,7 +565,7 @@ def draw_rows(layout, name, geometry, fingers, finger):
         area = (min(spans[role][0][0], right - COLLECTOR_LENGTH), low, right, high)
         stack(cell, METAL1, METAL5, area, margins=(VIA_ENDCAP, 0.01))
         found[role] = area
-    return cell, found
+    return found
 
 
 # TUNING UNIT
