@@ -10,6 +10,7 @@ export OMP_NUM_THREADS := 1
 # The drawn banks read their sizes from spice/ring_params.sp, so they are redrawn after the synthesis.
 all:
 	$(MAKE) synthesis
+	$(MAKE) notch
 	$(MAKE) gds
 	$(MAKE) pex
 	$(MAKE) cosim
@@ -17,6 +18,11 @@ all:
 
 synthesis:
 	$(PYTHON) -m ringfilter.synthesis design/targets.toml
+
+# The notch path's resonators, coupling, groups and hybrid lines, on the ring's unit figures.
+.PHONY: notch
+notch:
+	$(PYTHON) -m ringfilter.notch design/notch_targets.toml
 
 # LAYOUT
 # STACK=rows draws each stack's two devices in rows of their own (make gds STACK=rows).
@@ -108,6 +114,17 @@ build/cosim/band_control_cosim.vvp: benches/band_control_cosim.sv rtl/band_contr
 flow:
 	sh flow/run_flow.sh
 
+# NOTCH CASCADE
+# The notch path's schematic on the ring's input, with both banks extracted, at tt. Its run is
+# build/signoff/notch_cascade.sim.notch_cascade, which cascade-plots reads.
+.PHONY: cascade cascade-plots
+cascade:
+	signoff sim design/notch_cascade.toml notch_cascade --corner tt --samples 0 -j 1
+
+cascade-plots:
+	$(PYTHON) -m ringfilter.cascade build/signoff/notch_cascade.sim.notch_cascade --table build/cascade/table.md \
+		--plot doc/plots/notch_cascade.png
+
 # DATASHEET
 # The plots are drawn from the last whole run of signoff/ring_filter.toml and name it.
 .PHONY: plots
@@ -123,3 +140,4 @@ test:
 	$(PYTHON) -m ringfilter.datasheet build/signoff/ring_filter --out build/plots
 	signoff run signoff/arm_bank_z1.toml
 	signoff run signoff/arm_bank_z2.toml
+	signoff run signoff/notch_path.toml

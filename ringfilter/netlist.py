@@ -447,12 +447,14 @@ def schematic_unit_count(path, top_cell, banks=ARM_BANKS, unit_cells=UNIT_CELLS)
     subckts, _ = read_netlist(path)
     if top_cell not in subckts:
         raise NetlistError(f"no subcircuit {top_cell} in {path}")
-    count = 0
-    for _, _, model in subckts[top_cell][1]:
-        if model in banks:
-            if model not in subckts:
-                raise NetlistError(f"no definition of {model} in {path}")
-            count += sum(inner in unit_cells for _, _, inner in subckts[model][1])
+    def units_below(model):
+        if model not in subckts:
+            raise NetlistError(f"no definition of {model} in {path}")
+        return sum(1 if inner in unit_cells else units_below(inner) if inner in subckts else 0
+                   for _, _, inner in subckts[model][1])
+
+    # A bank may hold its units through groups of its own, as the notch resonator does.
+    count = sum(units_below(model) for _, _, model in subckts[top_cell][1] if model in banks)
     if count == 0:
         raise NetlistError(f"{top_cell} in {path} places no tuning unit in any of {', '.join(banks)}")
     return count

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from helpers import bench_script, write_raw
-from ringfilter.netlist import NetlistError, read_netlist, read_raw
+from ringfilter.netlist import NetlistError, StackUnit, flatten, read_netlist, read_raw, stack_units
 
 CASES = Path(__file__).resolve().parent / "cases"
 LINES = {"gate_a": "xdut.gate_a", "bias_a": "xdut.bias_a", "gate_b": "xdut.gate_b", "bias_b": "xdut.bias_b"}
@@ -132,3 +132,98 @@ def test_garbled_raw_fails(tmp_path):
     path.write_bytes(path.read_bytes()[:-40])
     with pytest.raises(NetlistError, match="truncated"):
         read_raw(path)
+
+
+# GROUPS
+
+NOTCH_TARGETS = CASES / "notch_states.toml"
+
+
+def notch_case(folder, change=None):
+    deck = folder / "notch_groups_run.sp"
+    text = (CASES / deck.name).read_text().replace("../../spice/", str(CASES.parent.parent / "spice") + "/")
+    deck.write_text(change(text) if change else text)
+    subckts, top = read_netlist(deck)
+    post = switching_post()
+    lines, _ = post.drive_lines(subckts, top, "notch_path")
+    devices = flatten(subckts, top, "notch_path")
+    return post, stack_units(devices, ("notch_resonator",)), devices, lines
+
+
+def test_groups_from_the_gate_lines(tmp_path):
+    post, units, devices, lines = notch_case(tmp_path)
+    groups = post.unit_groups(units, devices, lines)
+    assert groups == {f"xdut.{side}.{group}": group.removeprefix("x")
+                      for side in ("xdirect", "xcoupled") for group in ("xa", "xb", "xc", "xoff")}
+
+
+def test_unit_off_every_gate_line_fails(tmp_path):
+    post, units, devices, lines = notch_case(
+        tmp_path, lambda text: text.replace("xc port gate_c bias_c", "xc port vss bias_c"))
+    with pytest.raises(post.Failure, match="xc reaches the gate lines of no group"):
+        post.unit_groups(units, devices, lines)
+
+
+def test_groups_of_the_notch_table():
+    post = switching_post()
+    assert post.read_groups(NOTCH_TARGETS) == {0b00: {"c"}, 0b01: {"a"}, 0b10: {"a", "b"}, 0b11: {"a", "b", "off"}}
+
+
+def test_table_with_a_repeated_code_fails(tmp_path):
+    post = switching_post()
+    table = tmp_path / "targets.toml"
+    table.write_text(NOTCH_TARGETS.read_text().replace('code = "11"', 'code = "10"'))
+    with pytest.raises(post.Failure, match="not a new two-bit code"):
+        post.read_groups(table)
+
+
+def test_misplaced_units():
+    post = switching_post()
+    expected = {0b00: {"c"}, 0b01: {"a"}, 0b10: {"a"}, 0b11: {"a", "c"}}
+    units = [StackUnit(name, {}, {}) for name in ("x.a", "x.c")]
+    groups = {"x.a": "a", "x.c": "c"}
+    readings = [(0b00, units[0], False), (0b00, units[1], True), (0b01, units[0], True), (0b01, units[1], None),
+                (0b10, units[0], False), (0b10, units[1], False)]
+    wrong = post.misplaced_units(readings, groups, expected)
+    assert wrong == [(0b01, "x.c", "c", False, None), (0b10, "x.a", "a", True, False)]
+
+
+def test_table_group_without_units_fails():
+    post = switching_post()
+    expected = post.read_groups(NOTCH_TARGETS)
+    units = [StackUnit("x.a", {}, {})]
+    with pytest.raises(post.Failure, match="names groups b c off, which hold no unit"):
+        post.misplaced_units([(0b01, units[0], True)], {"x.a": "a"}, expected)
+
+
+def test_ring_defaults():
+    post = switching_post()
+    options = post.arguments([])
+    assert (options.deck, options.cell, options.driver) == ("run.sp", "ring_filter", "switch_driver")
+    assert options.schematic == post.ROOT / "spice" / "ring_filter.sp"
+    assert options.code_sources == "code0_src,code1_src"
+    assert options.banks == "arm_bank_z1,arm_bank_z2"
+    assert options.states is None
+
+
+def test_units_on_from_the_last_change_into_a_code(tmp_path):
+    post = switching_post()
+    points = 7
+    first = {"top": [0, 0, 0, VDD, 0, 0, 0], "gate": [0, VDD, 0, 0, 0, VDD, 0]}
+    second = {"top": [0, 0, 0, VDD, 0, VDD, 0], "gate": [0, VDD, 0, 0, 0, 0, 0]}
+    found = {"time": np.arange(points) * 1e-7, "v(vdd)": np.full(points, VDD), "v(vss)": np.zeros(points)}
+    units = []
+    for name, wave in (("u1", first), ("u2", second)):
+        nodes = {role: f"{name}.{role}" for role in ("top", "middle", "bottom", "gate1", "gate2")}
+        for role in ("top", "middle", "bottom"):
+            found[f"v({name}.{role})"] = np.asarray(wave["top"], dtype=float)
+        for role in ("gate1", "gate2"):
+            found[f"v({name}.{role})"] = np.asarray(wave["gate"], dtype=float)
+        units.append(StackUnit(name, nodes, {}))
+    raw = read_raw(write_waves(tmp_path / "wave.raw", found))
+
+    # Both units are on after the first change into 01 and one after the second, which is the count kept.
+    changes = [(0.0, 0b00, 0b01), (2e-7, 0b01, 0b00), (4e-7, 0b00, 0b01)]
+    on, unclean, total = post.unit_states(raw, units, changes)
+    assert on == {0b01: 1, 0b00: 0}
+    assert (unclean, total) == (0, 2)
