@@ -10,7 +10,8 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
 12 and 18 were closed with the model, the band-control logic and the datasheet, and give the
 figures of the whole sign-off run that the datasheet names. Rows 21 to 34 come from the review of
 the model and logic landing and of the plan to draw every bank, and rows 35 to 43 from the
-review of the landing with every bank drawn. They give the figures of the runs named in each
+review of the landing with every bank drawn. Rows 44 to 48 come from one reviewer's calculations
+on the plan of the notch path. They give the figures of the runs named in each
 row.
 
 .. list-table::
@@ -305,3 +306,28 @@ row.
      - medium
      - The decoder fault is aimed at function_typical, one sparam run at tt, in place of sixteen. Run counts stand beside every bench and fault in the configuration.
      - the whole .ci/run, time in the datasheet's run note.
+   * - 44
+     - One fixed coupling capacitor cannot couple every state of the notch critically.
+     - high
+     - The coupling is a series line, whose external Q falls with frequency as the resonator's unloaded Q does, and group c weakens it at the port in the 155 GHz state. The notch synthesis compares the arrangements before any circuit is built.
+     - make notch on 5cd7d05: reflection at tt 0.084, 0.089 and 0.064 (a series MIM 0.200 at best); notch sparam at tt on 2e487c1: 19.8, 39.2 and 41.7 dB deep, 155 GHz pending.
+   * - 45
+     - A one-section branch line is too narrow for the notch.
+     - high
+     - A two-section branch line, its arms solved for the widest isolation over 110 to 170 GHz with 10 dB of path return loss held for any full reflection.
+     - notch_hybrid bench on 2e487c1: 21.4 to 21.7 dB (the plan's 20 dB met, the review's 22 dB printed and missed); notch sparam: return loss 11.0 dB or more at both ports in every state.
+   * - 46
+     - A 125 GHz notch cannot hold 4 % over the box with this unit.
+     - high
+     - Notches at 155, 145 and 135 GHz only, and code 11 is no notch.
+     - notch sparam over the box on 2e487c1: 145 and 135 GHz within 3.94 %; the 155 GHz notch spreads 8.1 % and reads 4.10 % at worst, pending.
+   * - 47
+     - Rejection at a fixed frequency and loss off the notch pull the loaded Q apart.
+     - high
+     - Rejection is held at tt and printed over the box; loss is bounded 20 GHz from the notch and printed 10 GHz away. A fine trim is later work.
+     - notch sparam on 2e487c1: rejection at tt 19.6, 28.9 and 30.2 dB, over the box 8.1 to 13.2 dB; loss 20 GHz away 3.90 and 5.07 dB at tt, both pending over the box.
+   * - 48
+     - The notch resonator's units had no wire loads.
+     - medium
+     - Every group is built of the ring's wired tuning_unit; the drawn bank with its straps follows once the path meets its rows at every corner.
+     - notch sparam at tt on the schematic of 2e487c1: notch centres within 0.55 % of their targets.

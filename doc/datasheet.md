@@ -170,6 +170,75 @@ Both arm banks are drawn by one klayout.db script (layout/arm_bank.py), with the
 
 Both are clean in the PDK's DRC, match their schematics in LVS and are extracted for capacitance, with the wiring scaled by the cap corner, in all four arms of every bench (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml` in the same `.ci/run`, each SIGNOFF OPEN with only its function row open). The layout fault, an rppd drawn without its EXTBlock marker, fails LVS in that run. The decoder and the drivers are schematics.
 
+## Reflection-mode notch path
+
+`notch_path` is a second hard macro for the ring's input. A D-band radio in frequency-division duplex puts its own transmitter 10 to 20 GHz from the band it receives, and the ring rejects its neighbouring states by only 6 to 16 dB (Selectivity), so the notch path adds a notch at 155, 145 or 135 GHz, or none. It is a reflection-mode notch (Reflection mode mm-wave on-chip notch filters using coupled hairpin resonators, Circuit modelling). A two-section branch-line hybrid has notch_in on port 1 and notch_out on the isolated port 4, and its direct and coupled ports each end in one of two identical switched resonators. Off resonance the resonators reflect, and the reflections add at notch_out and cancel at notch_in. At resonance each resonator is close to a 50 ohm load and absorbs the signal.
+
+Each resonator is a shorted 50 ohm line (21.8 degrees at 140 GHz) whose node carries a 2 fF MIM and groups a and b. A series 116 ohm line of 6.9 degrees, close to a 15 pH inductor, couples that node to its hybrid port, and groups c and off hang on the port. Group c adds capacitance at the port in the 155 GHz state, which weakens the coupling there, where the resonator's unloaded Q is highest. Every group is built of the ring's wired tuning unit, at most the ring's reference size each (group a two units of 100 um, b three of 96 um, c one of 10.5 um, off four of 78.6 um, on each resonator), and is switched by the ring's own driver.
+
+### Pins
+
+| pin | direction | description |
+|---|---|---|
+| notch_in | analog | RF input, 50 ohm |
+| notch_out | analog | RF output, 50 ohm, to the ring's rf_in |
+| ncode0 | input | notch code, low bit, CMOS level to vdd |
+| ncode1 | input | notch code, high bit, CMOS level to vdd |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | ground and substrate |
+
+Both RF pins are tied to vss at DC through the hybrid and the shorted resonator lines, so no DC may be put on them. The code pins take the same levels and edges as the ring's.
+
+### States
+
+| ncode1 ncode0 | state | groups on | notch at tt (GHz) |
+|---|---|---|---|
+| 00 | 155 GHz notch | c | 154.67 |
+| 01 | 145 GHz notch | a | 144.24 |
+| 10 | 135 GHz notch | a, b | 134.25 |
+| 11 | no notch | a, b, off | |
+
+The truth table is kept once, in `design/notch_targets.toml`. The synthesis and the benches read it there, and the switching bench checks after every code change that each unit is on exactly when the table puts its group on.
+
+### Characteristics
+
+Every figure below comes from `signoff run signoff/notch_path.toml` on the sources of 2e487c1 (2026-12-25, 08:04 to 08:06 UTC, SIGNOFF OPEN), with the notch path at transistor level as its schematic, junction areas and wire loads included. No block of the notch path is drawn yet. The rows are the plan's budget table, the project's own and not locked. The worst figure is taken over the four corners, each at both supply and both temperature ends.
+
+| parameter | budget | typical (tt) | worst | where | status |
+|---|---|---|---|---|---|
+| notch depth at its own minimum, 155 / 145 / 135 GHz, tt | at least 20 dB | 19.8 / 39.2 / 41.7 dB | | tt | 155 missed |
+| notch depth, over the box | at least 15 dB | | 19.4 / 25.0 / 21.5 dB | tt, 1.08 V, 85 C / ff, 1.32 V, -40 C / ss, 1.08 V, 85 C | met |
+| notch centre, untrimmed, 155 / 145 / 135 GHz | within 4 % | -0.21 / -0.52 / -0.55 % | 4.10 / 3.93 / 3.94 % | ss, 1.08 V, 85 C / ss, 1.32 V, 85 C / ss, 1.32 V, 85 C | 155 missed |
+| rejection at the target frequency, tt | at least 15 dB | 19.6 / 28.9 / 30.2 dB | | tt | met |
+| rejection at the target frequency, over the box (printed) | 15 dB | | 8.1 / 12.0 / 13.2 dB | ss, 85 C | below |
+| loss at the ring centre 20 GHz away, 155 notch at 135 GHz | at most 4 dB | 3.90 dB | 4.70 dB | ss, 1.08 V, 85 C | missed |
+| loss at the ring centre 20 GHz away, 135 notch at 155 GHz | at most 4 dB | 5.07 dB | 6.78 dB | ff, 1.08 V, 85 C | missed |
+| worse loss at the ring centres 10 GHz away (printed), 155 / 145 / 135 | | 6.10 / 9.03 / 8.73 dB | 11.7 / 14.3 / 14.6 dB | ss and ff ends | |
+| loss with no notch, 130 to 160 GHz | at most 2.5 dB | 5.77 dB | 7.34 dB | ff, 1.08 V, -40 C | missed |
+| return loss, both ports, 110 to 180 GHz, 155 / 145 / 135 / none | at least 10 dB | 11.4 / 13.4 / 13.6 / 11.7 dB | 11.0 / 13.1 / 13.0 / 11.2 dB | ff and ss, 1.32 V, -40 C | met |
+| isolation of the hybrid alone, 110 to 170 GHz | at least 20 dB | 21.7 dB | 21.4 dB | ff | met (22 dB asked by the review, missed) |
+| notch-switch settling | at most 1 us | 0.44 us | 0.67 us | ss | met |
+| voltage across any two terminals, at 1.32 V | at most 1.32 V | 1.32000 V | 1.32000 V | every corner, -40 and 85 C | met |
+| supply current, any static state, 85 C | at most 2 uA | 0.86 uA | 2.76 uA | ff, 1.32 V | missed |
+| units out of step with the state table | 0 | 0 | 0 | every corner | met |
+
+The notch is wide, because the resonator's loaded Q is only 3 to 8. It therefore serves best 20 GHz from the received band, and a 145 GHz notch costs 7.5 to 9 dB at the 135 and 155 GHz centres at tt. Untrimmed, a notch drifts by up to 4 % over the box, and its rejection at a fixed frequency falls to 8 to 13 dB. The loss with no notch and 20 GHz away is set largely by the hybrid, whose double pass costs 2.0 to 2.8 dB with fully reflecting ports, and by the on units' Q of about 5. The missed rows stand in `signoff/pending` with their reasons (design notes, The notch path).
+
+### On the ring's input
+
+One run of the notch path followed by the ring at tt (`make cascade`, then `make cascade-plots`; signoff sim design/notch_cascade.toml notch_cascade --corner tt, 2026-12-25 07:59 UTC, sources 2e487c1), with the ring's two banks extracted as signed off and the notch path as its schematic. Each cell gives the loss at the band state's centre and the rejection at the notch target, in dB. The centre is measured on the cascade with the notch off.
+
+| band state (centre) | notch 155 | notch 145 | notch 135 | notch off |
+|---|---|---|---|---|
+| 155 (153.7 GHz) | 23.8 / 25.2 | 14.0 / 35.6 | 11.0 / 46.4 | 9.4 |
+| 145 (146.3 GHz) | 12.0 / 26.6 | 25.9 / 34.2 | 13.3 / 36.5 | 9.5 |
+| 135narrow (138.6 GHz) | 12.7 / 34.5 | 21.3 / 39.2 | 24.3 / 38.8 | 13.5 |
+| 135wide (138.9 GHz) | 11.9 / 33.0 | 20.7 / 38.1 | 23.0 / 37.9 | 12.6 |
+
+With the notch off the cascade loses 4.1 to 4.8 dB more than the ring alone at its centre (5.18, 5.44, 8.72 and 7.82 dB in the ring's own run), and the ring's centres move up by 1.5 to 3.8 GHz, because the notch path's output is not a 50 ohm source to the ring. A notch 20 GHz from the band costs 1.6 dB more than the notch off in the 155 GHz band state. In the 135 GHz band states the 155 GHz notch lowers the loss by 0.7 to 0.8 dB instead, because it changes the source impedance that the ring sees.
+
+![The notch path on the ring's input at tt](plots/notch_cascade.png)
+
 ## Plots
 
 Made by `python3 -m ringfilter.datasheet` from the sign-off run named above; each plot names its run at its foot.

@@ -419,3 +419,50 @@ The goal of 0.1 dB, 0.2 % and 0.1 GHz is met by both 135 states in every figure 
 ### The whole run
 
 `.ci/run` of 2129d65 in a clean clone with the shared documents beside it and an empty HOME took 23 min 41 s on 8 cores (spec group 795 s, faults 440 s) and exited 0. ring_filter met 22 of 29 rows and caught all four faults, and both bank configurations passed DRC, LVS and extraction. The synthesis in it took 32 s and wrote spice/ring_params.sp exactly as committed. No run log holds a transient operating point, and 142 of the 160 operating points of the sparam runs of the 20 mismatch samples need dynamic gmin stepping, as before.
+
+## The notch path
+
+The notch path is a second macro for the ring's input, a reflection-mode notch (Reflection mode mm-wave on-chip notch filters using coupled hairpin resonators, Circuit modelling). A two-section branch-line hybrid has notch_in on port 1 and notch_out on the isolated port 4, and its direct and coupled ports end in two identical switched resonators. The resonators reuse the ring's wired tuning unit and its driver unchanged. Each is a shorted line with groups a and b on its node, coupled to the port through a short series line, with groups c and off at the port. It is built at schematic level only. The drawn bank, a Verilog-A model, a fine trim and a 125 GHz notch are later work.
+
+### The synthesis
+
+`make notch` (ringfilter/notch.py) solves one resonator on the ring's unit figures at the nine box ends. Its freedoms are the stub's length, a fixed MIM on the node, the sizes of groups a, b, c and off, and the coupling. A group is built of equal units of at most the reference size, because the unit figures were taken between 0.24 and 1 of it. The goal residuals are the reflection at each notch target at tt, which steepens tenfold past 0.08, the middle of each notch's centre over the box against its aim, the loss of the state without a notch from 130 to 160 GHz, and the loss at the ring centre 20 GHz from the notch. A goal-weighted least squares runs from 16 seeded starts (seed 16) with a budget of 1500 resonator evaluations each, the Jacobian's included, and the least cost wins, ties to the earlier start. The same search, from 8 starts, is then run for each coupling arrangement, and the report compares them. Missing or garbled input stops the synthesis with a message that names the key, before anything is written.
+
+The report of `python3 -m ringfilter.notch design/notch_targets.toml` on the sources of 5cd7d05 (the committed spice/notch_params.sp) reads:
+
+| state | code | groups on | reflection at target, tt | least reflection | centre over the box, model |
+|---|---|---|---|---|---|
+| 155 | 00 | c | 0.084 | 0.077 at 154.67 GHz | -3.95 to +3.97 % |
+| 145 | 01 | a | 0.089 | 0.084 at 144.57 GHz | -3.50 to +3.74 % |
+| 135 | 10 | a, b | 0.064 | 0.064 at 135.17 GHz | -3.24 to +4.21 % |
+
+Every state reaches the goal of 0.1 (20 dB of depth) at tt in the synthesis model. The coupling arrangements, each searched from the same seeded starts:
+
+| arrangement | worst reflection at target, tt | 155 | 145 | 135 | state off, worst loss of one resonator, 130 to 160 GHz |
+|---|---|---|---|---|---|
+| series line, group c switched (built) | 0.089 | 0.084 | 0.089 | 0.064 | 3.11 dB |
+| series line, no group c | 0.115 | 0.115 | 0.110 | 0.091 | 2.64 dB |
+| series MIM, group c switched | 0.200 | 0.148 | 0.060 | 0.200 | 12.26 dB |
+| series MIM, no group c | 0.306 | 0.306 | 0.104 | 0.303 | 5.76 dB |
+
+Only the series line with group c reaches 0.1 in every state. The solved design is a 50 ohm stub of 21.8 degrees at 140 GHz, a 2.0 fF MIM, a 116.3 ohm coupling line of 6.9 degrees, and groups a (two units of 100 um), b (three of 96 um), c (one of 10.5 um) and off (four of 78.6 um) on each resonator.
+
+### The hybrid
+
+ringfilter/hybrid.py models the two-section branch line on the ring's lumped Q = 20 sections, 10 degrees each, which keep every arm within 0.01 of a distributed line's S-matrix up to 190 GHz. A match, isolation and equal split exactly at 140 GHz fix only two combinations of the three impedances, and that family isolates only 14.3 dB at 110 and 170 GHz. `python3 -m ringfilter.hybrid --band 10` therefore maximises the worst isolation from 110 to 170 GHz while the path holds 10 dB of return loss with both ports fully reflecting at any phase. It lands on the plan's 120, 55 and 37.5 ohm with arms 1.4 % long (120.125, 54.157 and 37.487 ohm, 91.216 degrees), which split unequally by 1.9 dB. The hybrid alone isolates 21.7 dB at worst at tt (21.4 dB at ff, where its junction wire loads are largest), with 14.0 dB of return loss and 1.07 dB of through loss at 140 GHz, and ngspice agrees with the model within 3.5e-6 in |S|. With the return-loss floor at 9 dB the band solve reaches 22.9 dB of isolation, so the review's 22 dB and a 10 dB path match do not come together in this search.
+
+### Failures met
+
+- **A series MIM cannot couple every state critically.** Its external Q rises as the frequency falls while the resonator's unloaded Q falls as units turn on, so the best MIM arrangement left 0.200 of reflection at tt (0.306 without group c). A series line, close to a 15 pH inductor, has an external Q that falls with frequency, and with group c it reaches 0.089.
+- **The exact-centre hybrid was too narrow.** It isolated 14.3 dB at the band edges. The band solve above gives 21.7 dB.
+- **enable_c as its own NOR glitched.** It doubled the charge returned to the held code pin, which left c0 0.11 mV below vss at ss and -40 C, and enable_c rose 53 mV at ff in 01 to 10. It now follows the decoder's shaped a term through a complement of its own.
+- **The switching post could not count the units.** The unit count of the schematic looked only one level into a bank, and the notch resonator holds its units through generated group cells. The count now looks through a bank's own subcircuits, and the ring's figures are unchanged.
+- **The 155 GHz notch spreads over more than the window.** With aims of zero its centre ran from -4.23 to +3.83 % over the box. Aims taken from that run (+0.03, +0.03 and +0.46 %) gave -4.10 to +4.02 %, which met 145 (it had read +4.07 %) and kept 135 inside, but the 155 GHz spread of 8.1 % leaves no aim that holds it.
+- **The state without a notch is lossy.** The off group's on capacitance at the port resonates with the inductive coupling branch inside 130 to 160 GHz, and the hybrid's double pass costs 2.0 to 2.8 dB on its own. In the synthesis model the landed weight gives 5.84 dB for the path. With the first aims of zero, a weight of 3 gives 5.43 dB with the depth goal just missed (0.113), a weight of 10 gives 4.67 dB with reflections of 0.21, and the off group moved onto the resonator node gives 6.50 dB. The whole run reads 5.77 dB at tt against the 2.5 dB budget.
+- **The supply current at ff.** The decoder and the four drivers draw 1.64 to 1.70 uA through the bleeds and the reference that the ring's blocks carry, and each um of switch width that is on leaks about 0.7 nA, so the state without a notch reads 2.76 uA at ff, 1.32 V, 85 C. The bleeds were not weakened to meet it.
+
+### The whole run of the notch path
+
+`signoff run signoff/notch_path.toml` on the sources of 2e487c1 (2026-12-25, 08:04 to 08:06 UTC, 115 s) ended SIGNOFF OPEN. At tt the three notches are 19.8, 39.2 and 41.7 dB deep at 154.67, 144.24 and 134.25 GHz, and they reject their targets by 19.6, 28.9 and 30.2 dB. The model's depth at 155 GHz was 20.0 dB, and the transistor circuit reads 0.2 dB less, because the hybrid's isolation floors that notch. Over the box the notch centres span -4.10 to +4.02 %, -3.93 to +3.80 % and -3.94 to +3.67 %. Return loss, settling, device voltage and the units' states meet their rows everywhere, and the misses are listed in signoff/pending with their figures and causes.
+
+The cascade with the ring at tt (make cascade on 2e487c1, datasheet, On the ring's input) shows that the notch path's output moves the ring's centres up by 1.5 to 3.8 GHz and adds 4.1 to 4.8 dB of loss with the notch off, because the path is not a 50 ohm source to the ring. A buffer or a matched pad between the two, or a ring synthesised against the notch path's output, would be needed before both are used together.
