@@ -463,6 +463,6 @@ ringfilter/hybrid.py models the two-section branch line on the ring's lumped Q =
 
 ### The whole run of the notch path
 
-`signoff run signoff/notch_path.toml` on the sources of 2e487c1 (2026-12-25, 08:04 to 08:06 UTC, 115 s) ended SIGNOFF OPEN. At tt the three notches are 19.8, 39.2 and 41.7 dB deep at 154.67, 144.24 and 134.25 GHz, and they reject their targets by 19.6, 28.9 and 30.2 dB. The model's depth at 155 GHz was 20.0 dB, and the transistor circuit reads 0.2 dB less, because the hybrid's isolation floors that notch. Over the box the notch centres span -4.10 to +4.02 %, -3.93 to +3.80 % and -3.94 to +3.67 %. Return loss, settling, device voltage and the units' states meet their rows everywhere, and the misses are listed in signoff/pending with their figures and causes.
+`signoff run signoff/notch_path.toml` on the sources of 2e487c1 (2026-12-25, 08:04 to 08:06 UTC, spec group 109 s) ended SIGNOFF OPEN. At tt the three notches are 19.8, 39.2 and 41.7 dB deep at 154.67, 144.24 and 134.25 GHz, and they reject their targets by 19.6, 28.9 and 30.2 dB. The model's depth at 155 GHz was 20.0 dB, and the transistor circuit reads 0.2 dB less, because the hybrid's isolation floors that notch. Over the box the notch centres span -4.10 to +4.02 %, -3.93 to +3.80 % and -3.94 to +3.67 %. Return loss, settling, device voltage and the units' states meet their rows everywhere, and the misses are listed in signoff/pending with their figures and causes.
 
 The cascade with the ring at tt (make cascade on 2e487c1, datasheet, On the ring's input) shows that the notch path's output moves the ring's centres up by 1.5 to 3.8 GHz and adds 4.1 to 4.8 dB of loss with the notch off, because the path is not a 50 ohm source to the ring. A buffer or a matched pad between the two, or a ring synthesised against the notch path's output, would be needed before both are used together.
