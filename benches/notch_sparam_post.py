@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
-
-import numpy as np
 
 # signoff starts this file as a plain script from the project root, where the
 # package may not be installed, so the root is put on the path first.
@@ -16,6 +13,7 @@ from ringfilter.notch_measure import (RETURN_LOSS_BAND_HZ, NotchLostError, measu
                                       worst_loss_db, worst_return_loss_db)
 from ringfilter.notch_states import read_notch_states  # noqa: E402
 from ringfilter.states import StateTableError, read_states  # noqa: E402
+from ringfilter.sweep_file import SweepFileError, read_columns  # noqa: E402
 
 HEADER = ["frequency", "s21", "s21", "s11", "s11", "s22", "s22"]
 
@@ -42,41 +40,13 @@ def read_ring_centres(path):
 
 def read_sweep(path):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != HEADER:
-        raise BenchError(f"{path}: the first line must be the header '{' '.join(HEADER)}'")
-
-    rows, previous = [], None
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != len(HEADER):
-            raise BenchError(f"{path}: line {number} is not seven numbers: {line.strip()[:80]!r}")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}: line {number} holds NaN or an infinite value: {line.strip()[:80]!r}")
-        if previous is not None and values[0] <= previous:
-            raise BenchError(f"{path}: line {number}: the frequency {values[0]:.6e} Hz does not rise "
-                             f"above the one before it ({previous:.6e} Hz)")
-        previous = values[0]
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{path}: no data rows after the header")
-
-    table = np.array(rows)
-    sweep = (table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4],
-             table[:, 5] + 1j * table[:, 6])
-    try:
-        require_band(sweep[0], RETURN_LOSS_BAND_HZ)
+        frequency, columns = read_columns(path, HEADER, finite=True, rising=True)
+        require_band(frequency, RETURN_LOSS_BAND_HZ)
+    except SweepFileError as error:
+        raise BenchError(str(error)) from None
     except MeasurementError as error:
         raise BenchError(f"{path}: {error}") from None
-    return sweep
+    return frequency, columns[:, 0], columns[:, 1], columns[:, 2]
 
 
 # FIGURES

@@ -5,14 +5,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-import numpy as np
-
 # signoff starts this file as a plain script from the project root, where the
 # package may not be installed, so the root is put on the path first.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ringfilter.measure import MeasurementError, StateLimits, level_db, measure_state, summarise  # noqa: E402
 from ringfilter.states import StateTableError, read_states  # noqa: E402
+from ringfilter.sweep_file import SweepFileError, read_columns  # noqa: E402
 
 HEADER = ["frequency", "s21", "s21", "s11", "s11"]
 
@@ -63,27 +62,10 @@ def read_limits(path, names):
 
 def read_sweep(path):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != HEADER:
-        raise BenchError(f"{path}: the first line must be the header '{' '.join(HEADER)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != 5:
-            raise BenchError(f"{path}: line {number} is not five numbers: {line.strip()[:80]!r}")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{path}: no data rows after the header")
-    table = np.array(rows)
-    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+        frequency, columns = read_columns(path, HEADER)
+    except SweepFileError as error:
+        raise BenchError(str(error)) from None
+    return frequency, columns[:, 0], columns[:, 1]
 
 
 # FIGURES

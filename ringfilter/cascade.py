@@ -10,6 +10,7 @@ import numpy as np
 from ringfilter.measure import MeasurementError, level_db, magnitude_db, measure_state
 from ringfilter.notch_states import read_notch_states
 from ringfilter.states import StateTableError, read_states
+from ringfilter.sweep_file import SweepFileError, read_columns
 
 SWEEP_HEADER = ["frequency", "s21", "s21", "s11", "s11"]
 PALETTE = ("tab:blue", "tab:orange", "tab:green", "tab:red")
@@ -44,29 +45,10 @@ def sweep_name(ring, notch):
 
 def read_sweep(path):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CascadeError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != SWEEP_HEADER:
-        raise CascadeError(f"{path}: the first line must be the header '{' '.join(SWEEP_HEADER)}'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != 5:
-            raise CascadeError(f"{path}: line {number} is not five numbers: {line.strip()[:80]!r}")
-        rows.append(values)
-    if len(rows) < 3:
-        raise CascadeError(f"{path}: fewer than three data rows after the header")
-
-    table = np.array(rows)
-    return Sweep(table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4])
+        frequency, columns = read_columns(path, SWEEP_HEADER, least_rows=3)
+    except SweepFileError as error:
+        raise CascadeError(str(error)) from None
+    return Sweep(frequency, columns[:, 0], columns[:, 1])
 
 
 def read_tables(targets, notch_targets):

@@ -11,6 +11,7 @@ import numpy as np
 from ringfilter.measure import MeasurementError, level_db, magnitude_db, measure_state
 from ringfilter.netlist import ARM_BANKS
 from ringfilter.states import StateTableError, read_states
+from ringfilter.sweep_file import SweepFileError, read_columns
 
 PALETTE = ("tab:blue", "tab:orange", "tab:green", "tab:red")
 SWEEP_HEADER = ["frequency", "s21", "s21", "s11", "s11"]
@@ -50,18 +51,10 @@ def describe_run(run):
 
 def read_sweep(path):
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != SWEEP_HEADER:
-        raise DatasheetError(f"{path}: the first line must be the header '{' '.join(SWEEP_HEADER)}'")
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise DatasheetError(f"{path}: a data line is not five numbers") from None
-    if table.ndim != 2 or table.shape[1] != 5 or len(table) < 3:
-        raise DatasheetError(f"{path}: expected rows of five numbers")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+        frequency, columns = read_columns(path, SWEEP_HEADER, least_rows=3)
+    except SweepFileError as error:
+        raise DatasheetError(str(error)) from None
+    return frequency, columns[:, 0], columns[:, 1]
 
 
 def corner_label(folder):
