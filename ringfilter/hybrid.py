@@ -241,18 +241,10 @@ def load_design(path):
 # NETLIST
 
 def line_subcircuits(design, prefix="hybrid"):
-    lines = []
-    lengths = design.lengths_deg()
+    lines, lengths = [], design.lengths_deg()
     for arm in ARMS:
-        count, inductance, resistance, capacitance = design.sections(arm)
-        name = f"{prefix}_{arm}"
-        lines.append(f"* {lengths[arm]:.3f} degrees at {design.centre_hz / 1e9:g} GHz, {design.impedance(arm):.2f} ohm")
-        lines.append(f".subckt {name} a b vss")
-        nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
-        for index in range(count):
-            lines.append(f"xs{index + 1} {nodes[index]} {nodes[index + 1]} vss tline_section "
-                         f"l={inductance:.5e} r={resistance:.5e} c={capacitance:.5e}")
-        lines.append(f".ends {name}")
+        lines += network.line_subcircuit(f"{prefix}_{arm}", design.impedance(arm), lengths[arm], design.centre_hz,
+                                         design.quality, design.quality_frequency, design.max_section_deg)
     return "\n".join(lines) + "\n"
 
 

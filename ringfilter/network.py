@@ -51,6 +51,20 @@ def section_values(impedance, theta_deg, reference, quality, quality_frequency, 
     return count, inductance, resistance, capacitance
 
 
+def line_subcircuit(name, impedance, theta_deg, reference, quality, quality_frequency, max_section_deg):
+    """SPICE lines of a line as a .subckt NAME a b vss of tline_section instances, under a comment of its
+    degrees and impedance."""
+    count, inductance, resistance, capacitance = section_values(
+        impedance, theta_deg, reference, quality, quality_frequency, max_section_deg)
+    lines = [f"* {theta_deg:.3f} degrees at {reference / 1e9:g} GHz, {impedance:.2f} ohm", f".subckt {name} a b vss"]
+    nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
+    for index in range(count):
+        lines.append(f"xs{index + 1} {nodes[index]} {nodes[index + 1]} vss tline_section "
+                     f"l={inductance:.5e} r={resistance:.5e} c={capacitance:.5e}")
+    lines.append(f".ends {name}")
+    return lines
+
+
 def lumped_line(frequency, impedance, theta_deg, reference, quality, quality_frequency=150e9,
                 max_section_deg=5.0):
     if theta_deg <= 0:

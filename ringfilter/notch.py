@@ -406,22 +406,11 @@ def netlist_text(targets, design, command):
     if "coupling_deg" in design:
         segments.append(("notch_coupling", design["coupling_ohm"], design["coupling_deg"]))
     for name, ohm, theta in segments:
-        lines += line_subcircuit(targets, name, ohm, theta)
+        lines += network.line_subcircuit(name, ohm, theta, targets.hybrid.centre_hz, targets.quality,
+                                         targets.quality_frequency, targets.max_section_deg)
     lines += ["", "* HYBRID LINES"]
     lines.append(hybrid.line_subcircuits(targets.hybrid).rstrip("\n"))
     return "\n".join(lines) + "\n"
-
-
-def line_subcircuit(targets, name, ohm, theta):
-    count, inductance, resistance, capacitance = network.section_values(
-        ohm, theta, targets.hybrid.centre_hz, targets.quality, targets.quality_frequency, targets.max_section_deg)
-    text = [f"* {theta:.3f} degrees at {targets.hybrid.centre_hz / 1e9:g} GHz, {ohm:.2f} ohm", f".subckt {name} a b vss"]
-    nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
-    for index in range(count):
-        text.append(f"xs{index + 1} {nodes[index]} {nodes[index + 1]} vss tline_section "
-                    f"l={inductance:.5e} r={resistance:.5e} c={capacitance:.5e}")
-    text.append(f".ends {name}")
-    return text
 
 
 def reflection_table(targets, design):

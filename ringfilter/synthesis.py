@@ -581,15 +581,8 @@ def netlist_text(targets, design, command, held=None):
                 for arm in ARMS for name, theta in segment_lengths(design, arm).items()]
     segments.append(("tap_run", layout["tap_run_ohm"], layout["tap_run_um"] / layout["um_per_degree"]))
     for name, ohm, theta in segments:
-        count, inductance, resistance, capacitance = network.section_values(
-            ohm, theta, targets.f_high, targets.quality, targets.quality_frequency, targets.max_section_deg)
-        lines.append(f"* {theta:.3f} degrees at {targets.f_high / 1e9:g} GHz, {ohm:.2f} ohm")
-        lines.append(f".subckt {name} a b vss")
-        nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
-        for index in range(count):
-            lines.append(f"xs{index + 1} {nodes[index]} {nodes[index + 1]} vss tline_section "
-                         f"l={inductance:.5e} r={resistance:.5e} c={capacitance:.5e}")
-        lines.append(f".ends {name}")
+        lines += network.line_subcircuit(name, ohm, theta, targets.f_high, targets.quality, targets.quality_frequency,
+                                         targets.max_section_deg)
     return "\n".join(lines) + "\n"
 
 
