@@ -11,7 +11,7 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
 figures of the whole sign-off run that the datasheet names. Rows 21 to 34 come from the review of
 the model and logic landing and of the plan to draw every bank, and rows 35 to 43 from the
 review of the landing with every bank drawn. Rows 44 to 48 come from one reviewer's calculations
-on the plan of the notch path. They give the figures of the runs named in each
+on the plan of the notch path. Row 49 comes from a run of the finished macro with a -3 dBm input. They give the figures of the runs named in each
 row.
 
 .. list-table::
@@ -331,3 +331,8 @@ row.
      - medium
      - Every group is built of the ring's wired tuning_unit; the drawn bank with its straps follows once the path meets its rows at every corner.
      - notch sparam at tt on the schematic of 2e487c1: notch centres within 0.55 % of their targets.
+   * - 49
+     - A -3 dBm input lifts an off unit's drain, held at the supply over the substrate, past 1.32 V.
+     - high
+     - None within the specification's unit (three sizings tried).
+     - compression at 1.32 V on 1ad9f42: 1.525 V at ff, -40 C, pending.

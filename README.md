@@ -45,7 +45,8 @@ The datasheet (doc/datasheet.md) gives every row of the specification with its t
 | 135 wide minus 135 narrow bandwidth | at least 2 GHz | 2.21 GHz | met |
 | input P1dB, every state | at least -3 dBm | above +20.25 dBm (top of the search) | met |
 | band-switch settling | at most 1 us | 0.63 us | met |
-| voltage across any two terminals at 1.32 V | at most 1.32 V | 1.32000 V | met |
+| voltage across any two terminals, static and switching, at 1.32 V | at most 1.32 V | 1.32000 V | met |
+| voltage across any two terminals with a -3 dBm input, at 1.32 V | at most 1.32 V | 1.525 V | missed, out of reach |
 | supply current at 85 C | at most 2 uA | 1.72 uA | met |
 | codes working, typical / every corner | 4 | 4 / 0 | every corner missed |
 | centre error and return loss, 20 mismatch samples | 4 %, 10 dB | 1.83 %, 10.90 dB | met |
@@ -53,7 +54,7 @@ The datasheet (doc/datasheet.md) gives every row of the specification with its t
 | IIP3, model (stretch) | at least +10 dBm | +25.2 dBm | met |
 | band-control bench failures, slack slow / fast, routing violations | 0, 0 ns, 0 | 0, 0.118 / 0.051 ns, 0 | met |
 
-The missed rows stand in `signoff/pending` with their figures and bounds. The synthesis's seeded search finds no design of the drawn unit that meets every passband row together, within 8.3 % of each limit at best (`make bounds`), and a redesign with a 240 fF Ct, drawn and extracted, did no better (design notes, The synthesis search). The signed-off figures come from a capacitance-only extraction; with the banks' wire resistance extracted as well (`make rc-loss`) the 135 narrow loss at tt is 11.68 dB against 8.72 dB, mostly from the banks' ground return. The RF stress at -3 dBm is 1.394 V at tt and 1.524 V at ff_hot, above the 1.32 V that the specification's bias leaves no room for, and no row is eased for it. Both drawn banks are clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml`).
+The missed rows stand in `signoff/pending` with their figures and bounds. The synthesis's seeded search finds no design of the drawn unit that meets every passband row together, within 8.3 % of each limit at best (`make bounds`), and a redesign with a 240 fF Ct, drawn and extracted, did no better (design notes, The synthesis search). The signed-off figures come from a capacitance-only extraction; with the banks' wire resistance extracted as well (`make rc-loss`) the 135 narrow loss at tt is 11.68 dB against 8.72 dB, mostly from the banks' ground return. With a -3 dBm input at 1.32 V an off unit's drain reaches 1.525 V against the substrate at ff and -40 C, in `signoff run signoff/ring_filter.toml` on the same circuits with that row added (2026-12-25, 17:31 UTC), whose other worst figures are those above. The bias holds that drain at the supply over a grounded body, so any RF swing adds to a junction that already holds the whole limit, and no sizing of the specification's unit brings it under 1.32 V (design notes, Device voltage with a -3 dBm tone). Both drawn banks are clean in DRC and matched in LVS (`signoff run signoff/arm_bank_z1.toml` and `signoff/arm_bank_z2.toml`).
 
 ## Notch path
 

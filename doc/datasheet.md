@@ -40,7 +40,7 @@ The ring's lines are lumped lossy sections (a Q of 20 at 150 GHz) that stand for
 
 ## Electrical characteristics
 
-Every figure in this section comes from one whole sign-off run: `.ci/run` of commit 2129d65 in a clean clone, made on 2026-12-25 from 04:50 to 05:14 UTC (exit 0 in 23 min 41 s on 8 cores), whose `signoff run signoff/ring_filter.toml` ended SIGNOFF OPEN with 22 of 29 rows met and every fault caught. Each figure is tagged by what was simulated:
+Every figure in this section comes from one whole sign-off run: `.ci/run` of commit 2129d65 in a clean clone, made on 2026-12-25 from 04:50 to 05:14 UTC (exit 0 in 23 min 41 s on 8 cores), whose `signoff run signoff/ring_filter.toml` ended SIGNOFF OPEN with 22 of 29 rows met and every fault caught. The row with a -3 dBm input was added later, and its worst figure comes from `signoff run signoff/ring_filter.toml` on the same circuits (2026-12-25, 17:31 to 18:02 UTC), which gave every other row's worst figure as below. Each figure is tagged by what was simulated:
 
 - **extracted**: the whole macro in ngspice with both arm banks (arm_bank_z1 in the two 50 ohm arms, arm_bank_z2 in the two low-impedance arms) taken from their extracted layouts, wiring capacitance only and scaled with the cap corner, and the decoder, drivers and lines as transistor-level schematics with junction areas and wire loads. Signoff's own table calls these rows "on the schematic", because the decoder and drivers are not drawn.
 - **model**: the Verilog-A arm bank, fitted in the same run to the transistor banks at the same corner.
@@ -69,6 +69,7 @@ The worst figure is taken over the four process corners, each at both supply end
 | band-switch settling | at most 1 us | 0.40 us | 0.63 us | ss, 1.08 V, -40 C | extracted | met |
 | supply current, any static state, 85 C | at most 2 uA | 0.68 uA | 1.72 uA | ff, 1.32 V | extracted | met |
 | voltage across any two terminals, static and switching, at 1.32 V | at most 1.32 V | 1.32000 V | 1.32000 V | every corner, -40 and 85 C | extracted | met |
+| voltage across any two terminals with a -3 dBm input, at 1.32 V | at most 1.32 V | 1.394 V (at 1.2 V) | 1.525 V | ff, 1.32 V, -40 C | extracted | missed, out of reach |
 | codes working, typical corner | 4 | 4 | | tt | extracted | met |
 | codes working, every corner | 4 | 4 | 0 | ss, 1.32 V, 85 C | extracted | missed |
 | worst centre error, 20 mismatch samples | within 4 % | | 1.83 % | tt | extracted | met |
@@ -116,18 +117,17 @@ The specification asks for small P in the 135 narrow state. We keep P near 0.5, 
 
 ## Large signal
 
-No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress. The compression bench also prints the input level at which any unit's stack node first goes 0.3 V below the substrate, where its junction conducts: 7.58 dBm at tt and 6.94 dBm at ss, 1.08 V, 85 C, in the 145 GHz state (compression bench, same run). That level, not the P1dB bound, is the macro's large-signal limit.
+No 1 dB compression was found in any state at any corner up to +21 dBm, the top of the compression bench's search. The P1dB row's +20.25 dBm is therefore a lower bound set by the search, and ngspice models no breakdown. The real large-signal limit is device stress. The compression bench also prints the input level at which any unit's stack node first goes 0.3 V below the substrate, where its junction conducts: 7.58 dBm at tt and 6.94 dBm at ss, 1.08 V, 85 C, in the 145 GHz state (compression bench, same run). That level, not the P1dB bound, is where the macro stops working. The device rule is reached far lower, as below.
 
-At -3 dBm input the RF swing adds to the static bias. The largest voltage across two terminals of any device during a -3 dBm tone, by device class, in the rest state where it is largest (compression bench, same run):
+With a -3 dBm input the RF swing adds to the static bias. The largest voltage across two terminals of any device during a -3 dBm tone at 1.32 V, in the rest state where it is largest (compression bench, the run with that row):
 
-| corner | MOS | MIM | resistor |
+| corner | -40 C | 85 C | largest across a MIM |
 |---|---|---|---|
-| tt | 1.394 V | 1.299 V | 1.394 V |
-| ss, 1.08 V, -40 C | 1.256 V | 1.167 V | 1.256 V |
-| ss, 1.08 V, 85 C | 1.254 V | 1.167 V | 1.254 V |
-| ff, 1.32 V, 85 C | 1.524 V | 1.428 V | 1.524 V |
+| tt | 1.516 V | 1.515 V | 1.419 V |
+| ss | 1.500 V | 1.497 V | 1.407 V |
+| ff | 1.525 V | 1.524 V | 1.428 V |
 
-An off unit already holds the full supply between gate and channel at rest, so any RF swing adds to it. The specification's rail bias and its 1.32 V limit can't both hold with RF present at -3 dBm, and no row is eased for it. The user should treat -3 dBm at ff and 1.32 V as an overstress of about 0.2 V.
+At every corner the largest is the drain of an off unit and its rppd bias resistor, both against the substrate. The bias holds that drain at the supply over a grounded body, so the junction already carries the whole 1.32 V at rest and the tap's swing adds to it. The specification's device rule is therefore missed with a -3 dBm input at the top of the supply range, by about 0.2 V. At 1.32 V the junction keeps less than 1 mV of margin at rest, so the rule holds there only while the drain swings by less than that, and no sizing of the unit changes that (design notes, Device voltage with a -3 dBm tone). At 1.2 V and tt the figure is 1.394 V, and at 1.08 V on ss 1.256 V.
 
 ## Band switching and supply
 

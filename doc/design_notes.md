@@ -466,3 +466,17 @@ ringfilter/hybrid.py models the two-section branch line on the ring's lumped Q =
 `signoff run signoff/notch_path.toml` on the sources of 2e487c1 (2026-12-25, 08:04 to 08:06 UTC, spec group 109 s) ended SIGNOFF OPEN. At tt the three notches are 19.8, 39.2 and 41.7 dB deep at 154.67, 144.24 and 134.25 GHz, and they reject their targets by 19.6, 28.9 and 30.2 dB. The model's depth at 155 GHz was 20.0 dB, and the transistor circuit reads 0.2 dB less, because the hybrid's isolation floors that notch. Over the box the notch centres span -4.10 to +4.02 %, -3.93 to +3.80 % and -3.94 to +3.67 %. Return loss, settling, device voltage and the units' states meet their rows everywhere, and the misses are listed in signoff/pending with their figures and causes.
 
 The cascade with the ring at tt (make cascade on 2e487c1, datasheet, On the ring's input) shows that the notch path's output moves the ring's centres up by 1.5 to 3.8 GHz and adds 4.1 to 4.8 dB of loss with the notch off, because the path is not a 50 ohm source to the ring. A buffer or a matched pad between the two, or a ring synthesised against the notch path's output, would be needed before both are used together.
+
+## Device voltage with a -3 dBm tone
+
+The specification allows a -3 dBm input in every state, and its device rule holds over the whole supply range, so the rule must also hold with that tone present at 1.32 V. The compression bench already printed the largest device voltage of its -3 dBm transient, but no row held it, and the device-voltage row was judged on the switching bench alone. The row `device_voltage_rf` now holds that figure at 1.32 V, -40 and 85 C, on every corner.
+
+- **The row misses at every corner at 1.32 V.** The whole run (below) reads 1.516 V at tt, 1.500 V at ss and 1.525 V at ff, in the 155 GHz state, where every unit is off. The largest is the drain of group W's unit at w1 on the rf_in arm and its rppd bias resistor, both to the substrate.
+- **Cause.** An off unit's drain, middle and source are biased to the supply while its body is the grounded substrate, so the drain junction already holds the whole supply at rest. Ct couples the tap's swing onto the drain. At ff, 1.32 V, 85 C the tap at w1 swings 0.29 V and the drain 0.20 V (scratch stress transient of the 155 GHz state on the extracted banks). The drain junction sees the rest level plus the drain's swing, and Ct sees the rest level plus the difference of the two swings. Those two swings add up to at least the tap's swing, so the larger of the two stresses is at least 1.319 V + 0.145 V, for any Ct, Cb or stack width.
+- **Attempts.** Each was drawn and extracted in a scratch copy and run as the 155 GHz stress transient at ff, 1.32 V, 85 C (landed design 1.524 V), with the sparam bench at tt over the box for the passband.
+  1. Ct halved in area in every unit, to share the swing between Ct and the junction: 1.463 V, with Ct and the junction balanced at the bound above. Every centre moved up by 7.4 to 15.4 % and the 155 GHz return loss fell to 8.8 dB.
+  2. Cb 2.25 times larger in area, to load the drain through the stack: 1.523 V. The drain's swing is set by Ct against the drain's own junction, and the stack adds almost nothing to it. Cb 4 times larger could not be drawn between the tie rings.
+  3. Stacks 1.5 times wider, to load the drain with more junction: 1.473 V, with every centre 5.7 to 9.1 % low.
+- **Not mended.** Attempts 1 and 3 make listed misses far worse and were left out, and attempt 2 gains nothing. The rule could only be met by biasing the off unit about 0.2 V below the supply or by lifting the bodies off the substrate, and the specification names both the supply bias and the grounded bodies. The row stays in `signoff/pending` as out of reach, with the landed figure.
+
+`signoff run signoff/ring_filter.toml` with the new row, on the circuits of 1ad9f42 (2026-12-25, 17:31 to 18:02 UTC), ended SIGNOFF OPEN with 22 of 30 rows met and every fault caught, and every other row's worst figure is the datasheet's to the digits that it prints. Its spec group took 1387 s against about 750 s before, because the compression bench now runs three times a corner.
