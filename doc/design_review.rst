@@ -11,7 +11,7 @@ closed, and rows 5, 6 and 14 to 20 those of the ring with arm_bank_z1 extracted.
 figures of the whole sign-off run that the datasheet names. Rows 21 to 34 come from the review of
 the model and logic landing and of the plan to draw every bank, and rows 35 to 43 from the
 review of the landing with every bank drawn. Rows 44 to 48 come from one reviewer's calculations
-on the plan of the notch path. Row 49 comes from a run of the finished macro with a -3 dBm input. They give the figures of the runs named in each
+on the plan of the notch path. Rows 49 and 50 come from runs of the finished macros with a -3 dBm input and a supply cycle. They give the figures of the runs named in each
 row.
 
 .. list-table::
@@ -336,3 +336,8 @@ row.
      - high
      - None within the specification's unit (three sizings tried).
      - compression at 1.32 V on 1ad9f42: 1.525 V at ff, -40 C, pending.
+   * - 50
+     - Fast supply ramp-downs push driver devices past 1.32 V (1.32011 V at 1 us, ss, -40 C).
+     - medium
+     - Datasheet ramps of 2 us (ring) and 3 us (notch path) or slower.
+     - supply-cycle benches, each code, ss, 1.32 V, -40 C: 1.32000 V.
