@@ -9,7 +9,8 @@ import numpy as np
 # package may not be installed, so the root is put on the path first.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ringfilter.netlist import KIT_CLASSES, NetlistError, flatten, read_netlist, read_raw, voltage  # noqa: E402
+from ringfilter.netlist import (  # noqa: E402
+    KIT_CLASSES, NetlistError, flatten, read_netlist, read_raw, terminal_spread, voltage)
 
 RAW_NAME = "supply_cycle.raw"
 DECK_NAME = "run.sp"
@@ -46,20 +47,14 @@ def phase_starts(time, supply):
     return {"up": time[0], "down": time[falling], "return": time[returning]}
 
 
-def spreads(raw, devices):
-    """Each device's voltage across its terminals, largest minus smallest, at every time point."""
-    for device in devices:
-        terminals = np.array([voltage(raw, node) for node in device.nodes])
-        yield device, terminals.max(axis=0) - terminals.min(axis=0)
-
-
 def phase_worst(raw, devices, starts):
     """{phase: (volts, device path, time)} of the largest device voltage in each phase."""
     time = raw["time"]
     edges = [starts[phase] for phase in PHASES] + [np.inf]
     windows = {phase: (time >= edges[index]) & (time < edges[index + 1]) for index, phase in enumerate(PHASES)}
     worst = {phase: (-1.0, "", 0.0) for phase in PHASES}
-    for device, spread in spreads(raw, devices):
+    for device in devices:
+        spread = terminal_spread(raw, device)
         for phase, window in windows.items():
             index = np.flatnonzero(window)[np.argmax(spread[window])]
             if spread[index] > worst[phase][0]:

@@ -360,12 +360,17 @@ def voltage(raw, node):
     return vector
 
 
+def terminal_spread(raw, device):
+    """The device's voltage across its terminals, largest minus smallest, at every time point."""
+    terminals = np.array([voltage(raw, node) for node in device.nodes])
+    return terminals.max(axis=0) - terminals.min(axis=0)
+
+
 def device_voltages(raw, devices):
     """{class: (largest voltage across any two terminals, device path)} over the whole transient."""
     worst = {}
     for device in devices:
-        terminals = np.array([voltage(raw, node) for node in device.nodes])
-        spread = float(np.max(terminals.max(axis=0) - terminals.min(axis=0)))
+        spread = float(np.max(terminal_spread(raw, device)))
         if spread > worst.get(device.kind, (-1.0, ""))[0]:
             worst[device.kind] = (spread, device.path)
     return worst
