@@ -480,3 +480,7 @@ The specification allows a -3 dBm input in every state, and its device rule hold
 - **Not mended.** Attempts 1 and 3 make listed misses far worse and were left out, and attempt 2 gains nothing. The rule could only be met by biasing the off unit about 0.2 V below the supply or by lifting the bodies off the substrate, and the specification names both the supply bias and the grounded bodies. The row stays in `signoff/pending` as out of reach, with the landed figure.
 
 `signoff run signoff/ring_filter.toml` with the new row, on the circuits of 1ad9f42 (2026-12-25, 17:31 to 18:02 UTC), ended SIGNOFF OPEN with 22 of 30 rows met and every fault caught, and every other row's worst figure is the datasheet's to the digits that it prints. Its spec group took 1387 s against about 750 s before, because the compression bench now runs three times a corner.
+
+## Supply cycle
+
+- **A fast power-down pushes driver devices past 1.32 V.** No bench ramped the supply down. With 1 us ramps at ss, 1.32 V, -40 C a device of the group A driver reached 1.32011 V at power-down in code 01, and one of the notch path's drivers 1.32012 V. As vdd falls, a falling gate line pulls the on group's bias line below vss through the switches' gate-to-channel capacitance, while gate_sense, behind its two RC poles, still holds the old level. Fix: no circuit change. The datasheet gives the slowest of the tried ramps that holds, 2 us for the ring and 3 us for the notch path, and the supply-cycle benches hold every code at that ramp as a row (runs named in the datasheet, Operating conditions). With 2 us the notch path's group b and off drivers still reached 1.32001 and 1.32002 V.
