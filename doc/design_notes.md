@@ -483,4 +483,4 @@ The specification allows a -3 dBm input in every state, and its device rule hold
 
 ## Supply cycle
 
-- **A fast power-down pushes driver devices past 1.32 V.** No bench ramped the supply down. With 1 us ramps at ss, 1.32 V, -40 C a device of the group A driver reached 1.32011 V at power-down in code 01, and one of the notch path's drivers 1.32012 V. As vdd falls, a falling gate line pulls the on group's bias line below vss through the switches' gate-to-channel capacitance, while gate_sense, behind its two RC poles, still holds the old level. Fix: no circuit change. The datasheet gives the slowest of the tried ramps that holds, 2 us for the ring and 3 us for the notch path, and the supply-cycle benches hold every code at that ramp as a row (runs named in the datasheet, Operating conditions). With 2 us the notch path's group b and off drivers still reached 1.32001 and 1.32002 V.
+- **A fast power-down pushes driver devices past 1.32 V.** No bench ramped the supply down. With 1 us ramps at ss, 1.32 V, -40 C a device of the group A driver reached 1.32011 V at power-down in code 01, and one of the notch path's drivers 1.32012 V. The device is xpb1 in the driver's bias stage, a few ns into power-down, and its gate_sense input sits behind two 60 kohm, 200 fF poles, so it lags a supply that falls in 1 us. Fix: no circuit change. The datasheet gives the fastest of the tried ramps that holds, 2 us for the ring and 3 us for the notch path, and the supply-cycle benches hold every code at that ramp as a row (runs named in the datasheet, Operating conditions). With 2 us the notch path's group b and off drivers still reached 1.32001 and 1.32002 V.
