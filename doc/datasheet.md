@@ -37,7 +37,7 @@ Centre frequencies are untrimmed, and no trim exists. The truth table is kept on
 | RF ports | 50 ohm source and load, with no DC on rf_in or rf_out |
 | code pins | driven through 1 kohm or less, edges of 100 ps or slower |
 
-The supply ramp is the fastest of the ramps tried (1, 2 and 5 us) at which the supply-cycle bench keeps every device at 1.32 V or less through power-up, a 4 us hold, power-down, 2 us off and the return, at ss, 1.32 V, -40 C in each code, with the code pins driven by the kit's buffers on vdd (`signoff sim signoff/ring_filter.toml supply_cycle --corner ss_cold`, 2026-12-25 18:27 UTC). With 2 us ramps a driver device comes within 6 uV of the limit at power-down, and with 1 us ramps the same device reached 1.32011 V in code 01 (a scratch run of the same bench). rf_in and rf_out have no DC path to vss except through the units' MIMs, so a DC level on either pin would sit across every Ct and centre MIM on top of the bias and the RF.
+The supply ramp is the fastest of the ramps tried (1, 2 and 5 us) at which the supply-cycle bench keeps every device at 1.32 V or less through power-up, a 4 us hold, power-down, 2 us off and the return, at ss, 1.32 V, -40 C in each code, with the code pins driven by the kit's buffers on vdd (extracted: both banks from their layouts, `signoff sim signoff/ring_filter.toml supply_cycle --corner ss_cold`, 2026-12-25 18:27 UTC). With 2 us ramps a driver device comes within 6 uV of the limit at power-down, and with 1 us ramps the same device reached 1.32011 V in code 01 (a scratch run of the same bench). rf_in and rf_out have no DC path to vss except through the units' MIMs, so a DC level on either pin would sit across every Ct and centre MIM on top of the bias and the RF.
 
 The ring's lines are lumped lossy sections (a Q of 20 at 150 GHz) that stand for electromagnetically characterised lines outside the drawn core. They are fixed over the corners, so every figure below holds for lines that meet that model.
 
@@ -200,7 +200,7 @@ The notch path takes the ring's supply, temperature, RF port and code pin condit
 |---|---|
 | supply ramp | vdd ramps, rising and falling, of 3 us or slower |
 
-That ramp is the fastest of the ramps tried (1, 2, 3 and 5 us) at which its supply-cycle bench keeps every device at 1.32 V or less at ss, 1.32 V, -40 C in each code, as for the ring (`signoff sim signoff/notch_path.toml notch_supply_cycle --corner ss_cold`, 2026-12-25 18:27 UTC). With 2 us ramps devices of the group b and off drivers reached 1.32001 and 1.32002 V at power-down (scratch runs of the same bench in codes 10 and 11).
+That ramp is the fastest of the ramps tried (1, 2, 3 and 5 us) at which its supply-cycle bench keeps every device at 1.32 V or less at ss, 1.32 V, -40 C in each code, as for the ring (schematic, `signoff sim signoff/notch_path.toml notch_supply_cycle --corner ss_cold`, 2026-12-25 18:27 UTC). With 2 us ramps devices of the group b and off drivers reached 1.32001 and 1.32002 V at power-down (scratch runs of the same bench in codes 10 and 11).
 
 ### States
 
